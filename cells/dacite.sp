@@ -6,8 +6,9 @@
 
 XBIAS  VDD VSS PD_N IOTA ICMP dac_bias
 XPULSE VDD VSS PD_N STEP VP VLO VCM VTF VTR dac_pulse
-XCORE  VDD VSS PD_N IOTA VCM VP VLO S1 S2 S3 S4 XDRV NF OUT OUTS VL ODRV
-+ dac_core
+XSWDRV VDD VSS S1 S2 S3 S4 G1 G1D G1H G2 G2D G2H G3 G3D G4 G4D dac_swdrv
+XCORE  VDD VSS PD_N IOTA VCM VP VLO G1 G1D G1H G2 G2D G2H G3 G3D G4 G4D XDRV
++ NF OUT OUTS VL ODRV dac_core
 XCMP   VDD VSS PD_N ICMP VL VTF VTR REV STRB CMP dac_cmp
 
 * ----------------------------------------------------------------------
@@ -17,5 +18,17 @@ XCMP   VDD VSS PD_N ICMP VL VTF VTR REV STRB CMP dac_cmp
 
 CWVP   VP   VSS 15f
 CWVL   VL   VSS 5f
+
+* gate lines from the drivers to the core's edge, about 20 um each
+CWG1   G1   VSS 3f
+CWG1D  G1D  VSS 3f
+CWG1H  G1H  VSS 3f
+CWG2   G2   VSS 3f
+CWG2D  G2D  VSS 3f
+CWG2H  G2H  VSS 3f
+CWG3   G3   VSS 3f
+CWG3D  G3D  VSS 3f
+CWG4   G4   VSS 3f
+CWG4D  G4D  VSS 3f
 
 .ends dacite
