@@ -2,20 +2,43 @@
 # Makefile   build, test and convert for dacite-ratio
 # ----------------------------------------------------------------------
 
-PYTHON  ?= python3
+PYTHON3 ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/dacite.toml
 CX      ?= 20f
 
 BUILD   := build
+VENV    := $(BUILD)/venv
+PYTHON  := $(VENV)/bin/python
 COSIM   := $(BUILD)/cosim/dacite_cosim.so
 RTL     := rtl/dacite_ctrl.sv
 WRAPPER := rtl/dacite_cosim.v
 CTRL_TB := $(BUILD)/ctrl_tb/dacite_ctrl_tb
 
-.PHONY: all cosim test test-ctrl test-python lint convert clean
+SHELL       := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 
-all: cosim
+.PHONY: all venv cosim test test-ctrl test-python lint convert crossings \
+        mismatch count-sweep clean
+
+all: venv cosim
+
+# ----------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------
+# The tests and the benches' post scripts run from a virtual environment
+# under build/, which leaves HOME untouched. Post scripts call python3, so
+# the environment's bin folder leads PATH for every recipe.
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	$(PYTHON3) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ----------------------------------------------------------------------
 # Controller in ngspice
@@ -36,7 +59,7 @@ $(COSIM): $(RTL) $(WRAPPER)
 # Tests
 # ----------------------------------------------------------------------
 
-test: lint test-ctrl test-python
+test: venv lint test-ctrl test-python
 
 lint:
 	verilator --lint-only -Wall $(RTL)
@@ -52,15 +75,44 @@ $(CTRL_TB): $(RTL) rtl/tb/dacite_ctrl_tb.sv
 	  $(RTL) rtl/tb/dacite_ctrl_tb.sv > $(BUILD)/ctrl_tb.log 2>&1 \
 	  || { tail -30 $(BUILD)/ctrl_tb.log; exit 1; }
 
-test-python:
+test-python: venv
 	$(PYTHON) -m pytest -q tests
 
 # ----------------------------------------------------------------------
 # One conversion at the typical corner
 # ----------------------------------------------------------------------
 
-convert: $(COSIM)
+convert: venv $(COSIM)
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --at cx=$(CX)
+
+# ----------------------------------------------------------------------
+# Studies outside CI
+# ----------------------------------------------------------------------
+# Each keeps its printout under build/studies/; the results, failures too,
+# are recorded in doc/design_notes.md.
+
+STUDIES   := $(BUILD)/studies
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_passives_low,ff_passives_high
+SHORT     := startup ota loop compnoise settle wake
+SWEEP_CX  := 19.8f,19.9f,20f,20.1f,20.2f
+
+crossings: venv $(COSIM)
+	mkdir -p $(STUDIES)
+	for bench in $(SHORT); do \
+	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
+	done 2>&1 | tee $(STUDIES)/crossings.log
+
+mismatch: venv $(COSIM)
+	mkdir -p $(STUDIES)
+	{ $(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30 --seed 1 && \
+	  $(SIGNOFF) sim $(CONFIG) packet --corner tt --samples 10 --seed 1 && \
+	  $(SIGNOFF) sim $(CONFIG) convert --corner tt --samples 10 --seed 1; } 2>&1 \
+	  | tee $(STUDIES)/mismatch.log
+
+count-sweep: venv $(COSIM)
+	mkdir -p $(STUDIES)
+	$(SIGNOFF) sim $(CONFIG) convert --corner ss_cold,ff_hot --at cx=$(SWEEP_CX) 2>&1 \
+	  | tee $(STUDIES)/count-sweep.log
 
 clean:
 	rm -rf $(BUILD)

@@ -61,6 +61,10 @@ ROB    xcmp.ob 0 1 noisy=0
 * ----------------------------------------------------------------------
 * Analyses
 * ----------------------------------------------------------------------
+* ngspice's noise analysis refuses the KLU solver that the configuration
+* sets for the transient decks, so this deck returns to the sparse one.
+
+.options sparse
 
 .control
 * operating point on the V_TF tap

@@ -6,6 +6,7 @@ dacite-ratio conversion of 20 fF with D = 2
 .param cx      = 20f
 .param d_set   = 2
 .param t_start = 4u
+.param t_sleep = 1
 .param t_stop  = 60u
 
 .include $ROOT/cells/core.sp

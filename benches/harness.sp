@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------
 * harness.sp   macro, controller and sensor for the system decks
 * ----------------------------------------------------------------------
-* Included by a deck that sets cx, d_set, t_start and t_stop. The macro has
-* its own supply (vdda) so that its power is read apart from the logic.
+* Included by a deck that sets cx, d_set, t_start, t_sleep and t_stop. The
+* macro has its own supply (vdda) so that its power is read apart from the
+* logic.
 
 * ----------------------------------------------------------------------
 * Supplies and bench inputs
@@ -12,7 +13,7 @@ VDDA  vdda  0 {vdd}
 VDDD  vddd  0 {vdd}
 VCLK  clk_src 0 pulse(0 {vdd} 0 0.1n 0.1n 62.4n 125n)
 VRST  rst_n 0 pwl(0 0 100n 0 100.1n {vdd})
-VPD   pd    0 pwl(0 {vdd} 500n {vdd} 500.1n 0)
+VPD   pd    0 pwl(0 {vdd} 500n {vdd} 500.1n 0 {t_sleep} 0 {t_sleep+0.1n} {vdd})
 VST   start 0 pwl(0 0 {t_start} 0 {t_start+0.1n} {vdd} {t_start+250n} {vdd} {t_start+250.1n} 0)
 VZERO lo    0 0
 
@@ -29,13 +30,14 @@ VD7  d7  0 {vdd*(floor(d_set/128)-2*floor(d_set/256))}
 * ----------------------------------------------------------------------
 * Controller
 * ----------------------------------------------------------------------
-* Logic outputs reach the macro through kit buffers on the logic supply;
-* the clock and CMP pass through one as well.
+* Logic outputs reach the macro through kit buffers on the logic supply,
+* and CMP reaches the controller through one. The clock goes straight to
+* the bridge: it loads nothing analog, and a buffer on it only added
+* solver time at every edge.
 
-XBCLK clk_src 0 0 vddd vddd clk_buf sky130_fd_sc_hd__buf_2
 XBCMP cmp     0 0 vddd vddd cmp_buf sky130_fd_sc_hd__buf_2
 
-AIN [clk_buf rst_n pd start cmp_buf lo lo lo lo lo lo lo d7 d6 d5 d4 d3 d2 d1 d0]
+AIN [clk_src rst_n pd start cmp_buf lo lo lo lo lo lo lo d7 d6 d5 d4 d3 d2 d1 d0]
 +   [dclk drst dpd dstart dcmp dd14 dd13 dd12 dd11 dd10 dd9 dd8 dd7 dd6 dd5 dd4
 +    dd3 dd2 dd1 dd0] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)

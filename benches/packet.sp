@@ -6,6 +6,7 @@ dacite-ratio packet ratio at 10 fF with D = 2
 .param cx      = 10f
 .param d_set   = 2
 .param t_start = 4u
+.param t_sleep = 1
 .param t_stop  = 90u
 
 .include $ROOT/cells/core.sp

@@ -9,7 +9,7 @@ import numpy as np
 
 from .cycles import find_windows, held_edges, measured_capacitance, vl_steps
 from .ratio import count_errors, harmonic_mean, ratio_from_counts
-from .waves import RecordError, read_record, value_at
+from .waves import RecordError, check_run_log, read_record, value_at
 
 COLUMNS = ("vl", "vcm", "odrv", "xdrv_v", "s1_v", "s2_v", "s3_v", "s4_v",
            "step_v", "rev_v", "done_v", "err_v", "n_fwd", "n_rev", "q_out",
@@ -20,6 +20,7 @@ def load(directory=None):
     """The record of a run folder, checked to have ended with done."""
     directory = Path(directory or os.environ.get("SIGNOFF_DIR", "."))
     record = read_record(directory / "wave.dat", required=COLUMNS)
+    check_run_log(directory)
     high = float(np.max(record["s3_v"])) / 2
     if record["err_v"][-1] > high:
         raise RecordError("the controller raised err")

@@ -9,8 +9,25 @@ from pathlib import Path
 import numpy as np
 
 
+# d_cosim prints these when the controller and the analog solver have
+# fallen out of step, after which the record looks whole but is wrong
+COSIM_FAULTS = ("XSPICE time is behind vtime", "output scheduled with impossible delay")
+
+
 class RecordError(ValueError):
     """A record that is missing, short, garbled or lacks a column."""
+
+
+def check_run_log(directory):
+    """Fail on a missing simulator log or one that shows the co-simulation
+    out of step."""
+    path = Path(directory) / "run.log"
+    if not path.is_file():
+        raise RecordError(f"{path}: no simulator log")
+    text = path.read_text(errors="replace")
+    for message in COSIM_FAULTS:
+        if message in text:
+            raise RecordError(f"{path}: the co-simulation fell out of step ({message})")
 
 
 def read_record(path, required=(), min_rows=10):

@@ -2,6 +2,8 @@
 # test_packet.py   packet ratio and count figures on known records
 # ----------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
 from dacite.conversion import count_figures, load, packet_figures
@@ -113,10 +115,27 @@ def test_harmonic_mean_and_count_errors():
 # Bad records
 # ----------------------------------------------------------------------
 
+CASES = Path(__file__).parent / "cases"
+
+
 def test_written_record_reads_back(tmp_path):
     write_record(make_record(), tmp_path / "wave.dat")
+    (tmp_path / "run.log").write_text((CASES / "cosim_in_step.log").read_text())
     figures = packet_figures(load(tmp_path))
     assert figures["ratio_err_pct"] < 1e-3
+
+
+def test_cosim_out_of_step_fails(tmp_path):
+    write_record(make_record(), tmp_path / "wave.dat")
+    (tmp_path / "run.log").write_text((CASES / "cosim_out_of_step.log").read_text())
+    with pytest.raises(RecordError, match="out of step"):
+        load(tmp_path)
+
+
+def test_missing_run_log_fails(tmp_path):
+    write_record(make_record(), tmp_path / "wave.dat")
+    with pytest.raises(RecordError, match="log"):
+        load(tmp_path)
 
 
 def test_missing_record(tmp_path):
@@ -126,8 +145,7 @@ def test_missing_record(tmp_path):
 
 @pytest.mark.parametrize("case", ["garbled.dat", "short_row.dat", "no_header.dat"])
 def test_garbled_records(tmp_path, case):
-    from pathlib import Path
-    source = Path(__file__).parent / "cases" / case
+    source = CASES / case
     (tmp_path / "wave.dat").write_text(source.read_text())
     with pytest.raises(RecordError):
         load(tmp_path)

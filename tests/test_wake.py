@@ -12,24 +12,32 @@ from dacite.wake import wake_figures
 
 VDD = 1.8
 RELEASE = 0.5e-6
+START = 12e-6
+SLEEP = 16.5e-6
+STOP = 28e-6
 
 
-def make_record(tau_bias=0.2e-6, tau_vcm=0.3e-6, tau_vl=0.25e-6, ready=3.0e-6, i_pd=0.4e-6):
-    times = np.arange(0, 30e-6, 1e-9)
+def make_record(tau_bias=0.2e-6, tau_vcm=0.3e-6, tau_vl=0.25e-6, ready=3.0e-6, i_pd=0.4e-6,
+                i_pd_before=2e-6, sleep=SLEEP, stop=STOP):
+    times = np.arange(0, stop, 1e-9)
     after = np.clip(times - RELEASE, 0, None)
-    on = times >= RELEASE
+    on = (times >= RELEASE) & (times < sleep)
 
     def settling(final, tau):
-        return np.where(on, final * (1 - np.exp(-after / tau)), 0.0)
+        return np.where(times >= RELEASE, final * (1 - np.exp(-after / tau)), 0.0)
 
+    # the activity after START moves VL, which the wake figures must not see
+    vl = settling(0.6, tau_vl) + np.where(times >= START, 0.02 * np.sin(times / 1e-7), 0.0)
+    discharge = i_pd + (300e-6 - i_pd) * np.exp(-np.clip(times - sleep, 0, None) / 0.5e-6)
     return {
         "time": times,
         "bias": settling(0.2, tau_bias),
         "vcm": settling(0.6, tau_vcm),
-        "vl": settling(0.6, tau_vl),
+        "vl": vl,
         "ready_v": np.where(times >= RELEASE + ready, VDD, 0.0),
         "pd_n_v": np.where(on, VDD, 0.0),
-        "i_vdda": np.where(on, -300e-6, -i_pd),
+        "start_v": np.where((times >= START) & (times < START + 250e-9), VDD, 0.0),
+        "i_vdda": np.where(times < RELEASE, -i_pd_before, np.where(on, -300e-6, -discharge)),
     }
 
 
@@ -43,12 +51,11 @@ def test_known_settling_times():
     assert figures["i_pd_ua"] == pytest.approx(0.4, rel=1e-6)
 
 
-@pytest.mark.parametrize("tau_bias, tau_vcm", [(1.0e-6, 0.3e-6), (0.3e-6, 1.0e-6)])
+@pytest.mark.parametrize("tau_bias, tau_vcm", [(0.7e-6, 0.3e-6), (0.3e-6, 0.7e-6)])
 def test_latest_time_wins_in_both_orders(tau_bias, tau_vcm):
     figures = wake_figures(make_record(tau_bias=tau_bias, tau_vcm=tau_vcm))
-    slow = max(1.0 * math.log(100), 1.0 * math.log(0.6 / 1e-4))
-    expected = slow if tau_vcm > tau_bias else max(1.0 * math.log(100), 0.3 * math.log(0.6 / 1e-4))
-    assert figures["t_ready_us"] == pytest.approx(max(expected, 3.0), abs=2e-3)
+    expected = max(tau_bias * 1e6 * math.log(100), tau_vcm * 1e6 * math.log(0.6 / 1e-4), 3.0)
+    assert figures["t_ready_us"] == pytest.approx(expected, abs=2e-3)
 
 
 def test_ringing_counts_until_it_stays_inside():
@@ -76,3 +83,29 @@ def test_unsettled_node_fails():
 def test_missing_record(tmp_path):
     with pytest.raises(RecordError):
         read_record(tmp_path / "wake.dat")
+
+
+def test_powered_down_current_is_read_after_activity():
+    # the current before the first release differs, so reading it would show
+    figures = wake_figures(make_record(i_pd=0.4e-6, i_pd_before=2e-6))
+    assert figures["i_pd_ua"] == pytest.approx(0.4, rel=1e-3)
+    figures = wake_figures(make_record(i_pd=0.8e-6, i_pd_before=0.1e-6))
+    assert figures["i_pd_ua"] == pytest.approx(0.8, rel=1e-3)
+
+
+def test_record_too_short_after_power_down_fails():
+    with pytest.raises(RecordError):
+        wake_figures(make_record(stop=SLEEP + 5e-6))
+
+
+def test_no_power_down_after_activity_fails():
+    with pytest.raises(RecordError):
+        wake_figures(make_record(sleep=STOP + 1e-6))
+
+
+def test_activity_too_soon_after_wake_fails():
+    record = make_record()
+    times = record["time"]
+    record["start_v"] = np.where((times >= 1.0e-6) & (times < 1.25e-6), VDD, 0.0)
+    with pytest.raises(RecordError):
+        wake_figures(record)
