@@ -11,6 +11,7 @@ BUILD   := build
 VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
 COSIM   := $(BUILD)/cosim/dacite_cosim.so
+CORE    := $(BUILD)/gds/dac_core.gds
 RTL     := rtl/dacite_ctrl.sv
 WRAPPER := rtl/dacite_cosim.v
 CTRL_TB := $(BUILD)/ctrl_tb/dacite_ctrl_tb
@@ -18,10 +19,10 @@ CTRL_TB := $(BUILD)/ctrl_tb/dacite_ctrl_tb
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all venv cosim test test-ctrl test-python lint convert crossings \
+.PHONY: all venv cosim layout test test-ctrl test-python lint convert crossings \
         mismatch count-sweep clean
 
-all: venv cosim
+all: venv cosim layout
 
 # ----------------------------------------------------------------------
 # Python packages
@@ -54,6 +55,15 @@ $(COSIM): $(RTL) $(WRAPPER)
 	cd $(BUILD)/cosim && ngspice vlnggen $(CURDIR)/$(WRAPPER) $(CURDIR)/$(RTL) > vlnggen.log 2>&1 \
 	  || { tail -30 vlnggen.log; exit 1; }
 	test -f $@
+
+# ----------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------
+
+layout: $(CORE)
+
+$(CORE): layout/core.py layout/ota.py layout/devices.py $(VENV)/installed
+	$(PYTHON) layout/core.py
 
 # ----------------------------------------------------------------------
 # Tests

@@ -12,7 +12,6 @@ loop: integrator loop phase margin in reset and integrate
 
 .param cx = 10f
 
-.include $ROOT/cells/core.sp
 .include $ROOT/cells/dacite.sp
 
 * ----------------------------------------------------------------------

@@ -6,7 +6,6 @@ ota: integrator amplifier DC gain with the core in reset
 * closed at DC and the gain v(out)/(v(inp) - v(inn)) at 1 Hz is the
 * amplifier's own, with every real load and bias in place.
 
-.include $ROOT/cells/core.sp
 .include $ROOT/cells/dacite.sp
 
 * ----------------------------------------------------------------------

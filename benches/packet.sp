@@ -9,7 +9,6 @@ dacite-ratio packet ratio at 10 fF with D = 2
 .param t_sleep = 1
 .param t_stop  = 90u
 
-.include $ROOT/cells/core.sp
 .include $ROOT/cells/dacite.sp
 .include $ROOT/benches/harness.sp
 .include $ROOT/benches/record.sp

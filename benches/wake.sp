@@ -15,7 +15,6 @@ dacite-ratio wake-up from power-down, and power-down after activity
 .param t_sleep = 16u
 .param t_stop  = 28u
 
-.include $ROOT/cells/core.sp
 .include $ROOT/cells/dacite.sp
 .include $ROOT/benches/harness.sp
 

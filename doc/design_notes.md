@@ -106,3 +106,62 @@ Each bench's run time at tt on one thread is given in the following table. The c
 | wake | 1 min | 21 s | 27 s |
 
 The whole `signoff run signoff/dacite.toml` took 14.7 minutes on eight cores, with three corners of every bench, five mismatch samples of packet and both planted faults. packet and convert are over their targets and listed in signoff/pending.
+
+### 3.5 Cheaper conversion decks
+
+The conversion decks took about 18 to 21 minutes each while eight shared the machine (DR-19). The clock is the one bench signal that loads nothing analog, yet it passed through a kit buffer, whose transistors the solver had to follow at every one of the 16 edges a microsecond. It now reaches the controller's bridge straight from its pulse source. The logic outputs still reach the macro through kit buffers, and CMP still reaches the controller through one, so nothing that the macro sees has changed. The configuration also selects the KLU solver for every deck; compnoise returns to the sparse solver, because ngspice's noise analysis refuses KLU.
+
+The table gives one convert run at tt (schematic, 20 fF, D = 2, 34.5 µs of simulated time) in each form. Each ran as a plain ngspice deck made from the same `signoff sim` deck, four at a time on a machine shared with other runs, so the times carry a few percent of scatter.
+
+| Form | Time points | Run time |
+|---|---|---|
+| Clock through a buffer, sparse solver (first cut) | 61119 | 131 s |
+| Clock through a buffer, KLU | 61119 | 118 s |
+| Clock straight to the bridge, sparse solver | 50818 | 101 s |
+| Clock straight to the bridge, KLU | 50818 | 91 s |
+
+Both forms end with n_fwd = n_rev = 20, and VL differs between the two solvers by 3 nV or less. A digital oscillator (d_osc) in place of the pulse source ran in 93 s with KLU, but ngspice printed 'XSPICE time is behind vtime' 141 times: the analog solver stepped back after the controller had already run to a clock edge, which d_cosim cannot undo. That form was dropped, and the conversion and wake post scripts now fail when the simulator log holds that message.
+
+A run without the twenty count bridges took 106 s, so the count bits cost nothing that shows. At tt on the schematic `signoff sim convert` now takes 1.6 to 1.7 minutes and `signoff sim packet` 3.0 minutes, against 4 and 8 minutes in the first cut.
+
+## 4. Layout
+
+### 4.1 Implant gaps between units
+
+Transistors placed 0.4 µm apart each drew their own nsdm or psdm 0.125 µm around the diffusion, which left 0.15 µm gaps against the 0.38 µm of nsdm.1 and psdm.1. One implant box is now drawn over each run of units between taps. Two n-wells 0.15 µm apart broke nwell.2a (1.27 µm) in the same way, so neighbouring wells and implants are drawn as one shape or kept the rule apart.
+
+### 4.2 Metal notches and pads
+
+The met3 pad of a via2 is 0.73 µm tall for the met3 area rule, and on the outermost OTA tracks it came within 0.3 µm of the met3 rails (m3.2); the rails now sit 1.0 µm beyond everything else. On a 0.30 µm met2 track a via1 pad and a via2 pad stood out of the track and left a 0.125 µm notch (m2.2); tracks are now 0.38 µm wide. The VL bus landed on a strap between via pads with the same notch, and the straps are filled out to the pads. A 4 µm grounded met3 plane merged into the array's outer shield made a notch beside wide metal (m3.3c), so that strip is 2.9 µm.
+
+### 4.3 Port labels
+
+The LVS of signoff refuses ports whose labels lie only in a child cell. Every port of dac_core is labelled in the top cell.
+
+### 4.4 A short through a tap's via pad
+
+LVS first reported VSS and VCM shorted: the VCM line crossed the met2 pad of a tap's via. The OTA moved 3 µm further from the array (13 µm in all).
+
+### 4.5 Phase margin lost to the drawn OTA
+
+The first drawn OTA cut the reset loop's phase margin at ss_cold from 64.6° to 59.8°. Removing the extracted capacitance of one node at a time located the loss: the fold nodes FL and FR were worth 3.1° and the mirror nodes 1.7°. A single w = 16 µm, l = 6 µm sink unit extracted 1.3 fF from its drain column to the substrate and 1.4 fF to its gate, half of it from the met1 over the 16 µm column. The met1 of the pair's, the sinks' and the cascode drains' columns now reaches only 0.6 µm into the column, and li1 carries their few microamperes, while the cascode sources keep full met1 to avoid degeneration. The FL and FR tracks are kept apart by TAIL or VSS tracks, which cut their mutual coupling from 11 fF to 1.1 fF. The OTA alone then gave 61.2° with the core's estimated loads. With the whole core extracted, the loop gives 62.5° at ss_cold, 69.4° at tt and 69.0° at ff_hot (`signoff sim loop`, extracted core, schematic strings and comparator).
+
+### 4.6 Top plates seen through capm
+
+Magic counts met4 over capm as coupling to the bottom plate, although capm screens it. Full met4 top plates gave 4.4 fF per unit between NF and ODRV. Each top plate is now reached through a two-via pad at its edge, which left 0.67 fF per unit.
+
+### 4.7 ODRV into VL through the row lines
+
+ODRV into VL was first 0.20 fF, over its 0.1 fF budget: each net's bottom plates fringed onto the other net's met2 row line, since Magic looks 8 µm to the side. Grounded met2 lines on both sides of the ODRV row line bring it to 0.
+
+### 4.8 Gate lines into NF and VL
+
+The first switch layout coupled G3 into NF by 59.7 aF and G4 into VL by 55.9 aF: the gate contact sat at the middle column, which was the drain, 0.255 µm from the diffusion. OUTS moved to the middle column, the gate contact was set back 1.5 µm, and grounded met1 now runs between the diffusion and the contacts and between the gate lines, under a grounded met2 cover to the cell's edge. The extraction then gives 14.1 aF from G3 and 14.8 aF from G3D into NF, and 14.4 aF from G4 and 16.2 aF from G4D into VL. An extraction with the gate lines cut at their contact pads gave the same coupling into NF and VL while G3's capacitance to VSS fell from 5.09 fF to 0.61 fF, so the wiring's share is below Magic's 0.01 aF step and the rest is the transistor's own gate-to-contact fringe. Each switch's dummy swings the other way and carries nearly the same fringe: the pairs differ by 0.67 aF (S3) and 1.83 aF (S4).
+
+### 4.9 Tool traps
+
+KLayout's DRC deck resolves a relative report path against the input layout's folder, so no report was written; scratch runs use an absolute path. A first Magic check of the unflattened cell reported no errors while there were some; it must flatten the cell and grow the check area, as signoff does.
+
+### 4.10 ODRV into NF inside the C_O units
+
+The coupling bench reads 352 aF between ODRV and NF against a 1 aF budget (`signoff sim coupling`, extracted core). With the C_O top-plate pads and straps removed from a scratch layout, the ODRV to NF coupling elsewhere was 0. The 352 aF is 2 × 119 aF that Magic adds between each C_O unit's capm edge and its own bottom-plate rim, and 2 × 57 aF from each unit's top-plate pad and strap crossing that rim. It is a fixed capacitance in parallel with C_O, and the packet bench measures C_O with it, in the same run, from the charge that an ODRV step moves into NF. The bench cannot tell a unit's own fringe from wiring, so the row stays missed and is listed in signoff/pending.
