@@ -19,7 +19,7 @@ CTRL_TB := $(BUILD)/ctrl_tb/dacite_ctrl_tb
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all venv cosim layout test test-ctrl test-python lint convert crossings \
+.PHONY: all venv cosim layout picture test test-ctrl test-python lint convert crossings \
         mismatch count-sweep clean
 
 all: venv cosim layout
@@ -61,6 +61,9 @@ $(COSIM): $(RTL) $(WRAPPER)
 # ----------------------------------------------------------------------
 
 layout: $(CORE)
+
+picture: $(CORE)
+	$(PYTHON) layout/picture.py
 
 $(CORE): layout/core.py layout/ota.py layout/devices.py $(VENV)/installed
 	$(PYTHON) layout/core.py

@@ -221,13 +221,8 @@ def switch_row(cell, names, x, y, strap_nets, setback=None):
     cursor = x
     for name in names:
         gate, drain, source, w, l, fingers = SWITCHES[name]
-        if setback is None:
-            drawn = devices.mosfet(cell, SWITCH_MODEL, w, l, fingers, cursor,
-                                   y, gate="bottom")
-        else:
-            drawn = devices.mosfet_setback(cell, SWITCH_MODEL, w, l, fingers,
-                                           cursor, y, gate="bottom",
-                                           setback=setback)
+        drawn = devices.mosfet(cell, SWITCH_MODEL, w, l, fingers, cursor, y,
+                               gate="bottom", setback=setback)
         devices_drawn[name] = drawn
         for column in drawn["source"]:
             columns.setdefault(source, []).append(column)

@@ -265,7 +265,7 @@ def _sd_column(cell, x0, x1, diff_bottom, diff_top, reach=None,
 
 
 def mosfet(cell, model, w, l, fingers=1, x=0.0, y=0.0, gate="top",
-           well=True, gate_top="met1", sd_reach=None):
+           well=True, gate_top="met1", sd_reach=None, setback=None):
     """A transistor of fingers gates, each w wide and l long, in a row.
 
     (x, y) is the lower left corner of the diffusion. Source and drain
@@ -309,16 +309,18 @@ def mosfet(cell, model, w, l, fingers=1, x=0.0, y=0.0, gate="top",
     for index in range(fingers):
         gx = x0 + end + index * pitch
         gates.append(db.Box(gx, y0, gx + length, y0 + width))
+    licon_gap = POLY_LICON_TO_DIFF if setback is None else nm(setback)
+    bar_gap = licon_gap - (POLY_LICON_TO_DIFF - GATE_CONTACT_GAP)
     bar_height = 2 * 80 + LICON + (POLY_LICON_TO_DIFF - GATE_CONTACT_GAP - 80)
     if gate == "top":
-        bar = db.Box(gates[0].left, y0 + width + GATE_CONTACT_GAP,
-                     gates[-1].right, y0 + width + GATE_CONTACT_GAP + bar_height)
-        licon_y = y0 + width + POLY_LICON_TO_DIFF
+        bar = db.Box(gates[0].left, y0 + width + bar_gap,
+                     gates[-1].right, y0 + width + bar_gap + bar_height)
+        licon_y = y0 + width + licon_gap
         far_cap = y0 - ENDCAP
     else:
-        bar = db.Box(gates[0].left, y0 - GATE_CONTACT_GAP - bar_height,
-                     gates[-1].right, y0 - GATE_CONTACT_GAP)
-        licon_y = y0 - POLY_LICON_TO_DIFF - LICON
+        bar = db.Box(gates[0].left, y0 - bar_gap - bar_height,
+                     gates[-1].right, y0 - bar_gap)
+        licon_y = y0 - licon_gap - LICON
         far_cap = y0 + width + ENDCAP
     if bar.width() < LICON + 100:
         bar = grow(bar, snap((LICON + 100 - bar.width() + GRID + 1) // 2), 0)
@@ -555,25 +557,3 @@ def poly_resistor(cell, w, length, segments=1, x=0.0, y=0.0, space=0.5):
     last = 0 if segments % 2 == 0 else 1
     return {"ends": [um_box(heads[0][0]), um_box(heads[-1][last])],
             "bbox": um_box(grow(outline, RES_MARGIN))}
-
-# ----------------------------------------------------------------------
-# Set-back gate contact
-# ----------------------------------------------------------------------
-
-
-def mosfet_setback(cell, model, w, l, fingers=1, x=0.0, y=0.0, gate="top",
-                   setback=1.5, **options):
-    """mosfet() with its gate contact row setback um beyond the diffusion.
-
-    The fingers run out as bare poly to the contact bar, which keeps the
-    bar's li1 and met1 away from the source and drain columns of a switch
-    whose drain must see little of its gate.
-    """
-    global GATE_CONTACT_GAP, POLY_LICON_TO_DIFF
-    saved = GATE_CONTACT_GAP, POLY_LICON_TO_DIFF
-    POLY_LICON_TO_DIFF = nm(setback)
-    GATE_CONTACT_GAP = POLY_LICON_TO_DIFF - (saved[1] - saved[0])
-    try:
-        return mosfet(cell, model, w, l, fingers, x, y, gate, **options)
-    finally:
-        GATE_CONTACT_GAP, POLY_LICON_TO_DIFF = saved
