@@ -38,23 +38,17 @@ XMFIP  FSEL_B FSEL VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.2
 * ----------------------------------------------------------------------
 * Reference select
 * ----------------------------------------------------------------------
-* The strobe kicks the preamp's REF gate. XRI and the hold capacitor hold
-* that charge off the string until it has returned, so the taps move by
-* a few microvolts. The hold settles in about 0.3 us after a mode change.
+* The selected tap drives the preamp's REF gate directly. Every VL step
+* kicks REF through the input pair, and REF must recover within the same
+* window: while S4 is open VL floats, and any later movement of REF or
+* TAIL moves charge onto VL. The threshold string's low Thevenin
+* resistance sets that recovery, so REF carries no hold capacitor.
 
-XMTRN  RSW RSEL   VTR VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTRP  RSW RSEL_B VTR VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTFN  RSW FSEL   VTF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMTFP  RSW FSEL_B VTF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTRN  REF RSEL   VTR VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTRP  REF RSEL_B VTR VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTFN  REF FSEL   VTF VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMTFP  REF FSEL_B VTF VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMREFD REF PDB    VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* isolation and hold, 120 kohm and 2 pF
-XRI1   RSW RI  VSS sky130_fd_pr__res_high_po w=0.35 l=66
-XRI2   RI  REF VSS sky130_fd_pr__res_high_po w=0.35 l=66
-XCREF1 REF VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XCREF2 REF VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XCREF3 REF VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XCREF4 REF VSS sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * ----------------------------------------------------------------------
 * Bias

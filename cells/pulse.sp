@@ -7,20 +7,50 @@
 * ----------------------------------------------------------------------
 * Power-down
 * ----------------------------------------------------------------------
-* Each string has one series PMOS at its top. With PD_N low both strings
-* discharge to VSS through their own resistors, so every tap rests at VSS.
-* PMOS lengths are 0.2 um or more because pfet_01v8 at l=0.15 leaks about
-* 0.2 uA per um at ff and 125 C.
+* Each string has its own series PMOS at the top. With PD_N low every
+* string discharges to VSS through its own resistors, so every tap rests
+* at VSS. PMOS lengths are 0.2 um or more because pfet_01v8 at l=0.15
+* leaks about 0.2 uA per um at ff and 125 C.
 
 * inverter, minimum size
 XMPDN  PDB  PD_N VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPDP  PDB  PD_N VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* reference top switch, 4 x 2 um for a 5 mV drop
+* V_CM top switch, 16 x 2 um for a 5 mV drop at 30 uA
+XMCT1  CTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT2  CTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT3  CTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT4  CTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT5  CTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT6  CTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT7  CTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT8  CTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT9  CTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT10 CTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT11 CTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT12 CTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT13 CTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT14 CTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT15 CTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCT16 CTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* threshold top switch, 16 x 2 um for a 5 mV drop at 27 uA
 XMRT1  RTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRT2  RTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRT3  RTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRT4  RTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRT5  RTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRT6  RTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRT7  RTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRT8  RTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRT9  RTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRT10 RTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRT11 RTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRT12 RTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRT13 RTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRT14 RTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRT15 RTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRT16 RTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pulse top switch, 10 x 2 um for a 14 mV drop
 XMPT1  PTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -35,27 +65,45 @@ XMPT9  PTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58
 XMPT10 PTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------
-* Reference string
+* V_CM string
 * ----------------------------------------------------------------------
-* VCM = (2B + r)/(6B + 3r) is one third for any B, apart from the switch
-* drop, so the long units B (l=91) only need to match each other. The
-* short units r (l=2) set the threshold spacing of VDD/180, which needs B
-* near 29.5 r. The string draws about 7 uA.
+* Three equal units put V_CM at one third of VDD, less a third of the
+* switch drop, which matches the threshold string's own. V_CM feeds only
+* the OTA's input gate. Each integrated edge kicks it through the input
+* pair, and the string must return it within a few microvolts before the
+* next window opens: 30 uA give 13 kohm at the tap, and with 1 pF of
+* filter and the pair's gate the kick decays with about 25 ns.
 
-XRB1   RTOP RB1  VSS  sky130_fd_pr__res_high_po w=0.69 l=91
-XRB2   RB1  RB2  VSS  sky130_fd_pr__res_high_po w=0.69 l=91
-XRB3   RB2  RB3  VSS  sky130_fd_pr__res_high_po w=0.69 l=91
-XRB4   RB3  RB4  VSS  sky130_fd_pr__res_high_po w=0.69 l=91
-XRR1   RB4  VTR  VSS  sky130_fd_pr__res_high_po w=0.69 l=2
-XRR2   VTR  VCM  VSS  sky130_fd_pr__res_high_po w=0.69 l=2
-XRR3   VCM  VTF  VSS  sky130_fd_pr__res_high_po w=0.69 l=2
-XRB5   VTF  RB5  VSS  sky130_fd_pr__res_high_po w=0.69 l=91
-XRB6   RB5  VSS  VSS  sky130_fd_pr__res_high_po w=0.69 l=91
+XRC1   CTOP RC1  VSS  sky130_fd_pr__res_high_po w=0.69 l=41
+XRC2   RC1  VCM  VSS  sky130_fd_pr__res_high_po w=0.69 l=41
+XRC3   VCM  VSS  VSS  sky130_fd_pr__res_high_po w=0.69 l=41
 
-* filter, 700 fF a tap for R*C near 0.12 us
-XCTR   VTR  VSS  sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
-XCCM   VCM  VSS  sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
-XCTF   VTF  VSS  sky130_fd_pr__cap_mim_m3_1 w=18.56 l=18.56
+* filter, 2 x 500 fF
+XCCM1  VCM  VSS  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCCM2  VCM  VSS  sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* ----------------------------------------------------------------------
+* Threshold string
+* ----------------------------------------------------------------------
+* V_TF and V_TR come from this string alone, so the comparator never
+* loads V_CM. The taps are 59/180 and 61/180 of VDD. The long units B
+* only need to match each other, and the short units r set the spacing of
+* VDD/180 each, which needs B near 29.5 r (l=94.8 against l=2 at the same
+* width). The taps carry no filter: the preamp's REF gate sits on the
+* selected tap, and each VL step kicks it through the input pair. At
+* 15 kohm and about 0.8 pF the kick decays with 12 ns, well inside the
+* window, so REF is still when VL floats. The string draws about 26 uA.
+
+XRB1   RTOP RB1  VSS  sky130_fd_pr__res_high_po w=2.76 l=94.8
+XRB2   RB1  RB2  VSS  sky130_fd_pr__res_high_po w=2.76 l=94.8
+XRB3   RB2  RB3  VSS  sky130_fd_pr__res_high_po w=2.76 l=94.8
+XRB4   RB3  RB4  VSS  sky130_fd_pr__res_high_po w=2.76 l=94.8
+XRR1   RB4  VTR  VSS  sky130_fd_pr__res_high_po w=2.76 l=2
+XRR2   VTR  RMID VSS  sky130_fd_pr__res_high_po w=2.76 l=2
+XRR3   RMID VTF  VSS  sky130_fd_pr__res_high_po w=2.76 l=2
+XRB5   VTF  RB5  VSS  sky130_fd_pr__res_high_po w=2.76 l=94.8
+XRB6   RB5  VSS  VSS  sky130_fd_pr__res_high_po w=2.76 l=94.8
+
 
 * ----------------------------------------------------------------------
 * Pulse string

@@ -11,6 +11,9 @@ from .cycles import find_windows, held_edges, measured_capacitance, vl_steps
 from .ratio import count_errors, harmonic_mean, ratio_from_counts
 from .waves import RecordError, read_record, value_at
 
+# a C_X step counts as steady when this many sensor windows come before it
+STEADY_AFTER = 3
+
 COLUMNS = ("vl", "vcm", "odrv", "xdrv_v", "s1_v", "s2_v", "s3_v", "s4_v",
            "step_v", "rev_v", "done_v", "err_v", "n_fwd", "n_rev", "q_out",
            "e_vdda", "c_x", "d_set")
@@ -35,6 +38,30 @@ def constant(record, name):
     return float(values[0])
 
 
+def memory_growth(windows, reverse):
+    """Growth of the first C_X step after a C_O coupling over the steady step."""
+    first, steady = [], []
+    sensor_run = 0
+    for previous, window in zip(windows, windows[1:]):
+        usable = (window.reverse == reverse and previous.reverse == reverse
+                  and not window.after_reset and "probe" not in (window.kind, previous.kind))
+        if not usable:
+            sensor_run = 0
+            continue
+        sensor_run = sensor_run + 1 if previous.kind == "x" else 0
+        if window.kind != "x":
+            continue
+        step = window.vl_end - previous.vl_end
+        if previous.kind == "o":
+            first.append(step)
+        elif sensor_run >= STEADY_AFTER:
+            steady.append(step)
+    mode = "reverse" if reverse else "forward"
+    if not first or not steady:
+        raise RecordError(f"{mode} mode has {len(first)} C_X steps after C_O and {len(steady)} steady ones")
+    return float(np.mean(first)) / float(np.mean(steady)) - 1
+
+
 def packet_figures(record):
     """Packet ratio of each mode, their harmonic mean and its error."""
     c_x = constant(record, "c_x")
@@ -57,6 +84,8 @@ def packet_figures(record):
     mean = harmonic_mean(estimates["fwd"], estimates["rev"])
     error_fwd = estimates["fwd"] / ideal - 1
     error_rev = estimates["rev"] / ideal - 1
+    growth_fwd = memory_growth(windows, False)
+    growth_rev = memory_growth(windows, True)
     vcm_moves = [abs(value_at(record, "vcm", window.stop) - value_at(record, "vcm", window.start))
                  for window in windows if window.kind != "probe"]
     return {
@@ -64,6 +93,9 @@ def packet_figures(record):
         "err_fwd_pct": error_fwd * 100,
         "err_rev_pct": error_rev * 100,
         "residue_pct": (error_rev - error_fwd) / 2 * 100,
+        "memory_fwd_pct": growth_fwd * 100,
+        "memory_rev_pct": growth_rev * 100,
+        "memory_pct": max(abs(growth_fwd), abs(growth_rev)) * 100,
         "vcm_move_uv": max(vcm_moves) * 1e6,
         "c_o_ff": c_o * 1e15,
         "ratio_ideal": ideal,

@@ -21,14 +21,17 @@ def cycle_slots(kind, reverse):
 
 def make_record(c_x=10e-15, c_o=200e-15, gain_fwd=1.0, gain_rev=1.0,
                 residue=0.0, pattern=None, vcm_moves=None, power=0.7e-3,
+                growth_fwd=0.0, growth_rev=0.0,
                 n_fwd=40, n_rev=40, d_set=2, done=True, err=False, step=1e-9):
     """A two-mode record on a uniform grid.
 
     gain_fwd and gain_rev scale the C_X packet of each mode, so each mode's
     packet ratio is (c_x/c_o)*gain. residue is a VL step added to every
     coupling. vcm_moves maps a coupling's index to a V_CM shift across it.
+    growth_fwd and growth_rev scale the first C_X packet after each C_O
+    coupling of a mode.
     """
-    pattern = pattern or ["probe", "o", "x", "x", "x", "o", "x", "x"]
+    pattern = pattern or ["probe", "o", "x", "x", "x", "x", "x", "o", "x", "x"]
     vcm_moves = vcm_moves or {}
     cycles = []
     for reverse in (False, True):
@@ -46,7 +49,7 @@ def make_record(c_x=10e-15, c_o=200e-15, gain_fwd=1.0, gain_rev=1.0,
     columns["odrv"][:] = V_LO
     columns["xdrv_v"][:] = V_LO
 
-    vl, charge, coupling = 0.6, 0.0, 0
+    vl, charge, coupling, previous = 0.6, 0.0, 0, None
     for index, (kind, reverse) in enumerate(cycles):
         base = index * 8
         in_cycle = (slot_of >= base) & (slot_of < base + 8)
@@ -56,6 +59,7 @@ def make_record(c_x=10e-15, c_o=200e-15, gain_fwd=1.0, gain_rev=1.0,
             columns["s4_v"][in_cycle] = VDD
             vl = 0.6
             columns["vl"][in_cycle] = vl
+            previous = None
             continue
 
         s4, integrated = cycle_slots(kind, reverse)
@@ -77,6 +81,8 @@ def make_record(c_x=10e-15, c_o=200e-15, gain_fwd=1.0, gain_rev=1.0,
             delta = residue
         else:
             capacitance = c_x * (gain_rev if reverse else gain_fwd) if kind == "x" else c_o
+            if kind == "x" and previous == "o":
+                capacitance *= 1 + (growth_rev if reverse else growth_fwd)
             rising = integrated == 2
             delta = (-1 if rising else 1) * capacitance * (V_HI - V_LO) / C_INT + residue
         columns["vl"][in_cycle] = vl
@@ -103,6 +109,7 @@ def make_record(c_x=10e-15, c_o=200e-15, gain_fwd=1.0, gain_rev=1.0,
                 (times[moving] - start) / 50e-9, 1.0)
             columns["vcm"][times >= (base + 8) * HALF] = 0.6
         coupling += 1
+        previous = kind
 
     columns["vl"][slot_of >= (len(cycles) - 1) * 8] = 0.6
     columns["done_v"][-1:] = VDD * done
@@ -121,3 +128,115 @@ def write_record(record, path):
     with open(path, "w") as stream:
         stream.write(" ".join(names) + "\n")
         np.savetxt(stream, table, fmt="%.10e")
+
+
+# ----------------------------------------------------------------------
+# Settle bench records
+# ----------------------------------------------------------------------
+
+SETTLE_START = 0.5e-6
+SETTLE_CYCLE = 500e-9
+SETTLE_CYCLES = ([("x", False)] * 3 + [("o", False)] + [("x", False)] * 5
+                 + [("held", False), ("hold", False), ("reset", True)]
+                 + [("x", True)] * 3 + [("o", True)] + [("x", True)] * 5
+                 + [("held", True), ("hold", True), ("reset", True)])
+
+
+def settle_window(kind, reverse):
+    """(rising, window start, window stop) of a cycle, in ns from its start."""
+    rising = (kind == "x") != reverse
+    return (rising, 62.5, 250.0) if rising else (rising, 250.0, 437.5)
+
+
+def make_settle_record(residue_window=2e-18, residue_gap=1e-18, packet=40e-15,
+                       shares=None, lost=None, settling=None, vcm_shift=None,
+                       drift=0.0, c_x=0.0, c_int=2e-12, step=0.5e-9):
+    """A settle bench record with known figures.
+
+    shares, lost, settling and vcm_shift map a C_O edge ('rise' or 'fall')
+    to the memory shares of the next four windows, the share lost while S3
+    is closed, the share still missing at the nominal S4 opening of the
+    held-open window, and V_CM's shift at the next window's start.
+    """
+    shares = shares or {}
+    lost = lost or {}
+    settling = settling or {}
+    vcm_shift = vcm_shift or {}
+    end = SETTLE_START + len(SETTLE_CYCLES) * SETTLE_CYCLE
+    times = np.arange(0, end + step / 2, step)
+    pins = {name: np.zeros(times.shape) for name in ("s1", "s2", "s3", "s4", "step", "rev")}
+    pins["s3"][times < SETTLE_START] = VDD
+    pins["s4"][times < SETTLE_START] = VDD
+
+    def high(name, first, last):
+        pins[name][(times >= first) & (times < last)] = VDD
+
+    # switch pins and the charge events of each window and gap
+    events = []      # (time, charge step), each ramped over 2 ns
+    drifts = []
+    resets = []
+    vcm = np.full(times.shape, 0.6)
+    windows = []
+    for index, (kind, reverse) in enumerate(SETTLE_CYCLES):
+        base = SETTLE_START + index * SETTLE_CYCLE
+        if reverse:
+            high("rev", base, base + SETTLE_CYCLE)
+        if kind == "reset":
+            high("s3", base, base + SETTLE_CYCLE)
+            high("s4", base, base + SETTLE_CYCLE)
+            resets.append(base)
+            continue
+        if kind == "hold":
+            high("s2", base, base + SETTLE_CYCLE)
+            high("s4", base, base + SETTLE_CYCLE)
+            if reverse:
+                high("step", base, base + SETTLE_CYCLE)
+            continue
+        high("s1" if kind == "x" else "s2", base, base + SETTLE_CYCLE)
+        rising, first, last = settle_window("x" if kind == "x" else "o", reverse)
+        start, stop = base + first * 1e-9, base + last * 1e-9
+        high("step", base + 125e-9, base + (500e-9 if kind == "held" and rising else 312.5e-9))
+        if kind == "held":
+            high("s4", start, base + SETTLE_CYCLE)
+            high("s3", base, start)
+        else:
+            high("s4", start, stop)
+            high("s3", base, start)
+            high("s3", stop, base + SETTLE_CYCLE)
+        windows.append((kind, rising, start, stop))
+
+    for position, (kind, rising, start, stop) in enumerate(windows):
+        edge = "rise" if rising else "fall"
+        signed = -packet if rising else packet
+        if kind == "x":
+            events += [(start + 5e-9, residue_window), (stop + 5e-9, residue_gap)]
+        elif kind == "o":
+            events += [(start + 5e-9, signed + residue_window),
+                       (stop + 5e-9, residue_gap + lost.get(edge, 0.0) * signed)]
+            for number, share in enumerate(shares.get(edge, ()), start=1):
+                later_start = windows[position + number][2]
+                events.append((later_start + 10e-9, share * signed))
+            next_start = windows[position + 1][2]
+            vcm[(times >= stop) & (times < next_start + 10e-9)] += vcm_shift.get(edge, 0.0)
+        else:
+            missing = settling.get(edge, 0.0)
+            events += [(start + 5e-9, signed * (1 - missing)),
+                       (start + 187.5e-9 + 20e-9, signed * missing)]
+            drifts.append(start)
+
+    charge = np.zeros(times.shape)
+    for time, amount in events:
+        charge += amount * np.clip((times - time) / 2e-9, 0.0, 1.0)
+    for start in drifts:
+        held = times >= start
+        stop = min(time for time in resets if time > start)
+        charge += drift * (np.clip(times, start, stop) - start) * held
+    for time in resets:
+        after = times >= time
+        charge[after] -= charge[np.searchsorted(times, time)]
+
+    record = {"time": times, "vl": 0.6 + charge / c_int, "nf": np.full(times.shape, 0.6),
+              "vcm": vcm, **pins}
+    record["c_int_v"] = np.full(times.shape, c_int)
+    record["c_x"] = np.full(times.shape, c_x)
+    return record

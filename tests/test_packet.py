@@ -146,3 +146,31 @@ def test_unfinished_conversion_fails(tmp_path, done, err):
     write_record(make_record(done=done, err=err), tmp_path / "wave.dat")
     with pytest.raises(RecordError):
         load(tmp_path)
+
+
+# ----------------------------------------------------------------------
+# Memory
+# ----------------------------------------------------------------------
+
+def test_no_memory_on_exact_packets():
+    figures = packet_figures(make_record())
+    assert abs(figures["memory_pct"]) < 1e-6
+
+
+@pytest.mark.parametrize("forward, reverse", [(0.04, 0.09), (0.09, 0.04)])
+def test_memory_growth_of_each_mode_in_both_orders(forward, reverse):
+    figures = packet_figures(make_record(growth_fwd=forward, growth_rev=reverse))
+    assert figures["memory_fwd_pct"] == pytest.approx(forward * 100, rel=1e-3)
+    assert figures["memory_rev_pct"] == pytest.approx(reverse * 100, rel=1e-3)
+    assert figures["memory_pct"] == pytest.approx(9.0, rel=1e-3)
+
+
+def test_memory_shrinking_step_keeps_its_sign():
+    figures = packet_figures(make_record(growth_fwd=-0.02))
+    assert figures["memory_fwd_pct"] == pytest.approx(-2.0, rel=1e-3)
+    assert figures["memory_pct"] == pytest.approx(2.0, rel=1e-3)
+
+
+def test_memory_needs_steady_steps():
+    with pytest.raises(RecordError):
+        packet_figures(make_record(pattern=["probe", "o", "x", "x", "o", "x"]))

@@ -9,8 +9,9 @@ The macro is hand-written SPICE on the sky130A PDK, with a SystemVerilog control
 The analog macro holds five blocks and a capacitor array, and the controller drives it through kit buffers.
 
 ```
- reference string   VDD - R - V_TR - r - V_CM - r - V_TF - R - VSS   (filtered, gates only)
- pulse string       VDD - R - V_HI - R - V_LO - R - VSS             (no added decoupling)
+ V_CM string        VDD - R - V_CM - R - VSS                         (filtered, OTA gate only)
+ threshold string   VDD - R - V_TR - r - r - V_TF - R - VSS          (comparator only)
+ pulse string       VDD - R - V_HI - R - V_LO - R - VSS              (no added decoupling)
 
  VP = STEP ? V_HI : V_LO
 

@@ -28,7 +28,7 @@ With PD_N low, pfet_01v8 at L = 0.15 µm leaks about 0.2 µA per µm of width at
 
 ### 2.2 Comparator kickback onto the reference string
 
-The latch's common-mode kick of 3 mV to 6 mV on the preamp outputs reached the reference gate through the input pair, and moved V_TF and V_TR by 28 µV to 52 µV at the decision and by 11 µV (tt) to 17 µV (ff_hot) at S4 opening. A 120 kΩ res_high_po and a 2 pF hold now sit between the selected tap and the preamp's reference gate, and the string moves by 4.2 µV or less (plain ngspice transient of dac_cmp with dac_pulse at tt, ss_cold and ff_hot).
+The latch's common-mode kick of 3 mV to 6 mV on the preamp outputs reached the reference gate through the input pair, and moved V_TF and V_TR by 28 µV to 52 µV at the decision and by 11 µV (tt) to 17 µV (ff_hot) at S4 opening. A 120 kΩ res_high_po and a 2 pF hold now sit between the selected tap and the preamp's reference gate, and the string moves by 4.2 µV or less (plain ngspice transient of dac_cmp with dac_pulse at tt, ss_cold and ff_hot). The hold was removed again once the thresholds had a string of their own (2.13).
 
 ### 2.3 Comparator trials that were dropped
 
@@ -65,6 +65,18 @@ With the start-up device disconnected (the planted fault bias_no_startup), the b
 ### 2.11 OTA gain at the fast, hot, low-supply crossing
 
 At ff, 125 C and 1.62 V the OTA's gain is 67.8 dB (a scratch run of the ota deck outside CI), which meets the specification's 66 dB but not the 72 dB design target. The NMOS cascode there keeps only 0.20 V between OUT (0.54 V) and its fold node.
+
+### 2.12 V_CM on a string of its own
+
+In the first cut one string fed V_CM, V_TF and V_TR, and the comparator's hold bled each VL step back into V_CM (about 305 µV across a C_O window). V_CM now has a string of its own, three equal res_high_po units of 20 kΩ (30 µA, 13 kΩ at the tap) with 1 pF of filter, which feeds only the OTA's input gate. V_TF and V_TR come from a separate threshold string. The settle bench puts V_CM within 0.13 µV (tt), 0.10 µV (ss_cold) and 0.65 µV (ff_hot, reltol 1e-7 run) of its steady value when the window after a C_O coupling opens (schematic, `signoff sim settle CORNER`). After a wake V_CM is within 0.1 mV after 0.98 µs (tt), 1.36 µs (ss_cold) and 0.71 µs (ff_hot), against 4.42 µs at ss_cold before (schematic, `signoff sim wake CORNER`). The three strings draw about 107 µA at tt, against the 100 µA planned for the pulse driver, and the macro's supply current in reset rose from 235 µA to 285 µA (`signoff sim ota tt`).
+
+### 2.13 Charge moved onto VL by the comparator's reference
+
+With V_CM on its own string, a scratch run of the settle sequence at tt still lost 137 aC (0.35 % of the C_O packet) while S3 was closed after a C_O coupling, most of it in the first two gaps, and the first C_X step after it grew by about 4 % as VL read it. Each VL step kicked the preamp's REF gate through the input pair by 1.2 mV, and the 2 pF hold behind 120 kΩ let REF recover over about 0.5 µs. While S4 is open VL floats, and the preamp's TAIL, which follows REF, moved charge onto VL through the input pair's gate capacitance. The hold and its resistor are removed. REF now sits on the selected tap of the threshold string, which draws 26 µA (15 kΩ at a tap) and has no tap filter, so the kick decays within about 12 ns. The share lost while S3 is closed fell to 0.001 % to 0.004 % at tt and ss_cold, and the comparator's noise estimate is 109 µV (tt), 87 µV (ss_cold) and 152 µV (ff_hot) (schematic, `signoff sim compnoise CORNER`). A 700 fF filter on each threshold tap left 5 aC in the first gap, so the taps carry none.
+
+### 2.14 Memory and residue at ff_hot
+
+At ff_hot, in the reltol 1e-7 run of the settle bench, 0.024 % of a falling-edge C_O packet lands in the next window and the residue with C_X removed is 5.7 aC, over the 0.01 % and 5 aC targets. The held-open window drifts by 32 pA at ff_hot against 2 pA at tt, which points at leakage through S3 with VL away from NF. The comparator's strobe also falls at the same clock edge at which S4 opens, so the latch's reset kick on VL races S4. Neither cause has been isolated by a run of its own, and both rows stay pending.
 
 ## 3. Simulation
 
@@ -106,3 +118,11 @@ Each bench's run time at tt on one thread is given in the following table. The c
 | wake | 1 min | 21 s | 27 s |
 
 The whole `signoff run signoff/dacite.toml` took 14.7 minutes on eight cores, with three corners of every bench, five mismatch samples of packet and both planted faults. packet and convert are over their targets and listed in signoff/pending.
+
+### 3.5 The error common to both modes is the simulator's
+
+With the new strings and comparator, packet at tt and reltol 1e-4 gave err_fwd_pct = −0.133 and err_rev_pct = −0.098, an error of −0.116 % common to both modes. The same netlist at reltol 1e-5 gave −0.091 and +0.051, and a ratio error of 0.020 % (schematic, `signoff sim packet tt --samples 0` with the [spice] options of each). The settle sequence at reltol 1e-6 agrees with the second run: a residue of 1.6 aC to 1.8 aC per coupling, which gives about ∓0.08 % in the two modes, and no C_O packet differs from the C_O measured on held edges by more than 0.01 %. The common error is therefore the conversion deck's numerical error at reltol 1e-4, which VL read against ground carries into every step. The conversion decks stay at reltol 1e-4 for their run time, which is listed in signoff/pending. The same tolerance moved the first cut's packet figure by 0.063 % (3.3).
+
+### 3.6 Settle bench tolerances
+
+The settle deck sets `.options reltol=1e-6 vntol=1e-8`, which comes after the `.option reltol=1e-4` that signoff writes from [spice], and runs everything again with `option reltol=1e-7 vntol=1e-9`. The later line is the one that counts: in a small test deck with both lines the transient took 1898 time points, as with reltol 1e-6 alone, against 393 with reltol 1e-4 alone, and the option listing after the settle deck's first transient showed reltol = 1e-06. Note that ngspice's `$reltol` variable still shows the first value, 1e-4, so it cannot serve as the check. The figures of the two tolerances differ by 0.14 µV at tt and 0.04 µV at ss_cold, but by 3.2 µV at ff_hot, where the reltol 1e-6 run is not converged. trtol=1, abstol=1e-15 and gear integration did not bring the ff_hot runs together in scratch runs. The first sensor window after a reset is left out of the residue, because at ff_hot it differs from the later ones by about 10 aC. The deck takes 280 s (tt), 255 s (ss_cold) and 335 s (ff_hot) with three runs sharing the machine.
