@@ -9,7 +9,7 @@ import numpy as np
 
 from .cycles import find_windows, held_edges, measured_capacitance, vl_steps
 from .ratio import count_errors, harmonic_mean, ratio_from_counts
-from .waves import RecordError, check_run_log, read_record, value_at
+from .waves import RecordError, check_run_log, constant, read_record, value_at
 
 # a C_X step counts as steady when this many sensor windows come before it
 STEADY_AFTER = 3
@@ -30,13 +30,6 @@ def load(directory=None):
     if record["done_v"][-1] < high:
         raise RecordError("the conversion did not reach done within the record")
     return record
-
-
-def constant(record, name):
-    values = record[name]
-    if np.ptp(values) > 1e-9 * max(1.0, abs(values[0])):
-        raise RecordError(f"column {name} is not constant")
-    return float(values[0])
 
 
 def memory_growth(windows, reverse):

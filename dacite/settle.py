@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .cycles import logic, runs
-from .waves import RecordError, read_record, value_at
+from .waves import RecordError, constant, read_record, run_post, value_at
 
 COLUMNS = ("vl", "nf", "vcm", "s1", "s2", "s3", "s4", "step", "rev", "c_int_v", "c_x")
 RECORDS = (("", "settle_coarse.dat"), ("fine_", "settle_fine.dat"))
@@ -50,13 +50,6 @@ class Window:
     @property
     def q_close_time(self):
         return self.stop - SAMPLE_GUARD
-
-
-def constant(record, name):
-    values = record[name]
-    if np.ptp(values) > 1e-9 * max(1e-30, abs(values[0])):
-        raise RecordError(f"column {name} is not constant")
-    return float(values[0])
 
 
 def find_windows(record):
@@ -220,19 +213,16 @@ def load(directory=None):
     return [read_record(directory / name, required=COLUMNS) for _, name in RECORDS]
 
 
-def main():
-    try:
-        figures = all_figures(load())
-    except (RecordError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+def tolerance_problem(figures):
+    """Why the run must fail after printing, or None."""
     if figures["tolerance_uv"] > TOLERANCE_LIMIT * 1e6:
-        print(f"error: figures differ by {figures['tolerance_uv']:.3g} uV between the two "
-              f"tolerances, more than {TOLERANCE_LIMIT * 1e6:g} uV", file=sys.stderr)
-        return 1
-    return 0
+        return (f"figures differ by {figures['tolerance_uv']:.3g} uV between the two "
+                f"tolerances, more than {TOLERANCE_LIMIT * 1e6:g} uV")
+    return None
+
+
+def main():
+    return run_post(load, all_figures, tolerance_problem)
 
 
 if __name__ == "__main__":

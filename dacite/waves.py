@@ -79,6 +79,14 @@ def read_record(path, required=(), min_rows=10):
     return record
 
 
+def constant(record, name):
+    """The value of a column that must be the same in every row."""
+    values = record[name]
+    if np.ptp(values) > 1e-9 * float(np.max(np.abs(values))):
+        raise RecordError(f"column {name} is not constant")
+    return float(values[0])
+
+
 def value_at(record, name, time):
     """Linear interpolation of one column at one time inside the record."""
     times = record["time"]
@@ -87,8 +95,12 @@ def value_at(record, name, time):
     return float(np.interp(time, times, record[name]))
 
 
-def run_post(load, compute):
-    """A bench's post script: print each figure, or fail on a bad record."""
+def run_post(load, compute, check=None):
+    """A bench's post script: print each figure, or fail on a bad record.
+
+    check, given the printed figures, names a reason to fail the run after
+    all, or returns None.
+    """
     try:
         figures = compute(load())
     except (RecordError, ValueError) as error:
@@ -96,4 +108,8 @@ def run_post(load, compute):
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    problem = check(figures) if check else None
+    if problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 1
     return 0
