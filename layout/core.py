@@ -186,6 +186,14 @@ def capacitor_array(cell):
 # instances; each dummy is drawn next to the main switch on the side of
 # its charge net. S3 and S4 put OUTS on their middle column, under which
 # the gate contact sits, to keep it away from NF and VL.
+#
+# The dummies of S3 and S4 must see exactly the gate coupling of their
+# main switches, and Magic adds fringe from every edge to whatever lies
+# within 8 um of it. Each gate of the row therefore sees NF or VL only
+# through its own contact columns: grounded li1 under the met1 bar hides
+# the gate contacts, a grounded li1 plate and met2 strap over the row hide
+# the straps, and the poly bar of every switch overhangs its outer gates
+# as far as the dummy's single-contact bar does.
 
 SWITCH_MODEL = "nfet_01v8_lvt"
 
@@ -205,16 +213,19 @@ SWITCHES = {
 
 DEVICE_GAP   = 0.60
 GATE_SETBACK = 1.50     # S3 and S4 gate contacts below their diffusion
+BAR_OVERHANG = 0.06     # a 0.27 um contact bar past a 0.15 um gate
 STRAP_PITCH  = 0.60
 STRAP_WIDTH  = 0.30
+LI_SPACE     = 0.175    # li1 to li1 (li.3 asks 0.17)
 
 
-def switch_row(cell, names, x, y, strap_nets, setback=None):
+def switch_row(cell, names, x, y, strap_nets, setback=None, overhang=None):
     """A row of switches on one diffusion baseline with met2 straps above.
 
     strap_nets lists the nets from the lowest strap up; nets sharing a
-    level are given as a tuple. Returns the straps by net, the gate pads by
-    gate net and the row's outline.
+    level are given as a tuple, and None leaves a level free. Returns the
+    straps by net, the gate pads by gate net, the drawn devices by name and
+    the row's outline.
     """
     devices_drawn = {}
     columns = {}
@@ -222,7 +233,8 @@ def switch_row(cell, names, x, y, strap_nets, setback=None):
     for name in names:
         gate, drain, source, w, l, fingers = SWITCHES[name]
         drawn = devices.mosfet(cell, SWITCH_MODEL, w, l, fingers, cursor, y,
-                               gate="bottom", setback=setback)
+                               gate="bottom", setback=setback,
+                               overhang=overhang)
         devices_drawn[name] = drawn
         for column in drawn["source"]:
             columns.setdefault(source, []).append(column)
@@ -248,6 +260,8 @@ def switch_row(cell, names, x, y, strap_nets, setback=None):
     top = max(column.top for group in columns.values() for column in group)
     for level, nets in enumerate(strap_nets):
         strap_y = top + 0.45 + level * STRAP_PITCH
+        if nets is None:
+            continue
         for net in (nets if isinstance(nets, tuple) else (nets,)):
             for column in columns[net]:
                 devices.rect(cell, "met1", column.left, column.top,
@@ -261,7 +275,7 @@ def switch_row(cell, names, x, y, strap_nets, setback=None):
     gates = {SWITCHES[name][0]: drawn["gate"]
              for name, drawn in devices_drawn.items()}
     return {"straps": straps, "gates": gates, "bbox": outline,
-            "diff": diff}
+            "diff": diff, "devices": devices_drawn}
 
 
 def tap_column(cell, x, bottom, top):
@@ -331,12 +345,13 @@ def loop_block(cell, x, y):
 
     y is the lower edge, where the gate lines and OUTS end. Returns the
     pins as (metal, DBox) by net, the NF and VL straps above the row, the
-    taps' met3, the grounded bar under the row and the outline.
+    points where NF and VL land on them, the taps' met3, the grounded bar
+    under the row and the outline.
     """
     names = ("S4D", "S4", "S3", "S3D")
     row_y = y + 3.0
-    row = switch_row(cell, names, x + 1.6, row_y, ["OUTS", ("NF", "VL")],
-                     setback=GATE_SETBACK)
+    row = switch_row(cell, names, x + 1.6, row_y, [None, ("NF", "VL"), "OUTS"],
+                     setback=GATE_SETBACK, overhang=BAR_OVERHANG)
     pins = {}
     for name in names:
         gate = SWITCHES[name][0]
@@ -362,9 +377,39 @@ def loop_block(cell, x, y):
     shield = devices.rect(cell, "met1", left_tap, shield_bottom,
                           right_tap + 0.29, diff.bottom - 0.45)
 
-    outline = row["bbox"] + db.DBox(x, y, right_tap + 0.6, y + 1)
+    # grounded li1 under the bar, and a grounded li1 plate over the row up
+    # past the OUTS strap, both joined to the taps' li1
+    devices.rect(cell, "li1", shield.left, shield.bottom + 0.05, shield.right,
+                 shield.top - 0.05)
+    columns = [column for drawn in row["devices"].values()
+               for column in drawn["source"] + drawn["drain"]]
+    plate = devices.rect(cell, "li1", shield.left,
+                         max(column.top for column in columns) + LI_SPACE,
+                         shield.right, outs.top + 0.4)
+    for tap_x in (left_tap, right_tap):
+        devices.rect(cell, "li1", tap_x, shield.bottom, tap_x + 0.29,
+                     plate.top)
+
+    # grounded met2 strap on the free level below NF and VL, from the left
+    # tap's via stack to short of the OUTS line
+    level = row["straps"]["VL"].center().y - STRAP_PITCH
+    stack = taps[0]
+    devices.rect(cell, "met2", stack.left, stack.bottom, stack.right,
+                 level + STRAP_WIDTH / 2)
+    devices.rect(cell, "met2", stack.left, level - STRAP_WIDTH / 2,
+                 right - 0.3, level + STRAP_WIDTH / 2)
+
+    # NF and VL land in the gaps between each switch and its dummy
+    drawn = row["devices"]
+    drops = {}
+    for net, first, second in (("VL", "S4D", "S4"), ("NF", "S3", "S3D")):
+        middle = (drawn[first]["diff"].right + drawn[second]["diff"].left) / 2
+        drops[net] = db.DPoint(on_grid(middle),
+                               row["straps"][net].center().y)
+
+    outline = row["bbox"] + plate + db.DBox(x, y, right_tap + 0.6, y + 1)
     return {"pins": pins, "nf": row["straps"]["NF"], "vl": row["straps"]["VL"],
-            "taps": taps, "shield": shield, "bbox": outline}
+            "drops": drops, "taps": taps, "shield": shield, "bbox": outline}
 
 
 def shifted(block, vector):
@@ -372,6 +417,8 @@ def shifted(block, vector):
     def move(item):
         if isinstance(item, db.DBox):
             return item.moved(vector)
+        if isinstance(item, db.DPoint):
+            return item + vector
         if isinstance(item, tuple):
             return (item[0], item[1].moved(vector))
         if isinstance(item, list):
@@ -391,7 +438,7 @@ def shifted(block, vector):
 ARRAY_X      = 22.0
 OTA_GAP      = 13.0     # array's right shield to the OTA
 BOTTOM_RAIL  = 1.5      # lower edge of the VSS rail
-LOOP_DROP    = 9.0      # array's lower shield to the loop row's straps
+LOOP_DROP    = 10.0     # array's lower shield to the loop row's straps
 GATE_COVER   = 1.2      # lower end of the gate lines' shields
 TRACK        = 0.4      # NF and VL shield lines
 
@@ -449,10 +496,10 @@ def draw_core(layout):
     array["right"] = ARRAY_X + um(GRID_UNITS * PITCH + SHIELD // 2)
     array["top"] = array_y + um(GRID_UNITS * PITCH + SHIELD // 2)
 
-    # S3 and S4 under the array's right-hand corner, VL strap under the bus
+    # S3 and S4 under the array's right-hand corner, VL landing under the bus
     loop_cell = layout.create_cell("dac_loop")
     loop = loop_block(loop_cell, 0.0, 0.0)
-    dx = on_grid(array["VL"].center().x - loop["vl"].center().x)
+    dx = on_grid(array["VL"].center().x - loop["drops"]["VL"].x)
     dy = on_grid(array["VSS"].bottom - LOOP_DROP - loop["vl"].center().y)
     place(top, loop_cell, dx, dy)
     loop = shifted(loop, db.DVector(dx, dy))
@@ -499,9 +546,11 @@ def route_loop(top, loop, array, pins):
     pins["VL"] = ("met2", db.DBox(vl.left, vl.bottom - 2.0, vl.right,
                                   vl.bottom - 1.0))
 
-    # NF: the join down, across above the row, then onto its strap
-    jog_y = loop["nf"].top + 2.0
-    drop_x = on_grid(loop["nf"].center().x)
+    # NF: the join down, across above the row, then onto its strap. The
+    # jog stays more than Magic's 8 um fringe reach above the gates, which
+    # it would otherwise couple to unequally.
+    jog_y = loop["nf"].top + 8.5
+    drop_x = loop["drops"]["NF"].x
     devices.rect(top, "met4", nf.left, jog_y - 0.2, nf.right, nf.bottom)
     devices.rect(top, "met4", nf.left, jog_y - 0.2, drop_x + 0.2, jog_y + 0.2)
     devices.rect(top, "met4", drop_x - 0.2, loop["nf"].center().y,

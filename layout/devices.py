@@ -265,7 +265,8 @@ def _sd_column(cell, x0, x1, diff_bottom, diff_top, reach=None,
 
 
 def mosfet(cell, model, w, l, fingers=1, x=0.0, y=0.0, gate="top",
-           well=True, gate_top="met1", sd_reach=None, setback=None):
+           well=True, gate_top="met1", sd_reach=None, setback=None,
+           overhang=None):
     """A transistor of fingers gates, each w wide and l long, in a row.
 
     (x, y) is the lower left corner of the diffusion. Source and drain
@@ -279,6 +280,10 @@ def mosfet(cell, model, w, l, fingers=1, x=0.0, y=0.0, gate="top",
     li1 carries the rest; a list gives one value (or None) per column, left
     to right. This halves a column's capacitance on a node that carries
     little current.
+
+    setback (um) moves the gate contacts that far from the diffusion, and
+    overhang (um) carries the poly bar that far past the outer gates, or
+    further where the contact needs it.
 
     Returns a dict of DBoxes: source and drain (lists of met1 columns, left
     to right), gate (the bar's gate_top strip), gate_poly, diff and bbox
@@ -322,6 +327,8 @@ def mosfet(cell, model, w, l, fingers=1, x=0.0, y=0.0, gate="top",
                      gates[-1].right, y0 - bar_gap)
         licon_y = y0 - licon_gap - LICON
         far_cap = y0 + width + ENDCAP
+    if overhang is not None:
+        bar = grow(bar, nm(overhang), 0)
     if bar.width() < LICON + 100:
         bar = grow(bar, snap((LICON + 100 - bar.width() + GRID + 1) // 2), 0)
     for box in gates:

@@ -85,6 +85,31 @@ def test_switch_table_matches_schematic():
         drawn = [(core.SWITCH_MODEL, {drain, source}, w, l)] * fingers
         assert sorted(by_gate[gate], key=str) == sorted(drawn, key=str), gate
 
+
+def bar_overhangs(fingers, **options):
+    """How far a switch's poly bar reaches past its outer gates, in um."""
+    layout = core.new_layout()
+    cell = layout.create_cell("bars")
+    drawn = core.devices.mosfet(cell, core.SWITCH_MODEL, 0.42, 0.15, fingers,
+                                gate="bottom", setback=core.GATE_SETBACK,
+                                **options)
+    end = (core.devices.GATE_TO_LICON + core.devices.LICON
+           + core.devices.SD_ENCLOSURE) / 1000
+    bar = drawn["gate_poly"]
+    return (round(drawn["diff"].left + end - bar.left, 3),
+            round(bar.right - (drawn["diff"].right - end), 3))
+
+
+def test_main_and_dummy_bars_overhang_alike():
+    main = bar_overhangs(2, overhang=core.BAR_OVERHANG)
+    dummy = bar_overhangs(1, overhang=core.BAR_OVERHANG)
+    assert main == dummy == (core.BAR_OVERHANG, core.BAR_OVERHANG)
+    assert bar_overhangs(1) == dummy
+
+
+def test_bar_flush_without_overhang():
+    assert bar_overhangs(2) == (0.0, 0.0)
+
 # ----------------------------------------------------------------------
 # Core cell
 # ----------------------------------------------------------------------

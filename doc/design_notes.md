@@ -185,3 +185,16 @@ KLayout's DRC deck resolves a relative report path against the input layout's fo
 ### 4.10 ODRV into NF inside the C_O units
 
 The coupling bench reads 352 aF between ODRV and NF against a 1 aF budget (`signoff sim coupling`, extracted core). With the C_O top-plate pads and straps removed from a scratch layout, the ODRV to NF coupling elsewhere was 0. The 352 aF is 2 × 119 aF that Magic adds between each C_O unit's capm edge and its own bottom-plate rim, and 2 × 57 aF from each unit's top-plate pad and strap crossing that rim. It is a fixed capacitance in parallel with C_O, and the packet bench measures C_O with it, in the same run, from the charge that an ODRV step moves into NF. The bench cannot tell a unit's own fringe from wiring, so the row stays missed and is listed in signoff/pending.
+
+### 4.11 Switch gates that coupled unequally into NF and VL
+
+With the layout of 4.8 the coupling bench gave 14.13 aF from G3 and 14.80 aF from G3D into NF, and 14.37 aF from G4 and 16.20 aF from G4D into VL (`signoff sim signoff/dacite.toml coupling --corner tt`, extracted core). The settle bench then read a residue of 5.34 aC at tt against the 5 aC target, and 1.98 aC at ss_cold (`signoff sim signoff/dacite.toml settle`, extracted core, the other blocks from their schematics).
+
+The cause is the reach of Magic's fringe model. The sky130A extraction spreads the fringe of every edge over 8 µm (sidehalo), and a layer shields only the layers that lie between the edge and its target, never a target behind another target on the same layer. Each gate therefore saw NF or VL well beyond its own contact columns, and a main switch with two gates saw it differently from a dummy with one. Scratch extractions of the core and of the switch row alone, some with the gate fingers cut from their bars and all with the coupling bench's Magic commands, separated four parts:
+
+- The NF and VL straps lay over both gates of each main switch but over the single gate of its dummy, and the OUTS strap below them hid only some of these gates.
+- Each dummy's gate contact lay under its own NF or VL columns and coupled to them through the grounded met1 bar (2.2 aF in the row alone), while a main switch's contact lies under OUTS.
+- The poly bar of a main switch ended flush with its outer gates, while the dummy's bar, widened for its contact, reached 0.06 µm under the NF or VL columns.
+- The NF jog ran within 8 µm above the gates of S3 but not above S3D.
+
+Grounded li1 now lies under the met1 bar, between the gate contacts and the diffusion. A grounded li1 plate covers the row from 0.175 µm above the contact columns to past the OUTS strap, and a grounded met2 strap takes the lowest strap level, with NF and VL above it and OUTS on top. The bar of every switch overhangs its outer gates by 0.06 µm (the overhang keyword of mosfet()), and the NF jog runs 8.5 µm above the straps. In scratch extractions of the core without the li1 under the bar, the li1 plate, the grounded met2 strap or the overhang, the pairs stayed 0.15 aF to 1.8 aF apart, and with the jog back at 2 µm above the straps S3 stayed 1.1 aF above S3D. NF and VL now land in the gap between each switch and its dummy, which the balance does not need but which keeps OUTS into VL 11 aF lower. The coupling bench now gives 12.65 aF from each of G3, G3D, G4 and G4D, so each pair matches to within Magic's 0.01 aF step. The residue became 3.62 aC at tt and 0.44 aC at ss_cold (same benches, extracted core). It is still above the 1.8 aC of the schematic at tt, and that difference has not been traced to a part of the layout. OUTS now couples 519 aF into VL and 738 aF into NF, against 387 aF and 698 aF before (extracted core).
