@@ -53,10 +53,12 @@ VINS   inp 0 DC {vdd*59/180} AC 1
 XCMP   vdd 0 pd_n icmp inp vtf vtr rev strb cmp dac_cmp
 XLOAD  cmp 0 0 vdd vdd cmp_buf sky130_fd_sc_hd__buf_2
 
-* Latch outputs clamped to VSS with STRB high, as at the start of a
-* decision. The clamps are lifted for the transients.
+* Latch outputs and the evaluation timer clamped to VSS with STRB high,
+* as at the start of a decision. The clamps are lifted for the
+* transients, where the timer ends each evaluation.
 ROA    xcmp.oa 0 1 noisy=0
 ROB    xcmp.ob 0 1 noisy=0
+RSD    xcmp.sd 0 1 noisy=0
 
 * ----------------------------------------------------------------------
 * Analyses
@@ -110,29 +112,44 @@ if latch_density <= 0
 end
 
 * regeneration time constant from decisions at 4 mV and 0.4 mV
-save v(strb) v(xcmp.oa) v(xcmp.ob)
+save v(strb) v(xcmp.oa) v(xcmp.ob) v(xcmp.en_b)
 alter roa = 1e12
 alter rob = 1e12
+alter rsd = 1e12
 let sum_large = 0
 let sum_small = 0
 let count = 0
+let pulse_min = 1
 foreach step 4e-3 -4e-3 0.4e-3 -0.4e-3
   setplot const
   let vin = $tap + $step
   alter vins dc = $&vin
   let t_strobe = -1
   let t_split = -1
-  tran 10p 40n 0 20p
+  let t_reset = -1
+  tran 10p 60n 0 20p
   let spread = abs(v(xcmp.oa) - v(xcmp.ob))
   meas tran t_strobe when v(strb)=$half rise=1
   meas tran t_split when spread=$half rise=1
+  meas tran t_reset when v(xcmp.en_b)=$half rise=1
   if t_split < 0
-    echo "Error: latch made no decision within 40 ns"
+    echo "Error: latch made no decision within 60 ns"
+    quit 1
+  end
+
+  * STRB falls at 62 ns, so a reset within the run is the timer's own
+  if t_reset < 0
+    echo "Error: evaluation timer did not expire within 60 ns"
     quit 1
   end
   let delay = t_split - t_strobe
+  let pulse = t_reset - t_strobe
   set delay = "$&delay"
+  set pulse = "$&pulse"
   setplot const
+  if $pulse < pulse_min
+    let pulse_min = $pulse
+  end
   if count < 2
     let sum_large = sum_large + $delay
   else
@@ -156,7 +173,8 @@ let vn_pre_uv = 1e6*vn_pre
 let vn_latch_uv = 1e6*vn_latch
 let tau_ps = 1e12*tau
 let t_dec_ps = 1e12*sum_small/2
-print gain_pre res_share tau_ps t_dec_ps vn_pre_uv vn_latch_uv vn_uv
+let t_pulse_ps = 1e12*pulse_min
+print gain_pre res_share tau_ps t_dec_ps t_pulse_ps vn_pre_uv vn_latch_uv vn_uv
 .endc
 
 .end

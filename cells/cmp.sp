@@ -13,11 +13,38 @@
 XMPDN  PDB  PD_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPDP  PDB  PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* latch enable, low while STRB and PD_N are high
-XMENN1 EN_B STRB ENX  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMENN2 ENX  PD_N VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMENP1 EN_B STRB VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMENP2 EN_B PD_N VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* strobe inverse, minimum size
+XMSIN  STRB_N STRB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSIP  STRB_N STRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* evaluation timer
+* The controller lowers STRB at the clock edge that opens S4, so a latch
+* reset on STRB's fall raced S4 and left its kick on VL. The latch now
+* evaluates only until SD, charged from STRB's rise, trips XMTN and XMTP:
+* 16 ns at tt, 24 ns at ss_cold and 12 ns at ff_hot, against decisions of
+* 5 ns, 11 ns and 3 ns. STRB's fall no longer reaches the latch.
+
+* timer charge path, 50 kohm into 0.41 pF (RC near 21 ns at tt)
+XMDP   DR   STRB_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XRD    DR   SD     VSS     sky130_fd_pr__res_high_po w=0.35 l=50
+XCD1   SD   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCD2   SD   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* timer clear, empties SD within 2 ns of STRB falling
+XMDN   SD   STRB_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* timer output, minimum size, trips near VDD/2
+XMTN   DLY_N SD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMTP   DLY_N SD  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.25 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* latch enable, low from STRB rising until the timer expires, sized to
+* drive XMLS and five reset gates
+XMENN1 EN_B STRB  ENX  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMENN2 ENX  PD_N  ENY  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMENN3 ENY  DLY_N VSS  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMENP1 EN_B STRB  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMENP2 EN_B PD_N  VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMENP3 EN_B DLY_N VDD  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * V_TR select, REV and PD_N
 XMRSN1 RSEL_B REV  RSX  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -60,6 +87,20 @@ XMB2   IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 
 * power-down pull-up
 XMBPD  IBIAS PD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* latch bias, one finger of the input diode (5 uA) a branch
+* The latch's tail kicks its mirror gate at every strobe. On IBIAS that
+* kick reached TGATE through XRF, stayed there for hundreds of nanoseconds
+* and moved TAIL, and with it VL, after S4 had opened. The latch mirror
+* therefore has a diode of its own, fed through an NMOS mirror.
+XMLM   LN  IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLN1  LN  LN    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLN2  LG  LN    VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLG   LG  LG    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* latch bias power-down clamps, minimum size
+XMLNPD LN  PDB   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMLGPD LG  PD_N  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * tail gate filter, pole near 1 MHz
 XRF    IBIAS TGATE VSS sky130_fd_pr__res_high_po w=0.35 l=97
@@ -126,12 +167,14 @@ XCLB3  PB VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 * StrongARM latch
 * ----------------------------------------------------------------------
 * PMOS input, reset low. OA rises when PA is the lower input. The tail
-* is a 10 uA mirror, so the latch integrates slowly and its own noise
-* stays small against the preamp's.
+* is a 20 uA mirror, slow enough that the latch's own noise stays below
+* the preamp's and fast enough to decide within half the timer's pulse.
 
-* tail, 2 fingers, and its switch
-XMLT1  LT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMLT2  LT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail, 4 fingers (20 uA), and its switch
+XMLT1  LT LG    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLT2  LT LG    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLT3  LT LG    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLT4  LT LG    VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLS   LS EN_B LT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input pair
@@ -150,11 +193,21 @@ XMLNB  OB OA VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.5
 XCOA   OA VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 XCOB   OB VSS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 
-* reset
+* reset, minimum size
+* LS is cleared with the rest, because left floating it drifted for more
+* than 100 ns after each reset and pulled PA with it.
 XMRXA  XA EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMRXB  XB EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMROA  OA EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMROB  OB EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRLS  LS EN_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* reset kick cancellation, 2.6 fF a side
+* EN_B rises as XA, XB and LS fall, so these return most of the reset's
+* common-mode kick on PA and PB. The smallest MIM is close to the best
+* value in settle runs at ss_cold.
+XCKA   PA EN_B sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+XCKB   PB EN_B sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * ----------------------------------------------------------------------
 * Set-reset output

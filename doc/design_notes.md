@@ -78,6 +78,42 @@ With V_CM on its own string, a scratch run of the settle sequence at tt still lo
 
 At ff_hot, in the reltol 1e-7 run of the settle bench, 0.024 % of a falling-edge C_O packet lands in the next window and the residue with C_X removed is 5.7 aC, over the 0.01 % and 5 aC targets. The held-open window drifts by 32 pA at ff_hot against 2 pA at tt, which points at leakage through S3 with VL away from NF. The comparator's strobe also falls at the same clock edge at which S4 opens, so the latch's reset kick on VL races S4. Neither cause has been isolated by a run of its own, and both rows stay pending.
 
+### 2.15 Latch reset raced S4 opening
+
+With the drawn core the settle bench gave a residue of 5.34 aC at tt and 7.67 aC at ff_hot with C_X removed, over the 5 aC target (extracted core, `signoff sim settle CORNER` with the first cut's comparator). The latch reset when STRB fell, and the controller lowers STRB at the clock edge that opens S4. The reset kicks PA and PB by 4 mV (ss_cold) to 10 mV (ff_hot) in common mode, and the preamp's input pair carries that kick onto VL. Whichever of the two events came first set how much of the kick stayed on C_INT. The latch now evaluates for a self-timed pulse after STRB rises: EN_B = NAND(STRB, PD_N, not SD), where SD charges from STRB's rise through a 50 kΩ res_high_po into 0.41 pF of MIM and is cleared while STRB is low. STRB's fall no longer reaches the latch. The table gives the pulse and the latch's decision time on a 0.4 mV input (schematic, `signoff sim compnoise CORNER`).
+
+| Corner | Pulse | Decision at 0.4 mV | Regeneration time constant |
+|---|---|---|---|
+| tt | 15.5 ns | 5.4 ns | 0.68 ns |
+| ss_cold | 24.3 ns | 11.2 ns | 1.70 ns |
+| ff_hot | 11.9 ns | 3.0 ns | 0.28 ns |
+
+The reset therefore lands at least 38 ns before S4 opens. At ss_cold the pulse leaves 13 ns, about 7.6 time constants, after a 0.4 mV decision, so inputs down to about 0.2 µV resolve, far below the 85 µV noise. A first timer of 80 µm (pulse 23 ns at tt, 34 ns at ss_cold) brought the residue to 3.98 aC (tt), 3.12 aC (ss_cold) and 2.99 aC (ff_hot), but raised it at ss_cold from 1.98 aC, where the old race had happened to leave the kick after S4 opened.
+
+### 2.16 Latch tail kick held by the preamp's tail filter
+
+A scratch transient of dac_cmp with dac_bias and dac_pulse, with INP held on the V_TF tap by a voltage source whose current was integrated, showed that about 2.5 aC still flowed into INP after S4's opening at tt, over some 400 ns. The latch's tail mirror had its gate on IBIAS. When EN_B fell, LT dropped by 0.24 V and the mirror left triode, which kicked IBIAS by 28 mV at ss_cold. XRF carried that kick onto TGATE, whose 1 MHz filter held an error of about 10 µV for hundreds of nanoseconds, and the preamp's TAIL, and through the input pair VL, followed it. The latch mirror now has a diode of its own (LG), fed from IBIAS through a PMOS and an NMOS mirror of 5 µA each. The same scratch transient then showed no slow part, and the settle bench gave 2.03 aC (tt), 1.16 aC (ss_cold) and 0.82 aC (ff_hot) with a 60 µm timer (extracted core, `signoff sim settle CORNER`).
+
+### 2.17 Comparator kicks inside the window at ss_cold
+
+With the reset moved ahead of S4's opening, settle_error at ss_cold rose from 0.0092 % to 0.0102 %. A scratch copy of the settle deck at ss_cold with the comparator never strobed gave 0.0092 %, so the OTA's own settling takes nearly all of the 0.01 % there, and every comparator kick in the last 60 ns before S4 opens counts against about 0.3 aC. The integrator's settling at ss_cold has a tail near 20 ns, so an earlier reset helped little on its own. Three changes together bring the comparator's share down.
+
+1. LS is reset with XA, XB, OA and OB. Left floating it drifted for more than 100 ns after each reset and pulled PA with it. The reset costs about 1 ns of decision time at ss_cold.
+2. A 2.6 fF MIM from EN_B to each of PA and PB returns most of the reset's common-mode kick. In the scratch settle copy at ss_cold, 0 fF, 2.6 fF and 3.6 fF gave 0.0100 %, 0.0097 % and 0.0100 % on the worse edge, so the smallest MIM is kept.
+3. The latch tail is 20 µA (four fingers on LG) instead of 10 µA. Decisions take about 0.6 times as long, so the pulse could be cut from 29 ns to 24 ns at ss_cold with a larger margin. The noise estimate did not rise (107 µV tt, 85 µV ss_cold, 150 µV ff_hot).
+
+The ideal-source scratch transient gives 0.07 aC (tt), 0.01 aC (ss_cold) and 0.08 aC (ff_hot) flowing into INP after S4's opening, against 2.0 aC to 2.7 aC with the first cut's comparator. The table gives the settle bench with the final comparator (extracted core, `signoff sim settle CORNER`, figures of the reltol 1e-6 run).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| settle_error | 0.0045 % | 0.0097 % | 0.0029 % |
+| settle_memory | 0.0010 % | 0.0005 % | 0.0013 % |
+| settle_vcm | 0.17 µV | 0.07 µV | 0.18 µV |
+| settle_residue | 2.09 aC | 0.44 aC | 1.02 aC |
+| settle_tolerance | 0.010 µV | 0.017 µV | 0.013 µV |
+
+The loop's phase margin is unchanged at 70.2° (tt), 62.7° (ss_cold) and 70.1° (ff_hot) (`signoff sim loop CORNER`, extracted core). The powered-down current at ff_hot is 0.028 µA, as before (`signoff sim wake ff_hot`). At tt, convert gives n_fwd = 21 and n_rev = 20 against 20.03 (count_err 0.97 count) and 0.534 mW, where the first cut's comparator on the same core gave 20 and 20 and 0.513 mW (`signoff sim convert tt`). The forward mode's last decision fell 23 µV above VL's trip point in the first cut's run. The smaller residue lowered VL's path by 23 µV, and the forward trip point moved down by at least as much, so that decision now calls for one more C_X coupling. The count rows at ss_cold and ff_hot were not run with this comparator. The extra 21 µW is mostly the latch bias.
+
 ## 3. Simulation
 
 ### 3.1 Run time of the conversion decks
@@ -143,6 +179,10 @@ With the new strings and comparator, packet at tt and reltol 1e-4 gave err_fwd_p
 ### 3.7 Settle bench tolerances
 
 The settle deck sets `.options reltol=1e-6 vntol=1e-8`, which comes after the `.option reltol=1e-4` that signoff writes from [spice], and runs everything again with `option reltol=1e-7 vntol=1e-9`. The later line is the one that counts: in a small test deck with both lines the transient took 1898 time points, as with reltol 1e-6 alone, against 393 with reltol 1e-4 alone, and the option listing after the settle deck's first transient showed reltol = 1e-06. Note that ngspice's `$reltol` variable still shows the first value, 1e-4, so it cannot serve as the check. The figures of the two tolerances differ by 0.14 µV at tt and 0.04 µV at ss_cold, but by 3.2 µV at ff_hot, where the reltol 1e-6 run is not converged. trtol=1, abstol=1e-15 and gear integration did not bring the ff_hot runs together in scratch runs. The first sensor window after a reset is left out of the residue, because at ff_hot it differs from the later ones by about 10 aC. The deck takes 280 s (tt), 255 s (ss_cold) and 335 s (ff_hot) with three runs sharing the machine.
+
+### 3.8 Noise bench with the self-timed latch
+
+With STRB high at DC the timer would already have expired, and the latch would sit in reset during .op and .noise. compnoise therefore clamps SD to VSS with OA and OB and lifts all three clamps for the transients, which run to 60 ns so that the timer's own reset, before STRB falls at 62 ns, is seen. The deck prints the shortest pulse as t_pulse_ps and fails when a decision or the timer's reset is missing. A scratch copy with a 1 µm timer resistor failed on the missing decision, and one without XMTN failed on the missing reset.
 
 ## 4. Layout
 
