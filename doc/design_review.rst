@@ -13,9 +13,12 @@ The plan was reviewed twice before circuit work. The first review (DR-1 to
 DR-10) worked each case by hand calculation or a charge-level model, and its
 fixes were in the architecture before the first circuit was written. The
 second review (DR-11 to DR-14) read the plan and the specification, and each
-of its cases was then run where a short simulation could show it. The table
-gives each failing case, its severity, the fix, and the test or run that
-covers it, or the stage that will.
+of its cases was then run where a short simulation could show it. The third
+review (DR-15 to DR-20) read the first cut's netlists and waveforms. The
+table gives each failing case, its severity, the fix, and the test or run
+that covers it, or the stage that will. Figures marked extracted come from
+the whole ``signoff run signoff/dacite.toml`` with the drawn core extracted
+and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -31,21 +34,23 @@ covers it, or the stage that will.
        0.3 mV low when S4 opens, and NF follows it into C_INT (1 % to 13 %
        at 10 fF).
      - Breaks ratio, count and agreement rows
-     - Quiet reference string for V_CM, V_TF and V_TR that feeds only
-       gates; separate pulse string with no added decoupling.
-     - packet prints vcm_move_uv (V_CM across each integration window) at
-       every corner; wake prints t_vcm_us. Schematic, signoff run: 198 uV
-       to 503 uV, far over the 1.5 uV budget, though the ratio rows are met
-       (listed in signoff/pending, doc/design_notes.md 2.5).
+     - Quiet reference strings that feed only gates (V_CM on one, V_TF and
+       V_TR on another, DR-15); separate pulse string with no added
+       decoupling.
+     - packet prints vcm_move_uv (V_CM across each integration window):
+       1.28 uV (tt), 2.55 uV (ss_cold) and 0.31 uV (ff_hot), extracted, at
+       reltol 1e-4, against 1.5 uV (signoff/pending); settle reads V_CM
+       0.07 uV to 0.18 uV from steady when the next window opens.
    * - DR-2
      - Charge that depends on VL (finite gain, S4 injection) acts in the
        C_X direction in both modes: 0.82 % at 2 fF and 72 dB.
      - Breaks the model's 2 fF row, risks the 10 fF typical row
      - Comparator reference moves with REV (V_TF = 59/180, V_TR = 61/180 of
        VDD) inside dac_cmp.
-     - packet prints err_fwd_pct and err_rev_pct (schematic, signoff run at
-       tt: -0.60 % and +0.55 %, mean 0.03 %). The model at 2 fF and the
-       circuit fault that removes the shift come with the model.
+     - packet prints err_fwd_pct and err_rev_pct (extracted, signoff run:
+       -0.23 % and -0.07 % at tt, -0.07 % and -0.16 % at ss_cold, -0.17 %
+       and -0.08 % at ff_hot). The model at 2 fF and the circuit fault that
+       removes the shift come with the model.
    * - DR-3
      - Pulse-tap droop is a gain error of C_O against C_X (0.13 % to 0.44 %).
      - Risks the 10 fF rows
@@ -64,39 +69,38 @@ covers it, or the stage that will.
      - Risks wake_time
      - wake prints the latest of the bias within 1 %, V_CM within 0.1 mV,
        VL within 0.1 mV, and ready.
-     - wake at every corner: t_ready_us 3.2 us to 4.4 us, set by V_CM
-       (schematic, signoff run); the planted fault bias_no_startup.
+     - wake at every corner: t_ready_us 3.0 us at every corner, set by the
+       ready flag, with V_CM settled after 0.74 us to 1.43 us (extracted,
+       signoff run); the planted fault bias_no_startup.
    * - DR-6
      - A 20 aC residue gives -0.25 % at 2 fF; a 1 um S3 leaves 72 aC.
      - Breaks the model's 2 fF row
      - S3 and S4 near minimum size with dummies, fast gate edges; net
        residue target 10 aC.
-     - packet prints residue_pct at every corner; block run of dac_sw gives
-       0.8 to 4.1 aC per idle coupling. In the macro residue_pct is 0.58 %
-       at tt and up to 1.0 % at ss_cold, 12 aC to 20 aC at 10 fF (schematic,
-       signoff run), over the target and listed in signoff/pending.
+     - settle reads the residue with C_X removed at every corner: 0.38 aC
+       to 1.12 aC (extracted, signoff run), against the later 5 aC target of
+       DR-18.
    * - DR-7
      - The count rows have 0.1 count to spare at ss_cold (ideal count 22.9).
      - Risks counts_20f rows
      - Each mode's error at 20 fF at most 0.35 % at every corner.
-     - convert prints count_err_fwd and count_err_rev at every corner (0.11
-       count at ss_cold, 0.34 at ff_hot, schematic, signoff run). The
-       sweep of C_X from 19.8 to 20.2 fF is not built yet and is listed in
-       signoff/pending.
+     - convert prints count_err_fwd and count_err_rev at every corner (0.97
+       count at tt, 0.93 at ss_cold and 0.35 at ff_hot, extracted, signoff
+       run); make count-sweep converts 19.8 fF to 20.2 fF at ss_cold and
+       ff_hot (doc/design_notes.md 5.3).
    * - DR-8
      - Constant-gm current rises 1.5 to 1.8 times at ff_hot and the OTA's
        gain falls 5 to 9 dB.
      - Risks ota_gain
      - OTA sized at ff_hot for 72 dB at every corner.
-     - ota at every corner: 73.99 dB at ff_hot, 76.09 dB at tt (schematic,
-       signoff run). At ff, 125 C, 1.62 V a scratch run gives 67.8 dB.
+     - ota at every corner: 74.0 dB at ff_hot, 76.2 dB at tt (extracted,
+       signoff run); ota_gain_supply holds both supply ends of every corner,
+       67.6 dB at ff_hot and 1.62 V.
    * - DR-9
      - About 23 long transients put CI near 40 minutes.
      - Risks the 30-minute aim
      - Planted circuit faults aim at short decks; long decks timed.
-     - Run times in doc/design_notes.md and in CI's log. The reltol study
-       moved the packet ratio by 0.063 %, over its 0.03 % budget, and
-       packet takes about 8 minutes against 5 (signoff/pending).
+     - Run times in doc/design_notes.md 3.4; see DR-19.
    * - DR-10
      - d_set = 0 ended with done and C_X = 0/0.
      - Minor
@@ -109,14 +113,12 @@ covers it, or the stage that will.
        C_X. The plan shielded only NF.
      - Breaks the extracted 10 fF rows
      - VL is shielded as NF is, with grounded metal between the bottom
-       plates of C_O and C_INT; coupling budget into VL: XDRV 1 aF, ODRV
-       0.1 fF, VP and STEP 2 aF each (0.05 % at 2 fF each).
-     - Rule of the core layout, which is not drawn yet (signoff/pending);
-       the extracted packet run will show it. Scratch packet runs at tt on
-       the schematic with a planted capacitor: 100 aF from XDRV to VL moved
-       ratio_err_pct from 0.03 % to 0.85 %. 1 fF from ODRV to VL raised the
-       C_O measured in the same run by 0.44 % and moved the ratio against it
-       by 0.02 %, so that coupling acts as part of the reference.
+       plates of C_O and C_INT; coupling budget of architecture section 10.
+     - The coupling bench on the extracted core (rows coupling_* of
+       signoff/dacite.toml): 0 aF from XDRV and VP into NF and VL, and 0 aF
+       from ODRV into VL. ODRV into NF reads 352 aF, all inside the two C_O
+       units, and each S3 or S4 gate 12.65 aF, the transistor's own fringe
+       (signoff/pending, doc/design_notes.md 4.8, 4.10, 4.11).
    * - DR-12
      - The trip search could act on the previous mode's last decision, end
        one C_O packet from the trip point, and give N = 17 for 20.
@@ -131,12 +133,68 @@ covers it, or the stage that will.
      - Lets the model's 2 fF rows pass falsely
      - The model takes the charge of each rising and falling coupling with
        C_X removed, from the core's run at each corner.
-     - Rule of the model, which is not written yet (signoff/pending).
+     - settle measures the charge of each rising and falling coupling with
+       C_X removed at every corner on the extracted core (residue_x_rise_ac,
+       residue_x_fall_ac); the model that takes it is not written yet
+       (signoff/pending).
    * - DR-14
      - No configuration checks the drawn core, so rows marked extracted
        could pass on the schematic.
      - Lets a layout fault ship
-     - A configuration of kind analog for dac_core with DRC, LVS and the ota
-       and loop benches; packet, ota and loop read the extracted core and
-       fail when it is missing.
-     - Comes with the core layout (signoff/pending).
+     - signoff/dac_core.toml, of kind analog, with DRC, LVS, extraction and
+       the core_ota row on the core alone; in signoff/dacite.toml dac_core
+       has its layout key, so every macro bench simulates its extraction.
+     - signoff run signoff/dac_core.toml ends SIGNOFF PASS; the planted
+       layout fault core_row_column_swap fails its LVS.
+   * - DR-15
+     - The comparator's 2 pF reference hold on the V_CM string gave the
+       integrator a memory: the first C_X steps after a C_O coupling 15.6 %
+       and 29.6 % large, each mode off by about +-0.6 %.
+     - Breaks the per-mode rule, risks ratio_err_10f at ss_cold
+     - V_CM on a string of its own (30 uA, 1 pF); V_TF and V_TR on a
+       threshold string of 26 uA with no filter; REF on the selected tap
+       with no hold; a self-timed latch evaluation so that its reset lands
+       before S4 opens.
+     - settle at every corner, extracted: memory 0.0005 % to 0.0012 %,
+       V_CM 0.07 uV to 0.18 uV at the next window; packet: each mode within
+       -0.23 % and -0.07 % at 10 fF; wake: V_CM within 0.1 mV after 0.74 us
+       to 1.43 us.
+   * - DR-16
+     - Settling and memory targets lie below the simulator's scatter at
+       reltol 1e-4, and VL against ground carries V_CM's own motion.
+     - A false pass or an unclosable item
+     - The settle deck, with its own reltol 1e-6 and vntol 1e-8, reads
+       charge on C_INT, runs twice a decade apart and fails when they differ
+       by more than 0.3 uV.
+     - settle_tolerance row, extracted: 0.009 uV to 0.018 uV; the packet
+       reltol study in doc/design_notes.md 3.6 and 3.9.
+   * - DR-17
+     - The model has no term for charge carried into later windows.
+     - Breaks model_agreement at ss_cold
+     - A history term for each capacitor and edge, fitted from the settle
+       deck, which prints the share of each C_O edge's packet in each of the
+       next four windows and the share lost while S3 is closed.
+     - Carried by the model's stage (signoff/pending, model).
+   * - DR-18
+     - Residue and coupling budgets did not add up at ss_cold and 2 fF; the
+       first cut's residue was 12 aC to 20 aC.
+     - Risks counts_20f at ss_cold and ratio_err_model
+     - Residue at most 5 aC per coupling with the gate wiring, from the core
+       with C_X removed; each coupling line as capacitance times swing; STEP
+       outside the core; each switch balanced against its dummy in layout.
+     - settle_residue row, extracted: 0.38 aC to 1.12 aC; the coupling rows
+       (DR-11).
+   * - DR-19
+     - CI took 34 minutes on 8 cores with packet runs of 18 to 21 minutes.
+     - Breaks the 30-minute aim and the 120-minute limit on fewer cores
+     - The clock reaches the controller's bridge without a kit buffer, and
+       every transient deck uses KLU.
+     - Run times in doc/design_notes.md 3.4 and 3.5: the whole dacite run
+       took 8.7 minutes on 8 cores and 48.7 CPU-minutes.
+   * - DR-20
+     - Powered-down current was read 0.3 us after an operating point taken
+       in power-down.
+     - Minor, the stretch row
+     - wake powers the macro down in the middle of a conversion and reads
+       the current over the last 1 us of a record that runs 12 us longer.
+     - pd_current at ff_hot: 0.028 uA, extracted core.

@@ -141,19 +141,21 @@ The harmonic mean moves by 0.063 % between the two, against the 0.03 % that the 
 
 ### 3.4 Bench run times
 
-Each bench's run time at tt on one thread is given in the following table. The conversion decks were timed within a whole `signoff run`, with eight runs sharing eight cores, and alone, and the short decks within the whole run.
+Each bench's run time on one thread is given in the following table, from the whole `signoff run signoff/dacite.toml` on the extracted core (eight runs sharing eight cores, so each is somewhat slower than alone). The first cut's times, on the schematic and before the changes of 3.5, are given beside them.
 
-| Bench | Target | Whole run | Alone |
+| Bench | Target | Each run, extracted core | First cut, whole run |
 |---|---|---|---|
-| convert | 4 min | 5.1 min | 4.0 min to 4.7 min |
-| packet | 5 min | 9.9 min | 8.0 min CPU |
-| ota | 20 s | 2 s | 2.7 s |
-| loop | 30 s | 3 s | 3.5 s |
-| compnoise | 20 s | 10 s | 11.9 s |
-| startup | 30 s | 1 s | 1.3 s |
-| wake | 1 min | 21 s | 27 s |
+| convert | 4 min | 1.6 min to 2.1 min | 5.1 min |
+| packet | 5 min | 2.9 min to 3.9 min | 9.9 min |
+| settle | 2 min | 4.5 min to 4.8 min | not built |
+| ota | 20 s | 1 s | 2 s |
+| loop | 30 s | 2 s | 3 s |
+| compnoise | 20 s | 10 s | 10 s |
+| startup | 30 s | 1 s | 1 s |
+| wake | 1 min | 21 s | 21 s |
+| coupling | | under 1 s | not built |
 
-The whole `signoff run signoff/dacite.toml` took 14.7 minutes on eight cores, with three corners of every bench, five mismatch samples of packet and both planted faults. packet and convert are over their targets and listed in signoff/pending.
+The whole `signoff run signoff/dacite.toml` took 8.7 minutes on eight cores and 48.7 CPU-minutes, with three corners of every bench, six supply points of ota, five mismatch samples of packet and both planted faults. `signoff run signoff/dac_core.toml`, with DRC, LVS, extraction, core_ota and the layout fault, took under 10 s. The settle deck is over its target, because it runs the whole sequence twice, the second time at reltol 1e-7, and is listed in signoff/pending. The first extracted packet run at tt took 2.7 minutes alone, no longer than on the schematic.
 
 ### 3.5 Cheaper conversion decks
 
