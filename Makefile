@@ -111,9 +111,10 @@ SWEEP_CX  := 19.8f,19.9f,20f,20.1f,20.2f
 
 crossings: venv $(COSIM)
 	mkdir -p $(STUDIES)
-	for bench in $(SHORT); do \
-	  $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) || exit 1; \
-	done 2>&1 | tee $(STUDIES)/crossings.log
+	{ status=0; \
+	  for bench in $(SHORT); do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) || status=1; \
+	  done; exit $$status; } 2>&1 | tee $(STUDIES)/crossings.log
 
 mismatch: venv $(COSIM)
 	mkdir -p $(STUDIES)

@@ -6,7 +6,7 @@ The macro is hand-written SPICE on the sky130A PDK, with a SystemVerilog control
 
 ## 1. Block diagram
 
-The analog macro holds five blocks and a capacitor array, and the controller drives it through kit buffers.
+The analog macro holds five blocks and a capacitor array, and the controller drives it through kit buffers. The integrator core is drawn and extracted.
 
 ```
  V_CM string        VDD - R - V_CM - R - VSS                         (filtered, OTA gate only)
@@ -26,58 +26,86 @@ The analog macro holds five blocks and a capacitor array, and the controller dri
  dacite_ctrl (8 MHz)  -->  PD_N S1 S2 S3 S4 STEP STRB REV   <--  CMP
 ```
 
+The blocks and their files are listed in the following table.
+
 | Block | File | Cell |
 |---|---|---|
 | Constant-gm bias with start-up | cells/bias.sp | dac_bias |
 | Folded-cascode OTA, PMOS input | cells/ota.sp | dac_ota |
 | Switches S1 to S4 with dummies, S1H, S2H | cells/sw.sp | dac_sw |
+| Switch gate drivers with break-before-make | cells/swdrv.sp | dac_swdrv |
 | C_INT and C_O unit array | cells/caps.sp | dac_caps |
-| Preamp, StrongARM latch, set-reset output | cells/cmp.sp | dac_cmp |
-| Reference and pulse strings, VP step | cells/pulse.sp | dac_pulse |
-| Integrator core (drawn part) | cells/core.sp | dac_core |
+| Preamp, self-timed StrongARM latch, set-reset output | cells/cmp.sp | dac_cmp |
+| V_CM, threshold and pulse strings, VP step | cells/pulse.sp | dac_pulse |
+| Integrator core: OTA, switches, array (drawn) | cells/core.sp, layout/core.py | dac_core |
 | Analog macro | cells/dacite.sp | dacite |
 | Controller | rtl/dacite_ctrl.sv | dacite_ctrl |
 
-## 2. Results
+## 2. Layout
 
-The table gives the specification's rows as the whole `signoff run signoff/dacite.toml` of .ci/run printed them. Every transistor figure is from the schematic with estimated wire loads; nothing is extracted yet, and the rows that the specification states on the extracted core are held to the schematic until the core is drawn. Rows not yet met, and parts not yet built, are listed in signoff/pending.
+layout/core.py draws dac_core with klayout.db (182.6 µm by 103.5 µm, 18 888 µm²): the 7 by 7 array of 100 fF units with its dummy ring on the left, the S3 and S4 row below its right edge, the S1 and S2 rows at its left edge, and the OTA with its common-centroid pair and mirrors on the right. `make layout` writes build/gds/dac_core.gds and `make picture` draws doc/dac_core_layout.png.
 
-The figures below are the worst over the three corners (tt, ss_cold, ff_hot) unless the row names one corner, with the corner that gave it.
+![dac_core](doc/dac_core_layout.png)
+
+## 3. Results
+
+The table gives the specification's rows as the whole `signoff run signoff/dacite.toml` printed them on the final netlist. The integrator core is simulated from its extraction (capacitance only) in every macro bench; the bias, strings, gate drivers and comparator are schematics with junction areas and estimated wire loads. `signoff run signoff/dac_core.toml` ends SIGNOFF PASS, with DRC, LVS, extraction and the core's own OTA gain (70.6 dB worst, at ff_hot). The figures are the worst over tt, ss_cold and ff_hot unless the row names one corner.
 
 | Row | Specification's limit | Worst | Corner | Source |
 |---|---|---|---|---|
-| convert_tt, count error at 20 fF, D = 2 | at most 1 count | 0.004 count | tt | schematic |
-| counts_20f_fwd, forward count error | at most 1 count | 0.34 count | ff_hot | schematic |
-| counts_20f_rev, reverse count error | at most 1 count | 0.34 count | ff_hot | schematic |
-| ratio_err_10f, packet ratio error at 10 fF | at most 1.0 % | 0.40 % | ss_cold | schematic (extracted core not drawn yet) |
-| ratio_err_10f_tt, the same over 5 mismatch samples | at most 0.5 % | 0.20 % | tt sample 5 | schematic |
-| ota_gain, OTA DC gain in the integrator | at least 66 dB | 74.0 dB | ff_hot | schematic (extracted core not drawn yet) |
-| loop_pm, integrator loop phase margin | at least 60° | 64.6° | ss_cold | schematic |
-| comp_noise, comparator input-referred noise (.noise estimate) | at most 200 µV | 147 µV | ff_hot | schematic |
+| convert_tt, count error at 20 fF, D = 2 | at most 1 count | 0.97 count | tt | extracted core |
+| counts_20f_fwd, forward count error | at most 1 count | 0.97 count | tt | extracted core |
+| counts_20f_rev, reverse count error | at most 1 count | 0.93 count | ss_cold | extracted core |
+| ratio_err_10f, packet ratio error at 10 fF | at most 1.0 % | 0.147 % | tt | extracted core |
+| ratio_err_10f_tt, the same over 5 mismatch samples | at most 0.5 % | 0.160 % | tt sample 1 | extracted core |
+| ota_gain, OTA DC gain in the integrator | at least 66 dB | 74.0 dB | ff_hot | extracted core |
+| loop_pm, integrator loop phase margin | at least 60° | 62.7° | ss_cold | extracted core |
+| comp_noise, comparator input-referred noise (.noise estimate) | at most 200 µV | 150 µV | ff_hot | schematic |
 | bias_startup, bias current after ramp and release | at least 1 µA | 6.8 µA | ss_cold | schematic |
-| wake_time, PD_N release to ready | at most 5 µs | 4.42 µs | ss_cold | schematic |
-| active_power at 1.8 V, 27 C | at most 1.5 mW | 0.42 mW | tt | schematic |
-| pd_current at ff, 125 C (stretch) | at most 1 µA | 0.026 µA | ff_hot | schematic |
+| wake_time, PD_N release to ready | at most 5 µs | 3.0 µs | every corner | extracted core |
+| active_power at 1.8 V, 27 C | at most 1.5 mW | 0.53 mW | tt | extracted core |
+| pd_current at ff, 125 C (stretch) | at most 1 µA | 0.028 µA | ff_hot | extracted core |
 | ratio_err_model, ratio_err_2f_model, model_agreement | 0.5 %, 0.2 %, 0.3 % | not measured | | model not written yet |
 | logic_bench, logic_reset | 0 | not measured | | not written yet |
 | flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | not measured | | flow not run yet |
 
-At 20 fF the counts are n_fwd = n_rev = 20 at tt, 23 at ss_cold and 17 at ff_hot, where C_O is 200.0 fF, 228.9 fF and 173.4 fF as measured in the same run. That run ends SIGNOFF OPEN, because the rows of the model, the controller's bench and the flow have no bench yet and are listed in signoff/pending.
+At 20 fF the counts are n_fwd = 21 and n_rev = 20 at tt, 23 and 22 at ss_cold, and 17 and 17 at ff_hot, where C_O is 200.3 fF, 229.3 fF and 173.5 fF as measured in the same run. The ideal counts are 20.03, 22.93 and 17.35, so each count is inside the ±1 that quantization leaves with D = 2. The run ends SIGNOFF OPEN, because the rows of the model, the controller's bench and the flow have no bench yet, and three coupling rows of the project's own are missed; all are listed in signoff/pending.
 
-## 3. Use
+The project's own rows hold the design targets of the integrator on the same run. The following table gives them.
+
+| Row | Target | Worst | Corner |
+|---|---|---|---|
+| ota_gain_supply, OTA gain at 1.62 V and 1.98 V | at least 66 dB | 67.6 dB | ff_hot, 1.62 V |
+| settle_error, settling when S4 opens | at most 0.01 % | 0.0097 % | ss_cold |
+| settle_memory, share of a C_O packet in the next four windows | at most 0.01 % | 0.0012 % | ff_hot |
+| settle_vcm, V_CM from steady when the next window opens | at most 1.5 µV | 0.18 µV | ff_hot |
+| settle_residue, charge per coupling with C_X removed | at most 5 aC | 1.1 aC | ss_cold |
+| settle_tolerance, settle figures between reltol 1e-6 and 1e-7 | at most 0.3 µV | 0.018 µV | ff_hot |
+| coupling from XDRV and VP into NF and VL | at most 1 aF | 0 aF | extraction |
+| coupling from ODRV into VL | at most 0.1 fF | 0 aF | extraction |
+| coupling from ODRV into NF, apart from C_O | at most 1 aF | 352 aF, missed | extraction |
+| coupling from each switch gate's wiring into NF and VL | at most 0.1 aF | 12.65 aF, missed | extraction |
+
+The ODRV figure is the fringe of the two C_O units onto their own bottom plates, in parallel with C_O and measured with it. Each gate figure is the transistor's own gate-to-contact fringe, equal within 0.01 aF between each switch and its dummy; the wiring's share extracts below 0.01 aF (doc/design_notes.md 4.8, 4.10, 4.11).
+
+## 4. Use
+
+`make` installs the Python packages of requirements.txt into build/venv, builds the co-simulation library build/cosim/dacite_cosim.so and draws the core. `make test` is what CI runs before sign-off: the controller's lint and self-checking test, and the pytest tests of the measurement code in dacite/ and of the layout scripts.
 
 `make convert` converts 20 fF at the typical corner and prints n_fwd, n_rev and C_X/C_O (cx_over_co), with the counts' errors against D·C_O/C_X and the active power. `make convert CX=12f` converts another capacitor.
 
-`make test` is what CI runs before sign-off: the controller's lint and self-checking test, and the pytest tests of the measurement package in dacite/.
+Three studies run outside CI and are recorded in doc/design_notes.md section 5, failures too: `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make mismatch` (the OTA's and comparator's offsets over 30 samples, and packet and convert over 10, on other seeds than CI's) and `make count-sweep` (convert from 19.8 fF to 20.2 fF at ss_cold and ff_hot).
 
-## 4. Tools
+## 5. Tools
 
-The project needs ngspice 45 with d_cosim, Verilator, Python 3 with NumPy and pytest, the sky130A PDK under $PDK_ROOT, and `signoff`, the sign-off command. `signoff run signoff/dacite.toml` judges every row of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) builds the co-simulation library from source, runs `make test` and `signoff run` on each configuration in signoff/, and prints signoff/pending.
+The project needs ngspice 45 with d_cosim, Verilator, Python 3.11 with venv (NumPy, pytest and the klayout module come from requirements.txt), the sky130A PDK under $PDK_ROOT, KLayout, Magic and Netgen for the drawn core's checks, and `signoff`, the sign-off command. `signoff run signoff/dacite.toml` judges every row of the specification, and `signoff run signoff/dac_core.toml` the drawn core. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) runs `make venv`, `make` and `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
-## 5. Documents
+## 6. Documents
+
+The project's documents are these.
 
 | Document | Contents |
 |---|---|
 | doc/design_review.rst | Review findings, their fixes and the runs that cover them |
-| doc/design_notes.md | Design failures met so far, with cause and fix, and bench run times |
+| doc/design_notes.md | Design failures met, with cause and fix, run times and the studies outside CI |
 | doc/later_stages.md | Rules for the parts not built yet |

@@ -186,6 +186,20 @@ The settle deck sets `.options reltol=1e-6 vntol=1e-8`, which comes after the `.
 
 With STRB high at DC the timer would already have expired, and the latch would sit in reset during .op and .noise. compnoise therefore clamps SD to VSS with OA and OB and lifts all three clamps for the transients, which run to 60 ns so that the timer's own reset, before STRB falls at 62 ns, is seen. The deck prints the shortest pulse as t_pulse_ps and fails when a decision or the timer's reset is missing. A scratch copy with a 1 µm timer resistor failed on the missing decision, and one without XMTN failed on the missing reset.
 
+### 3.9 Packet tolerance study on the extracted core
+
+The packet deck was run again at tt on the final netlist, with the extracted core, at the project's reltol 1e-4 (the whole signoff run) and at 1e-5 (a scratch copy of the deck with `.options reltol=1e-5` after its includes, `signoff sim` on a configuration that includes signoff/dacite.toml).
+
+| Figure | reltol 1e-4 | reltol 1e-5 |
+|---|---|---|
+| err_fwd_pct | -0.230 | -0.101 |
+| err_rev_pct | -0.065 | -0.129 |
+| ratio_err_pct | 0.147 | 0.115 |
+| vcm_move_uv | 1.28 | 1.14 |
+| c_o_ff | 200.28 | 200.29 |
+
+The harmonic mean moves by 0.033 % between the two, against the 0.03 % that the error budget gives the simulator, and each mode moves by up to 0.13 %, so the per-mode figures carry that much scatter at reltol 1e-4. An error of about 0.11 % common to both modes remains at reltol 1e-5. The settle deck, at reltol 1e-6 and 1e-7 on the same core, finds settling error and memory below 0.01 % and a residue of at most 1.1 aC, which moves the two modes in opposite directions, so none of them accounts for an error common to both modes, and its cause has not been found. It is inside the specification's 0.5 % at tt and is listed in signoff/pending with the tolerance target.
+
 ## 4. Layout
 
 ### 4.1 Implant gaps between units
@@ -240,3 +254,40 @@ The cause is the reach of Magic's fringe model. The sky130A extraction spreads t
 - The NF jog ran within 8 µm above the gates of S3 but not above S3D.
 
 Grounded li1 now lies under the met1 bar, between the gate contacts and the diffusion. A grounded li1 plate covers the row from 0.175 µm above the contact columns to past the OUTS strap, and a grounded met2 strap takes the lowest strap level, with NF and VL above it and OUTS on top. The bar of every switch overhangs its outer gates by 0.06 µm (the overhang keyword of mosfet()), and the NF jog runs 8.5 µm above the straps. In scratch extractions of the core without the li1 under the bar, the li1 plate, the grounded met2 strap or the overhang, the pairs stayed 0.15 aF to 1.8 aF apart, and with the jog back at 2 µm above the straps S3 stayed 1.1 aF above S3D. NF and VL now land in the gap between each switch and its dummy, which the balance does not need but which keeps OUTS into VL 11 aF lower. The coupling bench now gives 12.65 aF from each of G3, G3D, G4 and G4D, so each pair matches to within Magic's 0.01 aF step. The residue became 3.62 aC at tt and 0.44 aC at ss_cold (same benches, extracted core). It is still above the 1.8 aC of the schematic at tt, and that difference has not been traced to a part of the layout. OUTS now couples 519 aF into VL and 738 aF into NF, against 387 aF and 698 aF before (extracted core).
+
+## 5. Studies outside CI
+
+### 5.1 Crossings
+
+`make crossings` ran each block's shortest bench once at four crossings of the specification's ranges: ss at −40 C and 1.98 V (ss_cold_hv), ff at 125 C and 1.62 V (ff_hot_lv), and each process corner with the passives' corner opposite (ss, −40 C, 1.62 V with res and cap low; ff, 125 C, 1.98 V with res and cap high). The core is extracted, the other blocks are schematics, and the corners are those of benches/crossings.toml. The table gives each figure, with the row's limit or target.
+
+| Figure (limit) | ss_cold_hv | ff_hot_lv | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| startup.ibias_min_ua (at least 1) | 7.57 | 14.75 | 10.58 | 10.19 |
+| ota.gain_db (at least 66) | 77.6 | 67.6 | 76.3 | 75.0 |
+| loop.pm_deg (at least 60) | 64.7 | 68.6 | 64.3 | 70.3 |
+| loop unity-gain frequency, MHz | 22.8 to 25.1 | 22.8 to 23.3 | 27.6 to 31.3 | 18.2 to 18.7 |
+| compnoise.vn_uv (at most 200) | 87.7 | 157.2 | 93.3 | 134.0 |
+| settle.settle_err_pct (at most 0.01) | 0.0073 | 0.0033 | 0.0006 | 0.0266, missed |
+| settle.memory_pct (at most 0.01) | 0.0006 | 0.0019 | 0.0007 | 0.0017 |
+| settle.vcm_next_uv (at most 1.5) | 0.08 | 0.16 | 0.04 | 0.42 |
+| settle.residue_ac (at most 5) | 0.21 | 3.75 | 1.48 | 1.51 |
+| wake.t_ready_us (at most 5) | 3.0 | 3.0 | 3.0 | 3.0 |
+| wake.t_vcm_us | 1.33 | 0.77 | 0.98 | 1.06 |
+| wake.i_pd_ua (at most 1) | 0.0011 | 0.024 | 0.0010 | 0.028 |
+
+Every row of the specification holds at every crossing. The OTA's gain at ff, 125 C and 1.62 V keeps only 1.6 dB of margin, so the project's row ota_gain_supply holds both supply ends at every corner in CI. The wake, which the first cut put near 4.8 µs at ff and 125 C with res and cap high, now takes 3.0 µs, set by the ready flag, with V_CM settled after 1.06 µs. The settling target is missed at ff, 125 C, 1.98 V with res and cap high: the high resistors lower the constant-gm bias current (the macro draws 286 µA in reset there against 378 µA at ff_hot_lv) while the high capacitance loads the loop, the loop's unity-gain frequency drops to 18 MHz, and 0.027 % of a C_O step is still unsettled when S4 opens. That case is listed in signoff/pending; a faster OTA was not tried.
+
+### 5.2 Count margin
+
+`make count-sweep` converted C_X from 19.8 fF to 20.2 fF in steps of 0.1 fF at ss_cold and ff_hot (extracted core, D = 2). The table gives each count and the worse count error against D·C_O/C_X.
+
+| C_X | ss_cold n_fwd, n_rev | ss_cold error | ff_hot n_fwd, n_rev | ff_hot error |
+|---|---|---|---|---|
+| 19.8 fF | 23, 23 | 0.17 | 17, 17 | 0.53 |
+| 19.9 fF | 23, 23 | 0.05 | 17, 17 | 0.44 |
+| 20.0 fF | 23, 22 | 0.93 | 17, 17 | 0.35 |
+| 20.1 fF | 23, 23 | 0.18 | 17, 17 | 0.27 |
+| 20.2 fF | 23, 23 | 0.29 | 17, 17 | 0.18 |
+
+Every count lies within one count of ideal. At ss_cold and 20.0 fF the reverse mode counts 22 against 22.93, while the counts either side are 23. With D = 2 quantization alone leaves an error of up to one count, and which of 22 and 23 a mode reaches depends on where its last decision falls against the trip point, so the 0.93 at one C_X is quantization and the sweep shows no drift of either mode.
