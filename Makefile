@@ -118,10 +118,11 @@ crossings: venv $(COSIM)
 
 mismatch: venv $(COSIM)
 	mkdir -p $(STUDIES)
-	{ $(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30 --seed 1 && \
-	  $(SIGNOFF) sim $(CONFIG) packet --corner tt --samples 10 --seed 1 && \
-	  $(SIGNOFF) sim $(CONFIG) convert --corner tt --samples 10 --seed 1; } 2>&1 \
-	  | tee $(STUDIES)/mismatch.log
+	{ status=0; \
+	  $(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 30 --seed 1 || status=1; \
+	  $(SIGNOFF) sim $(CONFIG) packet --corner tt --samples 10 --seed 1 || status=1; \
+	  $(SIGNOFF) sim $(CONFIG) convert --corner tt --samples 10 --seed 1 || status=1; \
+	  exit $$status; } 2>&1 | tee $(STUDIES)/mismatch.log
 
 count-sweep: venv $(COSIM)
 	mkdir -p $(STUDIES)

@@ -291,3 +291,20 @@ Every row of the specification holds at every crossing. The OTA's gain at ff, 12
 | 20.2 fF | 23, 23 | 0.29 | 17, 17 | 0.18 |
 
 Every count lies within one count of ideal. At ss_cold and 20.0 fF the reverse mode counts 22 against 22.93, while the counts either side are 23. With D = 2 quantization alone leaves an error of up to one count, and which of 22 and 23 a mode reaches depends on where its last decision falls against the trip point, so the 0.93 at one C_X is quantization and the sweep shows no drift of either mode.
+
+### 5.3 Mismatch
+
+`make mismatch` ran at tt on seeds 10001 to 10030, which CI does not use (CI's packet samples are 1 to 5), with the extracted core and the other blocks from their schematics. The offset bench (benches/offset.sp, 30 samples) reads the OTA's offset in the integrator reset and the comparator's trip point against V_TF from a slow ramp, to 0.25 mV. The following table gives them, with the distance of the reset level from each mode's trip point, which the trip search must cross.
+
+| Figure | Least | Greatest | Mean | Sigma |
+|---|---|---|---|---|
+| OTA offset | −4.36 mV | 4.20 mV | −0.86 mV | 2.09 mV |
+| Comparator offset | −4.12 mV | 3.42 mV | 0.09 mV | 1.65 mV |
+| Reset level above the forward trip point | 5.0 mV | 14.7 mV | 9.4 mV | 2.5 mV |
+| Reset level below the reverse trip point | 5.7 mV | 19.2 mV | 11.3 mV | 3.6 mV |
+
+Every sample lies inside the 25 mV either side of the trip points that the controller test covers, and outside its 4 mV cases, so the search always starts on the expected side.
+
+packet with 10 samples gave ratio_err_pct from 0.045 % to 0.191 %, against the specification's 0.5 %. Each mode alone moved far more: err_fwd_pct from −1.31 % to +1.47 % and err_rev_pct from −1.69 % to +1.05 %, with residue_pct, their half-difference, from −1.58 % to +1.18 % (sigma 0.90 %). A constant charge per coupling moves the modes apart, and at 10 fF 1.6 % of the 2 fC packet is about 32 aC, against the 0.4 aC to 1.1 aC of the nominal netlist. The likely source is the mismatch of the S3 and S4 channel charge against their dummies, which no run has isolated. The harmonic mean cancels it to first order, but its second-order remainder, −(e/Q_X)², reaches about 0.6 % at 2 fF, so the model must carry the residue's spread.
+
+convert with 10 samples gave n_fwd = 20 in every sample and n_rev from 19 to 21 against an ideal 20.01 to 20.04. Sample 10010 counted n_rev = 19 against 20.008, a count error of 1.008, over the specification's one count. The counts_20f rows are judged on the nominal netlist, where they hold; this sample shows that the residue's spread under mismatch, about 0.1 count sigma a mode at 20 fF, can use up the margin that quantization leaves with D = 2. It is listed in signoff/pending.
