@@ -155,7 +155,7 @@ Each bench's run time on one thread is given in the following table, from the wh
 | wake | 1 min | 21 s | 21 s |
 | coupling | | under 1 s | not built |
 
-The whole `signoff run signoff/dacite.toml` took 8.7 minutes on eight cores and 48.7 CPU-minutes, with three corners of every bench, six supply points of ota, five mismatch samples of packet and both planted faults. `signoff run signoff/dac_core.toml`, with DRC, LVS, extraction, core_ota and the layout fault, took under 10 s. The settle deck is over its target, because it runs the whole sequence twice, the second time at reltol 1e-7, and is listed in signoff/pending. The first extracted packet run at tt took 2.7 minutes alone, no longer than on the schematic.
+The whole `signoff run signoff/dacite.toml` took 8.7 minutes on eight cores and 48.7 CPU-minutes, with three corners of every bench, six supply points of ota, five mismatch samples of packet and both planted faults. `signoff run signoff/dac_core.toml`, with DRC, LVS, extraction, core_ota and the layout fault, took under 10 s. The whole .ci/run, in a clean clone with an empty HOME and the Python packages installed afresh, took 9.1 minutes on eight cores and 49.5 CPU-minutes, so a machine with fewer cores stays well inside CI's limit. The settle deck is over its target, because it runs the whole sequence twice, the second time at reltol 1e-7, and is listed in signoff/pending. The first extracted packet run at tt took 2.7 minutes alone, no longer than on the schematic.
 
 ### 3.5 Cheaper conversion decks
 
