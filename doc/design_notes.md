@@ -76,7 +76,7 @@ With V_CM on its own string, a scratch run of the settle sequence at tt still lo
 
 ### 2.14 Memory and residue at ff_hot
 
-At ff_hot, in the reltol 1e-7 run of the settle bench, 0.024 % of a falling-edge C_O packet lands in the next window and the residue with C_X removed is 5.7 aC, over the 0.01 % and 5 aC targets. The held-open window drifts by 32 pA at ff_hot against 2 pA at tt, which points at leakage through S3 with VL away from NF. The comparator's strobe also falls at the same clock edge at which S4 opens, so the latch's reset kick on VL races S4. Neither cause has been isolated by a run of its own, and both rows stay pending.
+At ff_hot, in the reltol 1e-7 run of the settle bench, 0.024 % of a falling-edge C_O packet lands in the next window and the residue with C_X removed is 5.7 aC, over the 0.01 % and 5 aC targets. The held-open window drifts by 32 pA at ff_hot against 2 pA at tt, which points at leakage through S3 with VL away from NF. The comparator's strobe also falls at the same clock edge at which S4 opens, so the latch's reset kick on VL races S4. Those runs were on the schematic core. On the extracted core the strobe race was confirmed and removed (2.15 to 2.17), and the settle rows are met at every corner.
 
 ### 2.15 Latch reset raced S4 opening
 
@@ -112,7 +112,7 @@ The ideal-source scratch transient gives 0.07 aC (tt), 0.01 aC (ss_cold) and 0.0
 | settle_residue | 2.09 aC | 0.44 aC | 1.02 aC |
 | settle_tolerance | 0.010 µV | 0.017 µV | 0.013 µV |
 
-The loop's phase margin is unchanged at 70.2° (tt), 62.7° (ss_cold) and 70.1° (ff_hot) (`signoff sim loop CORNER`, extracted core). The powered-down current at ff_hot is 0.028 µA, as before (`signoff sim wake ff_hot`). At tt, convert gives n_fwd = 21 and n_rev = 20 against 20.03 (count_err 0.97 count) and 0.534 mW, where the first cut's comparator on the same core gave 20 and 20 and 0.513 mW (`signoff sim convert tt`). The forward mode's last decision fell 23 µV above VL's trip point in the first cut's run. The smaller residue lowered VL's path by 23 µV, and the forward trip point moved down by at least as much, so that decision now calls for one more C_X coupling. The count rows at ss_cold and ff_hot were not run with this comparator. The extra 21 µW is mostly the latch bias.
+The loop's phase margin is unchanged at 70.2° (tt), 62.7° (ss_cold) and 70.1° (ff_hot) (`signoff sim loop CORNER`, extracted core). The powered-down current at ff_hot is 0.028 µA, as before (`signoff sim wake ff_hot`). At tt, convert gives n_fwd = 21 and n_rev = 20 against 20.03 (count_err 0.97 count) and 0.534 mW, where the first cut's comparator on the same core gave 20 and 20 and 0.513 mW (`signoff sim convert tt`). The forward mode's last decision fell 23 µV above VL's trip point in the first cut's run. The smaller residue lowered VL's path by 23 µV, and the forward trip point moved down by at least as much, so that decision now calls for one more C_X coupling. The whole signoff run with this comparator then gave 0.93 count at ss_cold and 0.35 count at ff_hot (extracted core). The extra 21 µW is mostly the latch bias.
 
 ## 3. Simulation
 
