@@ -1,0 +1,264 @@
+# ----------------------------------------------------------------------
+# model.py   charge-level model of a dacite-ratio conversion
+# ----------------------------------------------------------------------
+# Charge q is taken into the summing node NF, so a positive q moves VL
+# down. The charge on C_INT is held as C_INT*(VL - NF), which S3 and S4
+# together clear.
+
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+N_MAX = 32767
+SEARCH_MAX = 256
+LATER = 4
+KINDS = ("x", "o")
+
+
+class ModelError(ValueError):
+    """Parameters or a request the model cannot work with."""
+
+
+class ConversionError(RuntimeError):
+    """The controller's sequence ended with err."""
+
+
+# ----------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Edge:
+    """Charge of one capacitor's coupling on one VP edge, apart from its packet.
+
+    offset is the charge of a whole cycle, window and gap, with VL at V_R.
+    window[j] is the share of the packet that lands in the (j+1)-th later
+    window, and lost[j] the share moved while S3 is closed after the
+    coupling (j = 0) and after each of the next three windows.
+    """
+
+    offset: float = 0.0
+    window: tuple = (0.0,) * LATER
+    lost: tuple = (0.0,) * LATER
+
+
+@dataclass(frozen=True)
+class Parameters:
+    """Fitted values of one corner and sample."""
+
+    c_o: float                  # F, C_O as the netlist presents it
+    v_p: float                  # V, VP's step
+    c_int: float                # F
+    c_nf: float                 # F, summing node with C_X removed
+    a0: float                   # OTA gain with its load
+    v_r: float = 0.0            # V, OTA's virtual ground against V_CM
+    trip_fwd: float = 0.0       # V, comparator trip against V_CM, REV low
+    trip_rev: float = 0.0       # V, comparator trip against V_CM, REV high
+    noise: float = 0.0          # V rms at the comparator's input
+    slope: dict = field(default_factory=lambda: {True: 0.0, False: 0.0})
+    edges: dict = field(default_factory=dict)
+    probe: float = 0.0          # C, charge of a probe cycle at V_R
+
+    def edge(self, kind, rising):
+        return self.edges.get((kind, rising), Edge())
+
+    def check(self):
+        for name in ("c_o", "v_p", "c_int", "c_nf", "a0"):
+            value = getattr(self, name)
+            if not np.isfinite(value) or value <= 0:
+                raise ModelError(f"{name} must be positive, not {value!r}")
+        if self.noise < 0:
+            raise ModelError("noise must not be negative")
+        return self
+
+
+def ideal(c_o=200e-15, v_p=0.2, c_int=2e-12, c_nf=1.2e-12, a0=1e12, **values):
+    """Parameters of ideal blocks: huge gain, no residue, no memory, no noise."""
+    values.setdefault("trip_fwd", -v_p * c_o / c_int / 2)
+    values.setdefault("trip_rev", v_p * c_o / c_int / 2)
+    return Parameters(c_o=c_o, v_p=v_p, c_int=c_int, c_nf=c_nf, a0=a0, **values).check()
+
+
+def typical():
+    """Round values of the typical corner, for the controller's testbench,
+    which needs plausible blocks rather than a fit: 74 dB, 150 uV of
+    comparator noise, 1 aC of residue, trip points at -/+ VDD/180."""
+    edges = {(kind, rising): Edge(offset=1e-18) for kind in KINDS for rising in (True, False)}
+    return Parameters(c_o=200e-15, v_p=0.2, c_int=2e-12, c_nf=1.2e-12, a0=5000.0,
+                      v_r=0.0, trip_fwd=-0.01, trip_rev=0.01, noise=150e-6,
+                      edges=edges, probe=1e-18).check()
+
+
+# ----------------------------------------------------------------------
+# Integrator and comparator
+# ----------------------------------------------------------------------
+
+class Integrator:
+    """The macro at charge level, driven one coupling cycle at a time."""
+
+    def __init__(self, parameters, c_x, seed=1):
+        self.p = parameters.check()
+        if c_x <= 0:
+            raise ModelError("C_X must be positive")
+        self.c_x = c_x
+        self.random = np.random.default_rng(seed)
+        self.reset()
+
+    def reset(self):
+        """S3 and S4 closed together: C_INT is shorted."""
+        self.charge = 0.0
+        self.vl = self.p.v_r
+        self.history = []
+
+    def packet(self, kind, rising):
+        """C*V_P, signed by the edge."""
+        if kind == "probe":
+            return 0.0
+        capacitance = self.c_x if kind == "x" else self.p.c_o
+        return (1.0 if rising else -1.0) * capacitance * self.p.v_p
+
+    def couple(self, kind, rising):
+        """One cycle: the window with S4 closed, then the gap with S3 closed.
+
+        Returns VL at the end of the window, where STRB samples it.
+        """
+        p = self.p
+        if kind not in (*KINDS, "probe"):
+            raise ModelError(f"unknown coupling {kind!r}")
+        q_packet = self.packet(kind, rising)
+        edge = p.edge(kind, rising) if kind != "probe" else Edge(offset=p.probe)
+
+        # packet, its edge charge, injection against VL, earlier packets
+        vl_start = p.v_r + self.charge / p.c_int
+        q = q_packet + edge.offset + p.slope[rising] * (vl_start - p.v_r)
+        for age, (earlier_packet, earlier_edge) in enumerate(reversed(self.history[-LATER:])):
+            q += earlier_edge.window[age] * earlier_packet
+
+        # finite gain: NF ends (VL - V_R)/A0 below V_R, and C_NF keeps
+        # C_NF*(VL - V_R)/A0 of the charge from C_INT
+        c_nf = p.c_nf + (self.c_x if kind != "probe" else 0.0)
+        u = (self.charge - q) / p.c_int / (1 + 1 / p.a0 + c_nf / (p.a0 * p.c_int))
+        self.charge -= q + c_nf * u / p.a0
+        self.vl = p.v_r + u
+
+        # gap: shares moved while S3 holds NF
+        self.history.append((q_packet, edge))
+        for age, (earlier_packet, earlier_edge) in enumerate(reversed(self.history[-LATER:])):
+            self.charge -= earlier_edge.lost[age] * earlier_packet
+        return self.vl
+
+    def decide(self, reverse):
+        """CMP: VL above the trip point of the mode, with the comparator's noise."""
+        trip = self.p.trip_rev if reverse else self.p.trip_fwd
+        noise = self.random.normal(0.0, self.p.noise) if self.p.noise > 0 else 0.0
+        return self.vl + noise > trip
+
+
+# ----------------------------------------------------------------------
+# Controller sequence
+# ----------------------------------------------------------------------
+
+def rising_edge(kind, reverse):
+    """C_X couples on rising edges forward, C_O on falling; reverse swaps."""
+    if kind == "probe":
+        return True
+    return (kind == "x") != reverse
+
+
+def run_mode(plant, d_set, reverse, windows=None):
+    """Integrator reset, trip search and one counted mode; returns N."""
+    plant.reset()
+    if windows is not None:
+        windows.append(None)
+
+    def cycle(kind):
+        vl = plant.couple(kind, rising_edge(kind, reverse))
+        if windows is not None:
+            windows.append((kind, reverse, vl))
+        return plant.decide(reverse) != reverse
+
+    # the search opens with a probe and ends at the first call for C_O
+    # after a C_X coupling
+    kind, found_x = "probe", False
+    for _ in range(SEARCH_MAX):
+        call_x = cycle(kind)
+        if found_x and not call_x:
+            break
+        kind, found_x = ("x" if call_x else "o"), found_x or call_x
+    else:
+        raise ConversionError("the trip search passed 256 cycles")
+
+    kind, d_count, n_count = "o", 1, 0
+    while True:
+        call_x = cycle(kind)
+        if not call_x and d_count == d_set:
+            return n_count
+        if not call_x:
+            kind, d_count = "o", d_count + 1
+        elif n_count == N_MAX:
+            raise ConversionError("N passed 32767")
+        else:
+            kind, n_count = "x", n_count + 1
+
+
+def convert(plant, d_set, windows=None):
+    """Forward then reverse mode; returns (n_fwd, n_rev)."""
+    if not 0 < d_set <= N_MAX:
+        raise ConversionError(f"d_set {d_set} is outside 1 to {N_MAX}")
+    return run_mode(plant, d_set, False, windows), run_mode(plant, d_set, True, windows)
+
+
+# ----------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------
+
+def full_scale_d_set(c_x, c_o, margin=0.02):
+    """Largest D whose larger count stays below 32767 with some margin."""
+    d_set = int(np.floor(N_MAX * (1 - margin) * c_x / c_o))
+    if d_set < 1:
+        raise ModelError(f"C_X = {c_x:g} F is too small against C_O for one count")
+    return min(d_set, N_MAX)
+
+
+def ratio_error(parameters, c_x, d_set=None, seed=1):
+    """Harmonic-mean error of C_X/C_O, in %, with the counts that give it."""
+    plant = Integrator(parameters, c_x, seed)
+    d_set = d_set or full_scale_d_set(c_x, parameters.c_o)
+    n_fwd, n_rev = convert(plant, d_set)
+    ratio = 2.0 * d_set / (n_fwd + n_rev)
+    return (ratio / (c_x / parameters.c_o) - 1) * 100, d_set, n_fwd, n_rev
+
+
+def sweep(parameters, capacitances, seed=1):
+    """ratio_error at each C_X, as a list of (c_x, error %, d_set, n_fwd, n_rev)."""
+    return [(c_x, *ratio_error(parameters, c_x, seed=seed)) for c_x in capacitances]
+
+
+def packet_ratio(parameters, c_x, d_set=2, conversions=20, seed=1):
+    """Harmonic mean of the modes' mean VL steps, C_X over C_O, as the
+    packet bench reads them; error in %, with each mode's error."""
+    plant = Integrator(parameters, c_x, seed)
+    windows = []
+    for _ in range(conversions):
+        convert(plant, d_set, windows)
+
+    steps = {(kind, reverse): [] for kind in KINDS for reverse in (False, True)}
+    for previous, window in zip(windows, windows[1:]):
+        if previous is None or window is None or window[0] == "probe":
+            continue
+        steps[(window[0], window[1])].append(window[2] - previous[2])
+
+    ideal_ratio = c_x / parameters.c_o
+    errors = {}
+    for reverse, mode in ((False, "fwd"), (True, "rev")):
+        x_steps, o_steps = steps[("x", reverse)], steps[("o", reverse)]
+        if not x_steps or not o_steps:
+            raise ModelError(f"{mode} mode gave no C_X or no C_O step")
+        errors[mode] = -np.mean(x_steps) / np.mean(o_steps) / ideal_ratio
+    mean = 2.0 / (1.0 / errors["fwd"] + 1.0 / errors["rev"])
+    return (mean - 1) * 100, (errors["fwd"] - 1) * 100, (errors["rev"] - 1) * 100
+
+
+def with_changes(parameters, **changes):
+    """A copy with some values replaced, for studies and tests."""
+    return replace(parameters, **changes)
