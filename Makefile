@@ -19,8 +19,8 @@ CTRL_TB := $(BUILD)/ctrl_tb/dacite_ctrl_tb
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all venv cosim layout picture test test-ctrl test-python lint convert crossings \
-        mismatch count-sweep clean
+.PHONY: all venv cosim layout picture test test-ctrl test-python lint logic convert \
+        crossings mismatch count-sweep packet-2f clean
 
 all: venv cosim layout
 
@@ -91,6 +91,11 @@ $(CTRL_TB): $(RTL) rtl/tb/dacite_ctrl_tb.sv
 test-python: venv
 	$(PYTHON) -m pytest -q tests
 
+# The Verilator bench around the model and the Icarus reset test, as the
+# logic bench of sign-off runs them; the binaries go to build/logic.
+logic: venv
+	$(PYTHON) -m dacite.logic
+
 # ----------------------------------------------------------------------
 # One conversion at the typical corner
 # ----------------------------------------------------------------------
@@ -128,6 +133,11 @@ count-sweep: venv $(COSIM)
 	mkdir -p $(STUDIES)
 	$(SIGNOFF) sim $(CONFIG) convert --corner ss_cold,ff_hot --at cx=$(SWEEP_CX) 2>&1 \
 	  | tee $(STUDIES)/count-sweep.log
+
+packet-2f: venv $(COSIM)
+	mkdir -p $(STUDIES)
+	$(SIGNOFF) sim benches/packet_2f.toml packet_2f --corner tt --samples 0 2>&1 \
+	  | tee $(STUDIES)/packet-2f.log
 
 clean:
 	rm -rf $(BUILD)

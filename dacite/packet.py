@@ -1,11 +1,46 @@
 # ----------------------------------------------------------------------
-# packet.py   post script of the packet bench
+# packet.py   packet bench: transistors and model at 10 fF
 # ----------------------------------------------------------------------
 
 import sys
 
-from .conversion import packet_figures, load
-from .waves import run_post
+from . import blocks
+from .conversion import load, packet_figures
+from .fit import block_runs
+from .model import packet_ratio
+from .model_bench import seed
+from .waves import constant
+
+
+def agreement(transistor, model):
+    """Model against transistors on the packet ratio, in % of C_X/C_O."""
+    return abs(model - transistor)
+
+
+def figures(deck="packet.sp"):
+    env = blocks.environment()
+    folder, _ = blocks.run("packet", deck, env=env)
+    record = load(folder)
+    found = packet_figures(record)
+    c_x = constant(record, "c_x")
+    d_set = int(round(constant(record, "d_set")))
+
+    parameters, measured = block_runs(env)
+    error, error_fwd, error_rev = packet_ratio(parameters, c_x, d_set, seed=seed())
+    mean = (found["ratio_fwd"] * found["ratio_rev"] * 2
+            / (found["ratio_fwd"] + found["ratio_rev"]))
+    transistor = (mean / found["ratio_ideal"] - 1) * 100
+    found.update({
+        "model_err_pct": error,
+        "model_err_fwd_pct": error_fwd,
+        "model_err_rev_pct": error_rev,
+        "transistor_err_pct": transistor,
+        "agree_pct": agreement(transistor, error),
+        **{f"block_{name}": value for name, value in measured.items()},
+    })
+    return found
+
 
 if __name__ == "__main__":
-    sys.exit(run_post(load, packet_figures))
+    deck = sys.argv[1] if len(sys.argv) > 1 else "packet.sp"
+    sys.exit(blocks.report(lambda: figures(deck)))

@@ -158,9 +158,11 @@ module dacite_ctrl (
               n_count_d = '0;
             end else if (searched == SEARCH_LAST) begin
               abort = 1'b1;
+            end else if (call_x) begin
+              kind_d    = COUPLE_X;
+              found_x_d = 1'b1;
             end else begin
-              kind_d    = call_x ? COUPLE_X : COUPLE_O;
-              found_x_d = found_x | call_x;
+              kind_d    = COUPLE_O;
             end
           end
         end

@@ -150,13 +150,15 @@ def settle_window(kind, reverse):
 
 def make_settle_record(residue_window=2e-18, residue_gap=1e-18, packet=40e-15,
                        shares=None, lost=None, settling=None, vcm_shift=None,
-                       drift=0.0, c_x=0.0, c_int=2e-12, step=0.5e-9):
+                       drift=0.0, c_x=0.0, c_int=2e-12, step=0.5e-9, slope=0.0):
     """A settle bench record with known figures.
 
     shares, lost, settling and vcm_shift map a C_O edge ('rise' or 'fall')
     to the memory shares of the next four windows, the share lost while S3
     is closed, the share still missing at the nominal S4 opening of the
-    held-open window, and V_CM's shift at the next window's start.
+    held-open window, and V_CM's shift at the next window's start. slope
+    adds slope*(VL - V_R) at each sensor window's start to its charge into
+    NF.
     """
     shares = shares or {}
     lost = lost or {}
@@ -208,8 +210,11 @@ def make_settle_record(residue_window=2e-18, residue_gap=1e-18, packet=40e-15,
     for position, (kind, rising, start, stop) in enumerate(windows):
         edge = "rise" if rising else "fall"
         signed = -packet if rising else packet
+        last_reset = max([time for time in resets if time < start], default=0.0)
+        held_charge = sum(amount for time, amount in events if last_reset < time < start)
         if kind == "x":
-            events += [(start + 5e-9, residue_window), (stop + 5e-9, residue_gap)]
+            residue = residue_window - slope * held_charge / c_int
+            events += [(start + 5e-9, residue), (stop + 5e-9, residue_gap)]
         elif kind == "o":
             events += [(start + 5e-9, signed + residue_window),
                        (stop + 5e-9, residue_gap + lost.get(edge, 0.0) * signed)]
@@ -239,4 +244,27 @@ def make_settle_record(residue_window=2e-18, residue_gap=1e-18, packet=40e-15,
               "vcm": vcm, **pins}
     record["c_int_v"] = np.full(times.shape, c_int)
     record["c_x"] = np.full(times.shape, c_x)
+    return record
+
+
+def make_history_record(c_o=200e-15, v_p=0.2, stop=11.2e-6, **known):
+    """A history run's record: the settle record with C_O's held edges,
+    whose charge the OTA returns through S3, stopped as the run is."""
+    record = make_settle_record(packet=c_o * v_p, **known)
+    kept = record["time"] <= stop
+    record = {name: column[kept] for name, column in record.items()}
+    times = record["time"]
+    step = record["step"] > VDD / 2
+    selected = record["s2"] > VDD / 2
+    s3 = record["s3"] > VDD / 2
+    odrv = np.full(times.shape, V_LO)
+    odrv[selected & step] = V_LO + v_p
+    q_out = np.zeros(times.shape)
+    for index in np.nonzero(np.diff(step.astype(int)))[0] + 1:
+        if selected[index] and s3[index]:
+            sign = 1.0 if step[index] else -1.0
+            q_out += sign * c_o * v_p * np.clip((times - times[index]) / 2e-9, 0.0, 1.0)
+    record.update({"odrv": odrv, "xdrv_v": np.full(times.shape, V_LO), "q_out": q_out,
+                   "s1_v": record["s1"], "s2_v": record["s2"], "s3_v": record["s3"],
+                   "s4_v": record["s4"], "step_v": record["step"]})
     return record

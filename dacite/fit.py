@@ -1,0 +1,243 @@
+# ----------------------------------------------------------------------
+# fit.py   model parameters from the block runs of one corner
+# ----------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import blocks
+from .coupling import NetlistError, capacitors, cell_lines
+from .cycles import held_edges, measured_capacitance
+from .model import LATER, Edge, Parameters
+from .cycles import logic, runs
+from .settle import SAMPLE_GUARD, Window, find_windows
+from .waves import RecordError, constant, read_record, value_at
+
+C_PAR = 1e-12    # F, the sensor's parasitic at NF in every bench
+
+HISTORY_COLUMNS = ("vl", "nf", "vcm", "s1", "s2", "s3", "s4", "step", "rev", "c_int_v", "c_x",
+                   "odrv", "xdrv_v", "s1_v", "s2_v", "s3_v", "s4_v", "step_v", "q_out")
+
+
+@dataclass
+class History:
+    """Charge terms of one mode of the history run, signed into NF."""
+
+    rising: bool          # edge of the mode's sensor couplings; C_O has the other
+    residue: float        # C, a sensor cycle with VL near V_R
+    residue_vl: float     # V, VL - V_R at that cycle
+    far: float            # C, a sensor cycle one C_O packet away
+    far_vl: float         # V
+    coupling: float       # C, the C_O coupling's cycle with both selection changes
+    coupling_vl: float    # V
+    coupling_end: float   # V, VL - V_R when the C_O window ends
+    packet: float         # C, the C_O window less the sensor window before it
+    window: tuple         # packet shares in the next four windows
+    lost: tuple           # packet shares moved while S3 is closed
+
+
+# ----------------------------------------------------------------------
+# History run
+# ----------------------------------------------------------------------
+
+def open_window(record, c_int):
+    """The window that the record's end cuts, with only its opening charge;
+    the run stops early to save time, and only that charge is needed."""
+    times = record["time"]
+    s1, s3, s4 = logic(record, "s1"), logic(record, "s3"), logic(record, "s4")
+    spans = runs(s4 & ~s3)
+    if not spans or spans[-1][1] != len(times) - 1:
+        raise RecordError("the record must end inside an open window")
+    first = spans[-1][0]
+    start = float(times[first])
+    q_open = c_int * (value_at(record, "vl", start - SAMPLE_GUARD)
+                      - value_at(record, "nf", start - SAMPLE_GUARD))
+    return Window(start=start, stop=float(times[-1]), kind="x" if s1[first] else "o",
+                  rising=False, reverse=bool(logic(record, "rev")[first]), q_open=q_open,
+                  q_close=float("nan"), vcm_open=value_at(record, "vcm", start - SAMPLE_GUARD))
+
+
+def mode_history(windows, reverse, c_int, scale=1.0):
+    """Charge terms of one mode: three sensor couplings, C_O, five sensor
+    couplings, then the held-open window."""
+    mode = [window for window in windows if window.reverse == reverse]
+    couplings = [index for index, window in enumerate(mode) if window.kind == "o"]
+    if not couplings or couplings[0] < 2:
+        raise RecordError("each mode needs a C_O coupling after two sensor couplings")
+    index = couplings[0]
+    if index + LATER + 2 >= len(mode):
+        raise RecordError("the C_O coupling needs five sensor windows and one more after it")
+    if any(window.kind != "x" for window in mode[index - 2:index] + mode[index + 1:index + LATER + 2]):
+        raise RecordError("the windows around the C_O coupling must be sensor couplings")
+    if mode[index].rising == mode[index - 1].rising:
+        raise RecordError("C_O must couple on the sensor's other edge")
+
+    # charge into NF is the fall of C_INT*(VL - NF), scaled to the
+    # capacitance beside C_INT; VL - V_R is q/C_INT while S3 holds NF at V_R.
+    # Each cycle runs from one window's opening to the next, so the cycle
+    # before a C_O window holds the change of selection to S2 and the C_O
+    # cycle the change back; both go to the C_O coupling, and the sensor
+    # cycles are read where the selection stays put.
+    def cycle(k):
+        return -scale * (mode[k + 1].q_open - mode[k].q_open)
+
+    def gap(k):
+        return -scale * (mode[k + 1].q_open - mode[k].q_close)
+
+    def window_charge(k):
+        return -scale * mode[k].charge
+
+    coupling = mode[index]
+    packet = window_charge(index) - window_charge(index - 1)
+    if abs(packet) < 1e-16:
+        raise RecordError("the C_O coupling moved no charge")
+    baseline_window = window_charge(index + LATER + 1)
+    baseline_gap = gap(index + LATER)
+    window = tuple((window_charge(index + j) - baseline_window) / packet for j in range(1, LATER + 1))
+    lost = tuple((gap(index + j) - baseline_gap) / packet for j in range(LATER))
+    return History(
+        rising=mode[index - 1].rising,
+        residue=cycle(index - 2),
+        residue_vl=mode[index - 2].q_open / c_int,
+        far=cycle(index + LATER) - window[LATER - 1] * packet,
+        far_vl=mode[index + LATER].q_open / c_int,
+        coupling=cycle(index - 1) + cycle(index) - cycle(index - 2),
+        coupling_vl=coupling.q_open / c_int,
+        coupling_end=coupling.q_close / c_int,
+        packet=packet,
+        window=window,
+        lost=lost,
+    )
+
+
+def history_terms(record, beside=0.0):
+    """Both modes' charge terms, C_O and VP's step from the held edges, and
+    C_INT with the capacitance beside it."""
+    if constant(record, "c_x") != 0:
+        raise RecordError("the history run needs C_X removed (cx = 0)")
+    c_int = constant(record, "c_int_v")
+    windows, _ = find_windows(record)
+    windows.append(open_window(record, c_int))
+    scale = (c_int + beside) / c_int
+    modes = [mode_history(windows, reverse, c_int, scale) for reverse in (False, True)]
+    if modes[0].rising == modes[1].rising:
+        raise RecordError("the two modes must couple the sensor on opposite edges")
+
+    edges = [edge for edge in held_edges(record) if edge.kind == "o"]
+    c_o = measured_capacitance(edges, "o")
+    if c_o < 1e-15:
+        raise RecordError(f"the held C_O edges moved only {c_o:g} F of charge per volt")
+    steps = [abs(edge.plate_step) for edge in edges]
+    if not steps:
+        raise RecordError("no held C_O edge to take VP's step from")
+    return modes, c_o, float(np.mean(steps)), c_int + beside
+
+
+# ----------------------------------------------------------------------
+# Summing node
+# ----------------------------------------------------------------------
+
+def nf_stray(netlist, cell="dac_core"):
+    """Capacitance from NF to ground and quiet nets, and from NF to VL and
+    OUTS, in the core's netlist; both zero for a schematic, which holds no
+    capacitor elements.
+
+    While S4 is closed OUTS is VL, so the second lies beside C_INT and takes
+    its share of every packet.
+    """
+    try:
+        lines = cell_lines(netlist, cell)
+    except NetlistError as error:
+        raise RecordError(str(error)) from None
+    ground, beside = 0.0, 0.0
+    for a, b, farads in capacitors(lines):
+        if "NF" not in (a, b) or a == b:
+            continue
+        if {a, b} & {"VL", "OUTS"}:
+            beside += farads
+        else:
+            ground += farads
+    return ground, beside
+
+
+# ----------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------
+
+def parameters(gain, history, trip, noise, stray=(0.0, 0.0)):
+    """Model parameters from the printed figures and the history record.
+
+    gain: the ota run's gain_db, vout_dc and vcm_dc; trip: trip_fwd_mv and
+    trip_rev_mv; noise: vn_uv.
+    """
+    ground, beside = stray
+    modes, c_o, v_p, c_int = history_terms(history, beside)
+    a0 = 10 ** (gain["gain_db"] / 20)
+    c_nf = C_PAR + c_o + ground
+
+    slope, edges = {}, {}
+    for mode in modes:
+        sensor, other = mode.rising, not mode.rising
+
+        # residue against VL, less finite gain's share of it
+        if abs(mode.far_vl - mode.residue_vl) < 1e-3:
+            raise RecordError("the sensor cycles before and after C_O sit at the same VL")
+        total = (mode.far - mode.residue) / (mode.far_vl - mode.residue_vl)
+        slope[sensor] = total - c_nf / a0
+
+        def finite_gain(vl):
+            return c_nf * vl / a0
+
+        shares = dict(window=mode.window, lost=mode.lost)
+        x_offset = (mode.residue - slope[sensor] * mode.residue_vl
+                    - finite_gain(mode.residue_vl))
+        edges[("x", sensor)] = Edge(offset=x_offset, **shares)
+
+        # the C_O cycle less its packet, its first gap's share, injection
+        # and finite gain; C_O's shares stand for C_X's on the same edge
+        packet = (1.0 if other else -1.0) * c_o * v_p
+        o_offset = (mode.coupling - packet * (1 + mode.lost[0])
+                    - slope[sensor] * mode.coupling_vl - finite_gain(mode.coupling_end))
+        edges[("o", other)] = Edge(offset=o_offset, **shares)
+
+    # the C_O shares of each edge serve both capacitors on that edge
+    for rising in (True, False):
+        edges[("x", rising)] = Edge(offset=edges[("x", rising)].offset,
+                                    window=edges[("o", rising)].window,
+                                    lost=edges[("o", rising)].lost)
+    slope[False] = slope.get(False, 0.0)
+
+    return Parameters(
+        c_o=c_o,
+        v_p=v_p,
+        c_int=c_int,
+        c_nf=c_nf,
+        a0=a0,
+        v_r=gain["vout_dc"] - gain["vcm_dc"],
+        trip_fwd=trip["trip_fwd_mv"] * 1e-3,
+        trip_rev=trip["trip_rev_mv"] * 1e-3,
+        noise=noise["vn_uv"] * 1e-6,
+        slope=slope,
+        edges=edges,
+        probe=edges[("x", True)].offset,
+    ).check()
+
+
+# ----------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------
+
+def block_runs(env=None):
+    """Run the four block decks of this corner and fit the model to them."""
+    env = env or blocks.environment()
+    _, gain = blocks.run("ota", "ota.sp", expect=("gain_db", "vout_dc", "vcm_dc"), env=env)
+    folder, _ = blocks.run("history", "history.sp", env=env)
+    _, trip = blocks.run("trip", "trip.sp", expect=("trip_fwd_mv", "trip_rev_mv"), env=env)
+    _, noise = blocks.run("compnoise", "compnoise.sp", expect=("vn_uv",), env=env)
+    record = read_record(folder / "history.dat", required=HISTORY_COLUMNS)
+    stray = nf_stray(env["netlist"])
+    fitted = parameters(gain, record, trip, noise, stray)
+    figures = {"gain_db": gain["gain_db"], "trip_fwd_mv": trip["trip_fwd_mv"],
+               "trip_rev_mv": trip["trip_rev_mv"], "vn_uv": noise["vn_uv"]}
+    return fitted, figures

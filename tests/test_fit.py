@@ -1,0 +1,116 @@
+# ----------------------------------------------------------------------
+# test_fit.py   model parameters from known block records
+# ----------------------------------------------------------------------
+
+import pytest
+
+from dacite import blocks, fit
+from dacite.waves import RecordError
+from synthetic import make_history_record
+
+GAIN = {"gain_db": 80.0, "vout_dc": 0.6005, "vcm_dc": 0.6}
+TRIP = {"trip_fwd_mv": -10.0, "trip_rev_mv": 10.0}
+NOISE = {"vn_uv": 150.0}
+
+
+def fitted(**known):
+    return fit.parameters(GAIN, make_history_record(**known), TRIP, NOISE)
+
+
+# ----------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------
+
+def test_printed_figures_become_parameters():
+    parameters = fitted()
+    assert parameters.a0 == pytest.approx(1e4, rel=1e-6)
+    assert parameters.v_r == pytest.approx(0.5e-3, rel=1e-6)
+    assert parameters.trip_fwd == pytest.approx(-0.01)
+    assert parameters.trip_rev == pytest.approx(0.01)
+    assert parameters.noise == pytest.approx(150e-6)
+
+
+def test_c_o_and_step_from_held_edges():
+    parameters = fitted(c_o=210e-15, v_p=0.19)
+    assert parameters.c_o == pytest.approx(210e-15, rel=1e-3)
+    assert parameters.v_p == pytest.approx(0.19, rel=1e-3)
+    assert parameters.c_nf == pytest.approx(1e-12 + 210e-15, rel=1e-6)
+
+
+def test_residue_becomes_the_sensor_offset():
+    # 2 aC in the window and 1 aC in the gap raise C_INT*(VL - NF), which
+    # is charge out of NF
+    parameters = fitted(residue_window=2e-18, residue_gap=1e-18)
+    for rising in (True, False):
+        assert parameters.edge("x", rising).offset == pytest.approx(-3e-18, abs=0.05e-18)
+    doubled = fitted(residue_window=4e-18, residue_gap=2e-18)
+    assert doubled.edge("x", True).offset == pytest.approx(-6e-18, abs=0.05e-18)
+
+
+def test_c_o_coupling_offset_is_its_residue():
+    # the record holds no finite gain, so the fit finds its opposite: the
+    # C_O window ends one packet (20 mV) from V_R, down on a rising edge
+    parameters = fitted(residue_window=2e-18, residue_gap=1e-18)
+    finite_gain = parameters.c_nf * 0.02 / parameters.a0
+    assert parameters.edge("o", True).offset == pytest.approx(-3e-18 + finite_gain, abs=0.1e-18)
+    assert parameters.edge("o", False).offset == pytest.approx(-3e-18 - finite_gain, abs=0.1e-18)
+
+
+def test_slope_against_vl_less_finite_gain():
+    # a slope of 1 fF/V into NF, read one C_O packet away
+    parameters = fitted(slope=1e-15)
+    finite_gain = parameters.c_nf / parameters.a0
+    for rising in (True, False):
+        assert parameters.slope[rising] + finite_gain == pytest.approx(1e-15, rel=0.02)
+    flipped = fitted(slope=-1e-15)
+    assert flipped.slope[True] + finite_gain == pytest.approx(-1e-15, rel=0.02)
+
+
+def test_memory_shares_land_on_their_edge():
+    parameters = fitted(shares={"fall": [4e-4, 2e-4, 1e-4, 0.5e-4]}, lost={"rise": -1e-3})
+    assert parameters.edge("o", False).window == pytest.approx((4e-4, 2e-4, 1e-4, 0.5e-4), rel=1e-2)
+    assert parameters.edge("x", False).window == parameters.edge("o", False).window
+    assert parameters.edge("o", True).window == pytest.approx((0, 0, 0, 0), abs=1e-7)
+    assert parameters.edge("o", True).lost[0] == pytest.approx(-1e-3, rel=1e-2)
+    assert parameters.edge("o", False).lost[0] == pytest.approx(0, abs=1e-7)
+
+
+def test_capacitance_beside_c_int_scales_charges():
+    record = make_history_record(residue_window=2e-18, residue_gap=1e-18)
+    plain = fit.parameters(GAIN, record, TRIP, NOISE)
+    beside = fit.parameters(GAIN, record, TRIP, NOISE, stray=(0.0, 20e-15))
+    assert beside.c_int == pytest.approx(plain.c_int + 20e-15)
+    assert beside.edge("x", True).offset == pytest.approx(plain.edge("x", True).offset * 1.01, rel=1e-3)
+
+
+# ----------------------------------------------------------------------
+# Missing or garbled input
+# ----------------------------------------------------------------------
+
+def test_record_with_c_x_fails():
+    with pytest.raises(RecordError):
+        fit.parameters(GAIN, make_history_record(c_x=10e-15), TRIP, NOISE)
+
+
+def test_record_without_held_edges_fails():
+    record = make_history_record()
+    record["q_out"] = record["q_out"] * 0
+    with pytest.raises(RecordError):
+        fit.parameters(GAIN, record, TRIP, NOISE)
+
+
+def test_missing_figure_fails():
+    with pytest.raises(KeyError):
+        fit.parameters({"gain_db": 80.0}, make_history_record(), TRIP, NOISE)
+
+
+def test_stray_from_a_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(
+        ".subckt dac_core VDD VSS NF VL OUTS XDRV\n"
+        "C1 NF VSS 30f\nC2 VL NF 9f\nC3 NF OUTS 1f\nC4 XDRV VSS 5f\n.ends\n")
+    ground, beside = fit.nf_stray(netlist)
+    assert ground == pytest.approx(30e-15)
+    assert beside == pytest.approx(10e-15)
+    with pytest.raises(RecordError):
+        fit.nf_stray(tmp_path / "none.spice")

@@ -1,0 +1,175 @@
+# ----------------------------------------------------------------------
+# test_model.py   charge-level model on known answers
+# ----------------------------------------------------------------------
+
+import pytest
+
+from dacite import model
+from dacite.model import ConversionError, Edge, Integrator, ModelError
+
+
+def centred_off(parameters):
+    """The same blocks with both trip points at V_CM."""
+    return model.with_changes(parameters, trip_fwd=0.0, trip_rev=0.0)
+
+
+# ----------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("c_x", [2e-15, 7e-15, 20e-15])
+def test_ideal_blocks_give_d_over_n(c_x):
+    parameters = model.ideal()
+    error, d_set, n_fwd, n_rev = model.ratio_error(parameters, c_x)
+    ideal_n = d_set * parameters.c_o / c_x
+    assert abs(n_fwd - ideal_n) <= 1 and abs(n_rev - ideal_n) <= 1
+    assert abs(error) < 100 / n_fwd
+
+
+def test_full_scale_counts_stay_below_the_limit():
+    for c_x in (2e-15, 20e-15):
+        _, d_set, n_fwd, n_rev = model.ratio_error(model.typical(), c_x)
+        assert 30000 < max(n_fwd, n_rev) < 32767
+
+
+def test_finite_gain_without_centring_has_its_closed_form():
+    # C_NF*C_O/(2*A0*C_INT*C_X) with C_NF = 1.2 pF + C_X
+    parameters = centred_off(model.ideal(a0=3000.0))
+    error = model.ratio_error(parameters, 2e-15)[0]
+    expected = 1.202e-12 * 200e-15 / (2 * 3000 * 2e-12 * 2e-15) * 100
+    assert error == pytest.approx(expected, rel=0.02)
+
+
+def test_factor_of_two_in_finite_gain_shows():
+    parameters = centred_off(model.ideal(a0=3000.0))
+    halved = model.with_changes(parameters, a0=1500.0)
+    first = model.ratio_error(parameters, 2e-15)[0]
+    second = model.ratio_error(halved, 2e-15)[0]
+    assert second / first == pytest.approx(2.0, rel=0.03)
+
+
+def test_centred_trip_points_cancel_finite_gain():
+    parameters = model.ideal(a0=3000.0)
+    assert abs(model.ratio_error(parameters, 2e-15)[0]) < 0.02
+    assert abs(model.ratio_error(centred_off(parameters), 2e-15)[0]) > 0.9
+
+
+def test_injection_slope_acts_like_finite_gain():
+    # a slope of C_NF/A0 adds as much as the finite gain it matches
+    slope = 1.202e-12 / 3000
+    parameters = centred_off(model.ideal(slope={True: slope, False: slope}))
+    gain_only = centred_off(model.ideal(a0=3000.0))
+    assert model.ratio_error(parameters, 2e-15)[0] == pytest.approx(
+        model.ratio_error(gain_only, 2e-15)[0], rel=0.05)
+
+
+def test_constant_residue_leaves_its_square():
+    # -(e/Q_X)^2 after the harmonic mean, with each mode off by -/+ e/Q_X
+    residue = 8e-18
+    edges = {(kind, rising): Edge(offset=residue) for kind in "xo" for rising in (True, False)}
+    parameters = model.ideal(edges=edges)
+    q_x = 2e-15 * 0.2
+    error = model.ratio_error(parameters, 2e-15)[0]
+    assert error == pytest.approx(-(residue / q_x) ** 2 * 100, abs=0.01)
+    _, fwd, rev = model.packet_ratio(parameters, 2e-15, d_set=20, conversions=5)
+    assert fwd == pytest.approx(-rev, rel=0.1)
+    assert abs(fwd) == pytest.approx(residue / q_x * 100, rel=0.1)
+
+
+def test_memory_share_moves_the_next_window():
+    edge = Edge(window=(0.01, 0.0, 0.0, 0.0))
+    parameters = model.ideal(edges={("o", False): edge})
+    plant = Integrator(parameters, 10e-15)
+    plant.couple("o", False)
+    after_o = plant.vl
+    plant.couple("x", True)
+    step = plant.vl - after_o
+    packet_o = 200e-15 * 0.2 / 2e-12
+    packet_x = 10e-15 * 0.2 / 2e-12
+    assert step == pytest.approx(-packet_x + 0.01 * packet_o, rel=1e-3)
+
+
+def test_noise_is_seeded():
+    parameters = model.with_changes(model.typical(), noise=2e-3)
+    first = model.ratio_error(parameters, 5e-15, d_set=50, seed=3)
+    again = model.ratio_error(parameters, 5e-15, d_set=50, seed=3)
+    other = model.ratio_error(parameters, 5e-15, d_set=50, seed=4)
+    assert first == again
+    assert first[2:] != other[2:]
+
+
+# ----------------------------------------------------------------------
+# Controller sequence
+# ----------------------------------------------------------------------
+
+def test_trip_search_from_either_side():
+    for v_r in (-0.03, 0.03):
+        parameters = model.with_changes(model.ideal(), v_r=v_r)
+        n_fwd, n_rev = model.convert(Integrator(parameters, 20e-15), 2)
+        assert abs(n_fwd - 20) <= 1 and abs(n_rev - 20) <= 1
+
+
+def test_overflow_and_zero_d_set_end_with_err():
+    with pytest.raises(ConversionError):
+        model.convert(Integrator(model.ideal(), 2e-15), 400)
+    with pytest.raises(ConversionError):
+        model.convert(Integrator(model.ideal(), 2e-15), 0)
+
+
+def test_search_that_never_trips_ends_with_err():
+    parameters = model.with_changes(model.ideal(), trip_fwd=5.0, trip_rev=5.0)
+    with pytest.raises(ConversionError):
+        model.convert(Integrator(parameters, 20e-15), 2)
+
+
+# ----------------------------------------------------------------------
+# Bad parameters
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, value", [("a0", 0.0), ("c_o", -1e-15), ("c_int", float("nan")),
+                                         ("noise", -1e-6)])
+def test_bad_parameter_fails(name, value):
+    with pytest.raises(ModelError):
+        model.with_changes(model.ideal(), **{name: value}).check()
+
+
+def test_bad_coupling_fails():
+    plant = Integrator(model.ideal(), 10e-15)
+    with pytest.raises(ModelError):
+        plant.couple("y", True)
+    with pytest.raises(ModelError):
+        Integrator(model.ideal(), 0.0)
+
+
+# ----------------------------------------------------------------------
+# Bench figures
+# ----------------------------------------------------------------------
+
+def test_agreement_is_a_distance_in_both_orders():
+    from dacite.packet import agreement
+    assert agreement(-0.15, -0.07) == pytest.approx(0.08)
+    assert agreement(-0.07, -0.15) == pytest.approx(0.08)
+    assert agreement(0.1, -0.1) == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("errors", [(-0.3, 0.1, 0.05), (0.05, 0.1, -0.3)])
+def test_worst_error_in_both_orders(monkeypatch, errors):
+    from dacite import model_bench
+    capacitances = (2e-15, 10e-15, 20e-15)
+    results = [(c_x, error, 10, 100, 100) for c_x, error in zip(capacitances, errors)]
+    monkeypatch.setattr(model_bench, "sweep", lambda *arguments, **keywords: results)
+    figures = model_bench.sweep_figures(model.ideal(), 1)
+    assert figures["ratio_err_pct"] == pytest.approx(0.3)
+    assert figures["ratio_err_2f_pct"] == pytest.approx(abs(errors[0]))
+
+
+def test_seed_must_be_a_number(monkeypatch):
+    from dacite import model_bench
+    from dacite.blocks import RunError
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    assert model_bench.seed() == 3
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert model_bench.seed() == 1
+    monkeypatch.setenv("SIGNOFF_SEED", "x1")
+    with pytest.raises(RunError):
+        model_bench.seed()
