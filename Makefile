@@ -20,7 +20,7 @@ SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 .PHONY: all venv cosim layout picture test test-ctrl test-python lint logic convert \
-        crossings mismatch count-sweep packet-2f clean
+        crossings mismatch count-sweep packet-2f plots clean
 
 all: venv cosim layout
 
@@ -138,6 +138,10 @@ packet-2f: venv $(COSIM)
 	mkdir -p $(STUDIES)
 	$(SIGNOFF) sim benches/packet_2f.toml packet_2f --corner tt --samples 0 2>&1 \
 	  | tee $(STUDIES)/packet-2f.log
+
+# The datasheet's plots, from the last whole sign-off run of dacite.toml
+plots: venv
+	$(PYTHON) doc/plots.py build/signoff/dacite/spec
 
 clean:
 	rm -rf $(BUILD)
