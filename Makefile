@@ -20,7 +20,7 @@ SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 .PHONY: all venv cosim layout picture test test-ctrl test-python lint convert crossings \
-        mismatch count-sweep clean
+        mismatch count-sweep flow flow-picture clean
 
 all: venv cosim layout
 
@@ -67,6 +67,23 @@ picture: $(CORE)
 
 $(CORE): layout/core.py layout/ota.py layout/devices.py $(VENV)/installed
 	$(PYTHON) layout/core.py
+
+# ----------------------------------------------------------------------
+# Controller through the OpenROAD flow
+# ----------------------------------------------------------------------
+# The bench runs in build/flow here, and in its own run folder under
+# signoff, which sets SIGNOFF_DIR.
+
+FLOW_GDS := $(BUILD)/flow/results/sky130hd/dacite_ctrl/base/6_final.gds
+
+flow:
+	env -u SIGNOFF_DIR $(PYTHON3) -m dacite.flow
+
+flow-picture: venv $(FLOW_GDS)
+	$(PYTHON) layout/flow_picture.py
+
+$(FLOW_GDS): $(RTL) flow/config.mk flow/dacite_ctrl.sdc dacite/flow.py
+	env -u SIGNOFF_DIR $(PYTHON3) -m dacite.flow
 
 # ----------------------------------------------------------------------
 # Tests

@@ -47,6 +47,10 @@ layout/core.py draws dac_core with klayout.db (182.6 µm by 103.5 µm, 18 888 µ
 
 ![dac_core](doc/dac_core_layout.png)
 
+The controller is synthesized, placed and routed by the stock OpenROAD flow on sky130hd (flow/config.mk, flow/dacite_ctrl.sdc). The block is 120.1 µm by 120.1 µm and holds 631 cells apart from taps and fill, 105 of them flip-flops. `make flow` runs the flow into build/flow and `make flow-picture` draws its routing metals into doc/dacite_ctrl_layout.png.
+
+![dacite_ctrl](doc/dacite_ctrl_layout.png)
+
 ## 3. Results
 
 The table gives the specification's rows as the whole `signoff run signoff/dacite.toml` printed them on the final netlist. The integrator core is simulated from its extraction (capacitance only) in every macro bench; the bias, strings, gate drivers and comparator are schematics with junction areas and estimated wire loads. `signoff run signoff/dac_core.toml` ends SIGNOFF PASS, with DRC, LVS, extraction and the core's own OTA gain (70.6 dB worst, at ff_hot). The figures are the worst over tt, ss_cold and ff_hot unless the row names one corner.
@@ -67,9 +71,9 @@ The table gives the specification's rows as the whole `signoff run signoff/dacit
 | pd_current at ff, 125 C (stretch) | at most 1 µA | 0.028 µA | ff_hot | extracted core |
 | ratio_err_model, ratio_err_2f_model, model_agreement | 0.5 %, 0.2 %, 0.3 % | not measured | | model not written yet |
 | logic_bench, logic_reset | 0 | not measured | | not written yet |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | not measured | | flow not run yet |
+| flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | 34.94 ns, 0.137 ns, 0 | slow Liberty, fast Liberty, final layout | routed layout, `signoff sim` |
 
-At 20 fF the counts are n_fwd = 21 and n_rev = 20 at tt, 23 and 22 at ss_cold, and 17 and 17 at ff_hot, where C_O is 200.3 fF, 229.3 fF and 173.5 fF as measured in the same run. The ideal counts are 20.03, 22.93 and 17.35, so each count is inside the ±1 that quantization leaves with D = 2. The run ends SIGNOFF OPEN, because the rows of the model, the controller's bench and the flow have no bench yet, and three coupling rows of the project's own are missed; all are listed in signoff/pending.
+At 20 fF the counts are n_fwd = 21 and n_rev = 20 at tt, 23 and 22 at ss_cold, and 17 and 17 at ff_hot, where C_O is 200.3 fF, 229.3 fF and 173.5 fF as measured in the same run. The ideal counts are 20.03, 22.93 and 17.35, so each count is inside the ±1 that quantization leaves with D = 2. The run ends SIGNOFF OPEN, because the rows of the model, the controller's bench and the flow have no bench yet, and three coupling rows of the project's own are missed; all are listed in signoff/pending. The flow rows were measured after that run by `signoff sim signoff/dacite.toml flow` on the routed controller, with the slow (ss, −40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty timed one at a time with a 5 % derate and the flow's extracted parasitics.
 
 The project's own rows hold the design targets of the integrator on the same run. The following table gives them.
 
@@ -92,13 +96,15 @@ The ODRV figure is the fringe of the two C_O units onto their own bottom plates,
 
 `make` installs the Python packages of requirements.txt into build/venv, builds the co-simulation library build/cosim/dacite_cosim.so and draws the core. `make test` is what CI runs before sign-off: the controller's lint and self-checking test, and the pytest tests of the measurement code in dacite/ and of the layout scripts.
 
+`make flow` puts the controller through the OpenROAD flow in build/flow and prints setup_slack_ns, hold_slack_ns and route_violations, which is also the flow bench of signoff/dacite.toml. It takes about 1.5 minutes with the flow on two threads.
+
 `make convert` converts 20 fF at the typical corner and prints n_fwd, n_rev and C_X/C_O (cx_over_co), with the counts' errors against D·C_O/C_X and the active power. `make convert CX=12f` converts another capacitor.
 
 Three studies run outside CI and are recorded in doc/design_notes.md section 5, failures too: `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make mismatch` (the OTA's and comparator's offsets over 30 samples, and packet and convert over 10, on other seeds than CI's) and `make count-sweep` (convert from 19.8 fF to 20.2 fF at ss_cold and ff_hot).
 
 ## 5. Tools
 
-The project needs ngspice 45 with d_cosim, Verilator, Python 3.11 with venv (NumPy, pytest and the klayout module come from requirements.txt), the sky130A PDK under $PDK_ROOT, KLayout, Magic and Netgen for the drawn core's checks, and `signoff`, the sign-off command. `signoff run signoff/dacite.toml` judges every row of the specification, and `signoff run signoff/dac_core.toml` the drawn core. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) runs `make venv`, `make` and `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
+The project needs ngspice 45 with d_cosim, Verilator, Python 3.11 with venv (NumPy, pytest and the klayout module come from requirements.txt), the sky130A PDK under $PDK_ROOT, KLayout, Magic and Netgen for the drawn core's checks, OpenROAD-flow-scripts under $FLOW_HOME with its Yosys and OpenROAD for the controller, and `signoff`, the sign-off command. `signoff run signoff/dacite.toml` judges every row of the specification, and `signoff run signoff/dac_core.toml` the drawn core. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) runs `make venv`, `make` and `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 ## 6. Documents
 

@@ -20,6 +20,42 @@ The packet script first took every sample where S3 and S4 were both high as an i
 
 The conversion decks stop at done, but `linearize` filled the grid up to t_stop with zeros, so the script saw no done. The decks now write the simulator's own time points. The first stop threshold of 0.7 V also caught done and the count bits half-way up their 0.3 ns edge; the stop is now at 1.4 V.
 
+### 1.5 Controller through the OpenROAD flow
+
+dacite/flow.py runs the stock flow of OpenROAD-flow-scripts on sky130hd to its final stage in build/flow (or in the signoff run's folder), then times the final database in two openroad sessions, one with each Liberty file alone, with the flow's own SPEF and a 5 % derate (early 0.95, late 1.05). Routing violations are the detailed router's final DRC report, which must agree with the last count in its log, plus every signal net of two or more pins that has no wire. The settings and their reasons are given in the following table.
+
+| Setting | Value | Reason |
+|---|---|---|
+| Clock | 125 ns on clk | 8 MHz |
+| Input delay | 25 ns latest, 0 ns earliest | Inputs come from the chip's registers on the rising edge. Hold gets no credit for their clock-to-output delay |
+| Output delay | 25 ns before the rising edge, 0 ns hold | Outputs that move on the falling edge keep 37.5 ns |
+| Output load | 2 fF | A pin of sky130_fd_sc_hd__buf_2, 1.86 fF at the fast Liberty |
+| CORNERS | slow fast | The flow repairs both corners in one session |
+| SLOW_LIB_FILES | ss_n40C_1v60 | At 1.60 V the cold library is the slower (inv_1 rise 38 ps against 31 ps at 100 C), nearest ss_cold |
+| FAST_LIB_FILES | ff_100C_1v95 | At 1.95 V the hot library is the faster, nearest ff_hot |
+| HOLD_SLACK_MARGIN | 0.1 ns | Covers the difference between the flow's two-corner session and the single-corner timing |
+| Derate | 0.95 and 1.05, in the SDC | The flow repairs against the same derate that is timed |
+| CORE_UTILIZATION | 40 % | 50 % after buffering, routed without violations at the third iteration |
+| NUM_CORES | 2 | The flow's threads; the timing sessions use one |
+
+The figures of `signoff sim signoff/dacite.toml flow` (routed layout, the flow's extracted parasitics) are given in the following table.
+
+| Figure | Slow Liberty | Fast Liberty | Worst path |
+|---|---|---|---|
+| Setup slack | 34.94 ns | 36.70 ns | fall_q to s2, half a period less the output delay |
+| Hold slack | 0.250 ns | 0.137 ns | start to state[5] at fast, rst_n removal at slow |
+| Routing violations | 0 | | 648 signal nets routed |
+
+The flow's own two-corner figures at the final stage were 34.94 ns and 0.130 ns. The block is 120.1 µm by 120.1 µm with 631 cells apart from 176 taps and the fill: 105 flip-flops, 407 gates, 16 inverters, 88 port and repair buffers and 15 cells of the clock tree. The whole bench took 1.4 minutes alone (`signoff sim`, 1.8 CPU-minutes), of which routing took 44 s.
+
+### 1.6 ABC without a delay target
+
+The flow reads the clock period for ABC from the SDC's first `set clk_period` or `-period` value. The SDC's `-period $period` gave it the text `$period`, which the shell expanded to nothing, so ABC mapped with no delay target and no warning. The flow would also have taken a period in ns as picoseconds. flow/config.mk now sets ABC_CLOCK_PERIOD_IN_PS = 125000. On this small design the netlist came out the same.
+
+### 1.7 Hold on the inputs before repair
+
+After the clock tree was built, 105 endpoints missed hold by up to 1.115 ns in the flow's two-corner session, the worst being the removal check of rise_q[2] from rst_n. Every input arrives at 0 ns at the earliest, against a clock tree of 0.69 ns and a removal time of 0.85 ns at the slow Liberty (0.26 ns and 0.22 ns at the fast). The flow's hold repair, with both corners and HOLD_SLACK_MARGIN = 0.1 ns, put delay gates (dlygate4sd3_1) on rst_n and pd and a buffer on the reset net behind its input buffer, and every hold and removal check is then met at both corners (1.5).
+
 ## 2. Blocks
 
 ### 2.1 Off PMOS leak at ff_hot
