@@ -69,19 +69,45 @@ RSD    xcmp.sd 0 1 noisy=0
 .options sparse
 
 .control
-* operating point on the V_TF tap
+* operating point on the V_TF tap, then two secant steps onto the input
+* that balances the preamp, which a mismatch sample moves by its offset;
+* values pass between the op plots as strings
 op
 let tap_now = v(vtf)
+set nominal = "$&tap_now"
+set tap = "$&tap_now"
+alter vins dc = $tap
+op
+let lean_now = v(xcmp.pa) - v(xcmp.pb)
+set lean = "$&lean_now"
+let trial_now = ($tap) + 1e-3
+set trial = "$&trial_now"
+alter vins dc = $trial
+op
+let slope_now = (v(xcmp.pa) - v(xcmp.pb) - ($lean))/1e-3
+set slope = "$&slope_now"
+if abs(slope_now) < 1
+  echo "Error: preamp has no gain on the V_TF tap"
+  quit 1
+end
+let tap_now = ($tap) - ($lean)/($slope)
+set tap = "$&tap_now"
+alter vins dc = $tap
+op
+let tap_now = ($tap) - (v(xcmp.pa) - v(xcmp.pb))/($slope)
 set tap = "$&tap_now"
 alter vins dc = $tap
 op
 let imbalance = abs(v(xcmp.pa) - v(xcmp.pb))
+let shift = abs(($tap) - ($nominal))
 let half_now = v(vdd)/2
 set half = "$&half_now"
-if imbalance > 5e-3
-  echo "Error: preamp not balanced on the V_TF tap"
+if imbalance > 5e-3 or shift > 20e-3
+  echo "Error: preamp not balanced within 20 mV of the V_TF tap"
   quit 1
 end
+let shift_mv = shift*1e3
+echo "balance_shift_mv = $&shift_mv"
 
 * preamp output noise
 noise v(xcmp.pa, xcmp.pb) vins dec 20 100 10g 1

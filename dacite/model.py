@@ -220,10 +220,20 @@ def full_scale_d_set(c_x, c_o, margin=0.02):
     return min(d_set, N_MAX)
 
 
+def measured_d_set(parameters, c_x, seed=1, margin=0.01):
+    """Full-scale D as a user finds it: a short conversion at a sixteenth
+    of the ideal D gives the larger mode's N per D, since a residue can move
+    one mode by several per cent at 2 fF."""
+    trial = max(1, full_scale_d_set(c_x, parameters.c_o) // 16)
+    n_fwd, n_rev = convert(Integrator(parameters, c_x, seed), trial)
+    per_d = (max(n_fwd, n_rev) + 1) / trial
+    return max(1, min(N_MAX, int(np.floor(N_MAX * (1 - margin) / per_d))))
+
+
 def ratio_error(parameters, c_x, d_set=None, seed=1):
     """Harmonic-mean error of C_X/C_O, in %, with the counts that give it."""
     plant = Integrator(parameters, c_x, seed)
-    d_set = d_set or full_scale_d_set(c_x, parameters.c_o)
+    d_set = d_set or measured_d_set(parameters, c_x, seed)
     n_fwd, n_rev = convert(plant, d_set)
     ratio = 2.0 * d_set / (n_fwd + n_rev)
     return (ratio / (c_x / parameters.c_o) - 1) * 100, d_set, n_fwd, n_rev

@@ -49,8 +49,10 @@ and the other blocks from their schematics.
        VDD) inside dac_cmp.
      - packet prints err_fwd_pct and err_rev_pct (extracted, signoff run:
        -0.23 % and -0.07 % at tt, -0.07 % and -0.16 % at ss_cold, -0.17 %
-       and -0.08 % at ff_hot). The model at 2 fF and the circuit fault that
-       removes the shift come with the model.
+       and -0.08 % at ff_hot). model.ratio_err_2f_pct at every corner: at
+       most 0.048 % (model on the extracted core). The planted fault
+       reference_shift_removed wires both reference gates to V_TF and must
+       fail ratio_err_model: 3.64 % at 2 fF at tt.
    * - DR-3
      - Pulse-tap droop is a gain error of C_O against C_X (0.13 % to 0.44 %).
      - Risks the 10 fF rows
@@ -135,8 +137,10 @@ and the other blocks from their schematics.
        C_X removed, from the core's run at each corner.
      - settle measures the charge of each rising and falling coupling with
        C_X removed at every corner on the extracted core (residue_x_rise_ac,
-       residue_x_fall_ac); the model that takes it is not written yet
-       (signoff/pending).
+       residue_x_fall_ac). The model bench and the packet bench fit each
+       capacitor's and edge's charge from a history run of their own, with
+       both changes of selection counted in the C_O coupling
+       (doc/design_notes.md 6.2).
    * - DR-14
      - No configuration checks the drawn core, so rows marked extracted
        could pass on the schematic.
@@ -174,7 +178,11 @@ and the other blocks from their schematics.
      - A history term for each capacitor and edge, fitted from the settle
        deck, which prints the share of each C_O edge's packet in each of the
        next four windows and the share lost while S3 is closed.
-     - Carried by the model's stage (signoff/pending, model).
+     - The history run (the settle drive at reltol 1e-5) gives the shares of
+       each C_O edge, which the model applies to both capacitors on that
+       edge: at most 0.0011 % in later windows and 0.027 % moved while S3 is
+       closed (ff_hot). packet.agree_pct at every corner: 0.031 % to
+       0.070 % (model and extracted core).
    * - DR-18
      - Residue and coupling budgets did not add up at ss_cold and 2 fF; the
        first cut's residue was 12 aC to 20 aC.

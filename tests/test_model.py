@@ -173,3 +173,15 @@ def test_seed_must_be_a_number(monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "x1")
     with pytest.raises(RunError):
         model_bench.seed()
+
+
+def test_d_set_leaves_room_for_a_mode_moved_by_residue():
+    # 20 aC moves each mode by 5 % at 2 fF, past the 2 % of the ideal choice
+    edges = {(kind, rising): Edge(offset=20e-18) for kind in "xo" for rising in (True, False)}
+    parameters = model.ideal(edges=edges)
+    ideal_d = model.full_scale_d_set(2e-15, parameters.c_o)
+    with pytest.raises(ConversionError):
+        model.convert(Integrator(parameters, 2e-15), ideal_d)
+    _, d_set, n_fwd, n_rev = model.ratio_error(parameters, 2e-15)
+    assert d_set < ideal_d
+    assert 31000 < max(n_fwd, n_rev) <= 32767

@@ -69,12 +69,16 @@ The table gives the specification's rows as the whole `signoff run signoff/dacit
 | wake_time, PD_N release to ready | at most 5 µs | 3.0 µs | every corner | extracted core |
 | active_power at 1.8 V, 27 C | at most 1.5 mW | 0.53 mW | tt | extracted core |
 | pd_current at ff, 125 C (stretch) | at most 1 µA | 0.028 µA | ff_hot | extracted core |
-| ratio_err_model, ratio_err_2f_model, model_agreement | 0.5 %, 0.2 %, 0.3 % | not measured | | model not written yet |
-| logic_bench, failed checks of the controller around the model | 0 | 0 | no corner | logic simulation, `signoff sim logic` |
-| logic_reset, controller outputs unknown after reset | 0 | 0 | no corner | logic simulation, `signoff sim logic` |
-| flow_setup_slack, flow_hold_slack, flow_violations | 0 ns, 0 ns, 0 | 34.94 ns, 0.137 ns, 0 | slow Liberty, fast Liberty, final layout | routed layout, `signoff sim` |
+| ratio_err_model, model ratio error from 2 fF to 20 fF, full-scale counts | at most 0.5 % | 0.048 % | tt | model fitted on the extracted core |
+| ratio_err_2f_model, the same at 2 fF (stretch) | at most 0.2 % | 0.048 % | tt | model fitted on the extracted core |
+| model_agreement, model against transistors on the 10 fF packet | at most 0.3 % | 0.070 % | tt | model and extracted core, one run |
+| logic_bench, failed checks of the controller around the model | 0 | 0 | no corner | logic simulation |
+| logic_reset, controller outputs unknown after reset | 0 | 0 | no corner | logic simulation (Icarus) |
+| flow_setup_slack, worst setup slack, 5 % derate | at least 0 ns | 34.93 ns | slow Liberty | routed controller |
+| flow_hold_slack, worst hold slack, 5 % derate | at least 0 ns | 0.116 ns | fast Liberty | routed controller |
+| flow_violations, routing violations and unrouted nets | 0 | 0 | final layout | routed controller |
 
-At 20 fF the counts are n_fwd = 21 and n_rev = 20 at tt, 23 and 22 at ss_cold, and 17 and 17 at ff_hot, where C_O is 200.3 fF, 229.3 fF and 173.5 fF as measured in the same run. The ideal counts are 20.03, 22.93 and 17.35, so each count is inside the ±1 that quantization leaves with D = 2. The run ended SIGNOFF OPEN, because the rows of the model, the controller's bench and the flow had no bench yet, and three coupling rows of the project's own are missed; all are listed in signoff/pending. The controller's two rows were run later on their own (`signoff sim signoff/dacite.toml logic`), in which the Verilated controller converts against dacite/model.py and an Icarus testbench checks every output bit after reset.
+At 20 fF the counts are n_fwd = 21 and n_rev = 20 at tt, 23 and 22 at ss_cold, and 17 and 17 at ff_hot, where C_O is 200.3 fF, 229.3 fF and 173.5 fF as measured in the same run. The ideal counts are 20.03, 22.93 and 17.35, so each count is inside the ±1 that quantization leaves with D = 2. The model bench fits dacite/model.py at each corner from four short block runs of its own (the OTA's gain, the macro with C_X removed, the comparator's trip points and its noise) and converts 2 fF to 20 fF with full 15-bit counts. The packet bench makes the same block runs beside its transistor run and prints agree_pct. The flow rows time the routed controller with the slow (ss, −40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty one at a time. The run ends SIGNOFF OPEN, with only the three coupling rows below missed, as listed in signoff/pending.
 
 The project's own rows hold the design targets of the integrator on the same run. The following table gives them.
 
@@ -103,11 +107,13 @@ The ODRV figure is the fringe of the two C_O units onto their own bottom plates,
 
 `make convert` converts 20 fF at the typical corner and prints n_fwd, n_rev and C_X/C_O (cx_over_co), with the counts' errors against D·C_O/C_X and the active power. `make convert CX=12f` converts another capacitor.
 
-Three studies run outside CI and are recorded in doc/design_notes.md section 5, failures too: `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make mismatch` (the OTA's and comparator's offsets over 30 samples, and packet and convert over 10, on other seeds than CI's) and `make count-sweep` (convert from 19.8 fF to 20.2 fF at ss_cold and ff_hot).
+Four studies run outside CI and are recorded in doc/design_notes.md section 5 and the datasheet, failures too: `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make mismatch` (the OTA's and comparator's offsets over 30 samples, and packet and convert over 10, on other seeds than CI's), `make count-sweep` (convert from 19.8 fF to 20.2 fF at ss_cold and ff_hot) and `make packet-2f` (the transistor packet at 2 fF at tt beside the model). `make plots` draws the datasheet's plots from the last whole sign-off run.
+
+`python3 -m dacite.cx --n-fwd 19 --n-rev 21 --d-set 2 --c-o 200f` turns a conversion's counts into C_X by the harmonic mean (here 20 fF).
 
 ## 5. Tools
 
-The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog (iverilog and vvp), Python 3.11 with venv (NumPy, pytest and the klayout module come from requirements.txt), the sky130A PDK under $PDK_ROOT, KLayout, Magic and Netgen for the drawn core's checks, OpenROAD-flow-scripts under $FLOW_HOME with its Yosys and OpenROAD for the controller, and `signoff`, the sign-off command. `signoff run signoff/dacite.toml` judges every row of the specification, and `signoff run signoff/dac_core.toml` the drawn core. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) runs `make venv`, `make` and `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
+The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog (iverilog and vvp), Python 3.11 with venv (NumPy, pytest, the klayout module and Matplotlib for the plots come from requirements.txt), the sky130A PDK under $PDK_ROOT, KLayout, Magic and Netgen for the drawn core's checks, OpenROAD-flow-scripts under $FLOW_HOME with its Yosys and OpenROAD for the controller, and `signoff`, the sign-off command. `signoff run signoff/dacite.toml` judges every row of the specification, and `signoff run signoff/dac_core.toml` the drawn core. The last line of each is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. CI (.ci/run) runs `make venv`, `make` and `make test`, then `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 ## 6. Documents
 

@@ -344,3 +344,67 @@ Every sample lies inside the 25 mV either side of the trip points that the contr
 packet with 10 samples gave ratio_err_pct from 0.045 % to 0.191 %, against the specification's 0.5 %. Each mode alone moved far more: err_fwd_pct from −1.31 % to +1.47 % and err_rev_pct from −1.69 % to +1.05 %, with residue_pct, their half-difference, from −1.58 % to +1.18 % (sigma 0.90 %). A constant charge per coupling moves the modes apart, and at 10 fF 1.6 % of the 2 fC packet is about 32 aC, against the 0.4 aC to 1.1 aC of the nominal netlist. The likely source is the mismatch of the S3 and S4 channel charge against their dummies, which no run has isolated. The harmonic mean cancels it to first order, but its second-order remainder, −(e/Q_X)², reaches about 0.6 % at 2 fF, so the model must carry the residue's spread.
 
 convert with 10 samples gave n_fwd = 20 in every sample and n_rev from 19 to 21 against an ideal 20.01 to 20.04. Sample 10010 counted n_rev = 19 against 20.008, a count error of 1.008, over the specification's one count. The counts_20f rows are judged on the nominal netlist, where they hold; this sample shows that the residue's spread under mismatch, about 0.1 count sigma a mode at 20 fF, can use up the margin that quantization leaves with D = 2. It is listed in signoff/pending.
+
+## 6. Model
+
+### 6.1 The C_O window held 0.5 % less than the held edge
+
+The first fit of the model gave every C_O coupling an offset of about 200 aC against its 39.7 fC packet, +202 aC on the falling edge and −204 aC on the rising one, and a model ratio error of 0.47 % at every C_X from 2 fF to 20 fF (`signoff sim model tt`, extracted core). A packet is read in the history run as C_INT·(VL − NF) with C_INT from the kit's model, while C_O comes from the charge the OTA returns through S3 for a held edge. While S4 is closed OUTS is VL, so the extracted capacitance from NF to VL (9.2 fF) and to OUTS (0.74 fF) lies beside C_INT and takes its share of every packet, 0.5 % of it. The fit now adds both to C_INT and scales the record's charges by the sum, which leaves the C_O offsets at −8 aC to +13 aC over the corners. The same share of a C_X packet is lost the same way, so the transistors' ratio never showed it.
+
+### 6.2 A change of selection read as residue at ff_hot
+
+The next fit gave the sensor couplings an offset of +10.1 aC (rising) and −8.4 aC (falling) at ff_hot, where the settle bench reads about 1 aC, and a model ratio error of 2.09 % at 2 fF (`signoff sim model ff_hot`, extracted core). The fit had read the residue from the sensor cycle just before the C_O coupling, and a cycle runs from one window's opening to the next, so that cycle held the change of selection from S1 to S2, whose charge is about 10 aC at ff_hot. The sensor residue is now read one cycle earlier, where the selection stays put, the far residue for the slope one cycle before the held-open window, and both changes of selection are counted in the C_O coupling's offset. The residue is then 0.9 aC at ff_hot and the model's error 0.0003 % at 2 fF.
+
+### 6.3 Block runs at two tolerances
+
+The history run at reltol 1e-6 took 131 s at tt, which with the packet and model benches at every corner and sample, and the model's fault, put CI near its 100-minute sum. The following table compares the fitted values at tt (`signoff sim model tt`, extracted core, the same deck at each tolerance).
+
+| Figure | reltol 1e-6 | reltol 1e-5 |
+|---|---|---|
+| Run time of the history run | 131 s | 58 s |
+| Slope against VL, rising and falling sensor | 1259 aF/V, 1264 aF/V | 1242 aF/V, 1263 aF/V |
+| Sensor offset, rising and falling | −0.23 aC, −0.83 aC | 0.06 aC, −0.82 aC |
+| C_O offset, falling and rising | 5.5 aC, −7.7 aC | 5.4 aC, −7.7 aC |
+| Model ratio error at 2 fF, full-scale counts | −0.022 % | 0.012 % |
+
+The history run stays at reltol 1e-5, and the model's error moves by under 0.04 % between the two. Both fits had the residue of 6.2 still in them.
+
+### 6.4 The trip points of a fault went unmeasured
+
+The first trip deck ramped VL 8 mV either side of each nominal tap. With the planted fault reference_shift_removed the reverse mode's trip point lay at V_TF, 20 mV below the reverse ramp, so the measure failed and the model bench stopped with an error instead of a missed figure. Both ramps now run from 8 mV below V_TF to 8 mV above V_TR, and under the fault the model reads −10.10 mV and −10.53 mV and a ratio error of 3.64 % at 2 fF (`signoff sim model tt` on a patched copy, extracted core), against the estimate of 3.6 % from the slope of 1.45 fF/V.
+
+### 6.5 The error common to both modes at 10 fF
+
+Section 3.9 left an error of about 0.1 % common to both modes of the packet bench without a cause. The history run shows a charge that depends on VL of about 1.25 fF/V at every corner, six times what finite gain gives (C_NF/A0 = 0.19 aF/mV at tt). Most of it is the step of OUTS onto NF through their 0.74 fF when S4 closes onto a VL away from V_R, and S4's own channel charge. The mode-centred threshold cancels it once VL has dwelt evenly over a whole C_O step, but the packet bench converts with D = 2, so each mode holds only two C_O couplings after its trip search. The model run on that same short sequence gives the terms in the following table (parameters of `signoff sim model tt`, extracted core).
+
+| Model terms at tt, 10 fF, D = 2 | Harmonic mean | Forward | Reverse |
+|---|---|---|---|
+| All | −0.077 % | −0.126 % | −0.029 % |
+| Without the history shares | −0.078 % | −0.128 % | −0.028 % |
+| Without the VL slope | +0.013 % | −0.005 % | +0.031 % |
+| With A0 taken as infinite | −0.063 % | −0.107 % | −0.019 % |
+| Without the comparator's noise | −0.077 % | −0.126 % | −0.029 % |
+
+Without the slope the common error is gone, so the slope on the short record accounts for about 0.09 % of it at tt, and for 0.10 % at ss_cold and ff_hot. The transistors' packet at tt gave −0.230 % and −0.065 %. With full-scale counts the dwell averages out and the model's error stays under 0.05 % at every corner.
+
+### 6.6 The noise run stopped in mismatch samples
+
+In the first whole run with the model, packet failed in three of its five mismatch samples at tt, because the compnoise run among its block runs stopped with "preamp not balanced on the V_TF tap" (`signoff run signoff/dacite.toml`, extracted core). The noise deck held its input on the V_TF tap and required the preamp's outputs within 5 mV of each other there, which a comparator offset of 1 mV to 2 mV times the preamp's gain of 5.4 breaks. The deck now takes two secant steps from the tap onto the input that balances the preamp, prints how far that lies from the tap (balance_shift_mv), and still fails when the outputs are more than 5 mV apart or the input more than 20 mV from the tap. The nominal figure is unchanged at 107.37 µV (tt), and over five mismatch samples the input moved 0.7 mV to 1.4 mV (`signoff sim compnoise tt --samples 5`, schematic).
+
+### 6.7 Mismatch samples of the model
+
+Each block run of a mismatch sample draws its own devices, because its deck instantiates them in another order than the transistor packet's deck, so the block runs of a sample do not hold that sample's switch and comparator mismatch. Over CI's five samples at tt the transistors' modes spread −1.61 % to +1.27 % (forward) and −1.54 % to +1.33 % (reverse), and the model's −0.31 % to +0.74 % and −0.92 % to +0.10 %, in other samples. The harmonic means still agree within 0.002 % to 0.054 % (agree_pct), at ratio errors of 0.105 % to 0.160 % (`signoff sim packet tt --samples 5`, extracted core). The model's figure of a mismatch sample is therefore a sample of the spread, not the same chip as the transistors' run.
+
+The model bench over five samples first stopped in one of them with N over 32767, because d_set came from the ideal ratio with 2 % to spare while that sample's residue moved a mode further at a small C_X. The model now chooses d_set as a user would, from a short conversion at a sixteenth of the ideal D that gives the larger mode's N per D, and leaves 1 % to spare.
+
+### 6.8 Packet at 2 fF
+
+`make packet-2f` ran the transistor packet at 2 fF and tt with D = 2 (about 200 C_X couplings a mode) beside the model fitted from the same run's block runs (`signoff sim benches/packet_2f.toml packet_2f tt`, extracted core). The table gives both.
+
+| Figure | Transistors | Model |
+|---|---|---|
+| Forward mode | −0.944 % | −0.500 % |
+| Reverse mode | −0.160 % | −0.123 % |
+| Harmonic mean | −0.553 % | −0.312 % |
+
+The two differ by 0.24 %, against the 0.3 % that the specification allows at 10 fF. Both are far from the model's 0.048 % with full-scale counts at the same corner, because with D = 2 each mode sees only two C_O couplings and VL's dwell never averages over a whole C_O step (6.5), and the error scales as 1/C_X. The transistors' 0.553 % is a figure of this short sequence and is judged by no row; the specification's 2 fF row is the model's with full 15-bit counts. The difference between the two is larger in the forward mode, which has not been traced.

@@ -1,0 +1,158 @@
+# dacite-ratio datasheet
+
+dacite-ratio is a power-gated, ratio-type capacitance-to-digital hard macro on SKY130 (sky130A) for a femtofarad capacitive sensor. It balances charge packets of the sensor C_X against an on-chip 200 fF MIM reference C_O on a 2 pF auto-zeroed integrator, and returns two 15-bit counts from which C_X/C_O follows by the harmonic mean of a forward and a reverse mode. The result is untrimmed.
+
+## 1. Function
+
+Every coupling cycle lasts four periods of the 8 MHz clock (500 ns). The integrator is reset by S3 while S1 or S2 selects the sensor drive XDRV or the reference drive ODRV, and then integrates exactly one edge of the 200 mV pulse VP through the selected capacitor onto C_INT. The comparator samples the integrator output VL and the controller chooses the next capacitor, so that VL is held at the comparator's trip point. After D couplings of C_O and N of C_X the packets balance, D·C_O·V_P = N·C_X·V_P within one C_X packet.
+
+The forward mode integrates C_X on rising edges and C_O on falling edges, and the reverse mode swaps the edges. The comparator's reference moves by half a C_O packet with the mode (V_TF = 59/180 and V_TR = 61/180 of VDD against V_CM = 6/180), which centres VL's dwell on the same level in both modes. Charge that depends on VL, from the OTA's finite gain and the switches' injection, then cancels between the modes, and so does a constant charge per coupling to first order. C_X is given by
+
+C_X = 2·D·C_O / (N_fwd + N_rev).
+
+`python3 -m dacite.cx --n-fwd N_FWD --n-rev N_REV --d-set D --c-o 200f` prints C_X in fF and the ratio. It fails on a count outside 1 to 32767, a missing argument or a capacitance it cannot read.
+
+## 2. Pins
+
+The analog macro (cell dacite) has the pins in the following table. Logic inputs come from sky130_fd_sc_hd__buf_2 buffers driven by the controller.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+| PD_N | in | Low powers down the bias, OTA, comparator and all three strings |
+| S1, S2 | in | High selects the sensor or the reference drive; low holds that drive at V_LO |
+| S3, S4 | in | High closes the integrator's reset switch or its output switch |
+| STEP | in | VP at V_HI when high, at V_LO when low |
+| STRB | in | Comparator strobe, rising edge |
+| REV | in | Reverse mode: reference V_TR when high, V_TF when low |
+| CMP | out | High when VL was above the reference at the last strobe |
+| XDRV | analog out | Drive of the sensor's excitation electrode |
+| NF | analog | Summing node, to the sensor's sense electrode |
+| OUT, OUTS | analog | OTA output and the switch side of S3 and S4, joined at the top level |
+
+The controller (rtl/dacite_ctrl.sv, module dacite_ctrl) has the pins in the following table.
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | 8 MHz clock |
+| rst_n | in | Asynchronous reset, low active |
+| pd | in | High powers the macro down at the next rising clock edge |
+| start | in | High for one period starts a conversion when ready is high |
+| d_set[14:0] | in | D, the C_O couplings of each mode (1 to 32767) |
+| cmp | in | From CMP |
+| pd_n, s1 to s4, step, strb, rev | out | To the macro's pins |
+| n_fwd[14:0], n_rev[14:0] | out | N of each mode, held until the next start |
+| ready | out | The macro is awake and the integrator reset |
+| busy | out | A conversion is running |
+| done | out | The last conversion ended with both counts valid |
+| err | out | The last conversion failed: d_set = 0, a trip search over 256 cycles, or N over 32767 |
+
+## 3. Operating conditions
+
+The macro was simulated over the conditions in the following table.
+
+| Condition | Range |
+|---|---|
+| Supply VDD | 1.62 V to 1.98 V |
+| Temperature | −40 C to 125 C |
+| Clock | 8 MHz, 50 % duty |
+| Sensor C_X | 2 fF to 20 fF, an ideal capacitor between XDRV and NF |
+| Parasitic at NF | 1 pF to VSS, from the sensor |
+| Reference C_O | 200 fF cap_mim_m3_1 inside the macro |
+
+## 4. Electrical characteristics
+
+The following table gives the specification's limits and the worst figure at each corner, from the whole `signoff run signoff/dacite.toml` of CI. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The integrator core is simulated from its extraction (capacitance only); the bias, strings, gate drivers and comparator are schematics with junction areas and estimated wire loads.
+
+| Characteristic | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| Count error at 20 fF, D = 2, forward | at most 1 count | 0.97 | 0.07 | 0.35 | extracted core |
+| Count error at 20 fF, D = 2, reverse | at most 1 count | 0.03 | 0.93 | 0.35 | extracted core |
+| Packet ratio error at 10 fF after the harmonic mean | at most 1.0 % (0.5 % at tt) | 0.147 % | 0.118 % | 0.123 % | extracted core |
+| The same over 5 mismatch samples at tt | at most 0.5 % | 0.105 % to 0.160 % | | | extracted core |
+| Ratio error from 2 fF to 20 fF, full 15-bit counts | at most 0.5 % | 0.046 % | 0.033 % | 0.009 % | model |
+| Ratio error at 2 fF, full 15-bit counts (stretch) | at most 0.2 % | 0.046 % | 0.033 % | 0.001 % | model |
+| Model against transistors, 10 fF packet | at most 0.3 % | 0.070 % | 0.031 % | 0.045 % | model and extracted core |
+| OTA DC gain in the integrator | at least 66 dB | 76.2 dB | 76.0 dB | 74.0 dB | extracted core |
+| OTA DC gain at 1.62 V and 1.98 V | at least 66 dB | 74.9 dB | 76.0 dB | 67.6 dB | extracted core |
+| Integrator loop phase margin | at least 60° | 70.2° | 62.7° | 70.1° | extracted core |
+| Comparator input-referred noise (.noise estimate) | at most 200 µV rms | 107 µV | 85 µV | 150 µV | schematic |
+| Bias current after a ramp and after release, lesser | at least 1 µA | 10.2 µA | 6.8 µA | 16.0 µA | schematic |
+| PD_N release to ready, bias within 1 % and integrator reset | at most 5 µs | 3.0 µs | 3.0 µs | 3.0 µs | extracted core |
+| Active power at 1.8 V, 27 C | at most 1.5 mW | 0.53 mW | | | extracted core |
+| Powered-down current at 125 C (stretch) | at most 1 µA | | | 0.028 µA | extracted core |
+
+The counts at 20 fF are 21 and 20 at tt, 23 and 22 at ss_cold, and 17 and 17 at ff_hot, against 20.03, 22.93 and 17.35, where C_O is 200.3 fF, 229.3 fF and 173.5 fF as the same runs measure it. With D = 2 quantization alone leaves up to one count. The model's error at each C_X is plotted in section 7. The controller's bench around the model reports no failed check, the reset test in Icarus no unknown output, and the routed controller 34.93 ns of setup slack (slow Liberty) and 0.116 ns of hold slack (fast Liberty) with a 5 % derate and no routing violation.
+
+## 5. Timing
+
+A coupling cycle follows the controller's clock as in the following table, in ns from the start of its first period (P1).
+
+| Event | Rising-edge coupling | Falling-edge coupling |
+|---|---|---|
+| S1 or S2 selects, S3 closed, VP at V_LO | 0 | 0 |
+| S3 opens, then S4 closes | 62.5 | 250 |
+| Integrated VP edge | 125 | 312.5 |
+| STRB | 187.5 | 375 |
+| S4 opens, then S3 closes | 250 | 437.5 |
+
+A conversion runs, for each mode, two cycles of integrator reset, a trip search of a probe cycle and the couplings up to the first call for C_O after a C_X coupling (at most 256 cycles), and then N + D counted cycles. Its length is therefore about (N_fwd + N_rev + 2·D + 10)·500 ns. With full-scale counts (N near 32000) a conversion takes 32 ms to 35 ms, and with D = 2 at 20 fF about 27 µs.
+
+## 6. Wake-up and power-down
+
+After pd falls the controller raises PD_N, keeps S3 and S4 closed so that C_INT is shorted, and raises ready 24 clock periods (3 µs) later. The bias reaches 1 % of its final current, V_CM settles within 0.1 mV and VL within 0.1 mV before ready at every corner. The table gives the times from the release of PD_N (extracted core).
+
+| Event | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Bias within 1 % | 0.08 µs | 0.14 µs | 0.08 µs |
+| V_CM within 0.1 mV | 1.03 µs | 1.43 µs | 0.74 µs |
+| VL within 0.1 mV | 1.06 µs | 1.46 µs | 0.76 µs |
+| ready | 3.00 µs | 3.00 µs | 3.00 µs |
+
+ready therefore sets the wake time. A start before ready is ignored.
+
+With pd high every path from VDD to VSS in the macro is cut, the strings included. The macro then draws 0.028 µA at ff_hot (1.98 V, 125 C), read over the last microsecond of a power-down that follows a conversion. A pd during a conversion ends it at the next rising clock edge with busy low and no done, and the counts must not be used.
+
+The plot shows V_CM and ready at the first release of PD_N in the wake bench's record at each corner.
+
+![Wake-up at each corner](wake.png)
+
+## 7. Range of C_X and the choice of d_set
+
+N counts C_X couplings, so the count resolution is 1/N of C_X/C_O and D sets it. A mismatch residue can move one mode by several per cent at 2 fF, so d_set is best found from a short conversion at the smallest C_X of the sensor (C_min): with a trial D near 2000·C_min/C_O, the larger count N_max gives d_set = floor(0.99·32767·D/(N_max + 1)). Every C_X above C_min then stays below 32767. The model's sweep makes exactly this choice at each C_X, with a trial D of a sixteenth of the ideal one. A d_set that lets N pass 32767 ends the conversion with err.
+
+A constant residue e per coupling leaves −(e/Q_X)² after the harmonic mean, where Q_X = C_X·V_P, so the error grows as 1/C_X² below 2 fF. Over five mismatch samples at tt the model, fitted from each sample's own block runs, found residues of −2.3 aC to +16.5 aC and ratio errors at 2 fF of −0.11 % to −0.20 % (`signoff sim model tt --samples 5`, extracted core). Above 20 fF the C_O packet is less than ten C_X packets, and the specification does not cover that range.
+
+The model's ratio error with full 15-bit counts is plotted below for each corner, from the model benches of CI's run. At 2 fF the transistor packet with D = 2 (`make packet-2f`, tt, extracted core) gave −0.944 % forward, −0.160 % reverse and −0.553 % after the harmonic mean, where the model fitted in the same run gave −0.500 %, −0.123 % and −0.312 %. Such a short conversion holds only two C_O couplings a mode, over which VL's dwell does not average out, and it is not how the macro is meant to be used at 2 fF.
+
+![Model ratio error at each corner](model_error.png)
+
+One conversion at 20 fF with D = 2 and tt is shown below. VL is read against V_CM, and the dashed line marks the change to the reverse mode, after which VL dwells below the raised trip point.
+
+![VL during one conversion](conversion_vl.png)
+
+## 8. Power
+
+The analog macro draws 0.53 mW during a conversion at 1.8 V and 27 C (tt, extracted core). The targets of the design were 1.0 mW active and 0.3 µA powered down at ff_hot, and the specification allows 1.5 mW and 1 µA. The controller's power was not simulated.
+
+## 9. Layout
+
+The integrator core (OTA, switches with their dummies, and the 7 by 7 array of 100 fF units with C_INT, C_O and a ring of dummies) is drawn by layout/core.py: 182.6 µm by 103.5 µm (18 888 µm²), passed through DRC and LVS, and extracted with capacitance for every macro bench. The bias, strings, gate drivers and comparator are not drawn. The controller, through the stock OpenROAD flow on sky130_fd_sc_hd, is 120.1 µm by 120.1 µm with 631 cells, routed without violations.
+
+![Integrator core](dac_core_layout.png)
+
+![Controller, routed](dacite_ctrl_layout.png)
+
+## 10. Limits of what was simulated
+
+What was simulated, and what was not, is listed below.
+
+- The integrator core is drawn and extracted with capacitance only. The bias, strings, gate drivers and comparator are schematics with estimated wire loads, and their layout is not drawn.
+- Three extracted coupling figures exceed the project's own budget: ODRV into NF (352 aF, the fringe inside the C_O units, in parallel with C_O and measured with it) and each S3 and S4 gate into NF and VL (12.65 aF, the switch's own fringe, equal within 0.01 aF between each switch and its dummy).
+- Comparator noise is an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
+- The transistor conversions use D = 2 at 10 fF and 20 fF. Full 15-bit conversions, and every C_X from 2 fF to 20 fF, are simulated only by the model, fitted at each corner.
+- Mismatch is simulated at tt with five samples in CI and with ten on other seeds outside it. One of ten conversions at 20 fF counted 1.008 counts from ideal (doc/design_notes.md 5.3). In a mismatch sample the model's block runs draw their own devices.
+- The crossings of the supply, temperature and process ranges were run outside CI. The settling target is missed at ff, 125 C, 1.98 V with resistors and capacitors high (0.027 % against 0.01 %), and no row of the specification is missed there.
+- The conversion decks run at reltol 1e-4, where the packet figure moves by 0.033 % against 1e-5.
+- The controller is simulated at the logic level in the conversions. Its gate-level netlist and the routed block are timed by OpenSTA only, and the controller's power is not simulated.
+- No pulse amplitude other than 200 mV (at 1.8 V) is built.
