@@ -50,7 +50,7 @@ and the other blocks from their schematics.
      - packet prints err_fwd_pct and err_rev_pct (extracted, signoff run:
        -0.23 % and -0.07 % at tt, -0.07 % and -0.16 % at ss_cold, -0.17 %
        and -0.08 % at ff_hot). model.ratio_err_2f_pct at every corner: at
-       most 0.048 % (model on the extracted core). The planted fault
+       most 0.046 % (model on the extracted core). The planted fault
        reference_shift_removed wires both reference gates to V_TF and must
        fail ratio_err_model: 3.64 % at 2 fF at tt.
    * - DR-3
@@ -197,8 +197,11 @@ and the other blocks from their schematics.
      - Breaks the 30-minute aim and the 120-minute limit on fewer cores
      - The clock reaches the controller's bridge without a kit buffer, and
        every transient deck uses KLU.
-     - Run times in doc/design_notes.md 3.4 and 3.5: the whole dacite run
-       took 8.7 minutes on 8 cores and 48.7 CPU-minutes.
+     - Run times in doc/design_notes.md 3.4, 3.5 and 6.9: with the model,
+       logic and flow benches the whole .ci/run took 16.4 minutes on 8 cores
+       and 79.4 CPU-minutes. The agreement is read inside packet's own run,
+       the model's fault aims at the short model bench, and the history run
+       stays at reltol 1e-5.
    * - DR-20
      - Powered-down current was read 0.3 us after an operating point taken
        in power-down.

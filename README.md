@@ -2,7 +2,7 @@
 
 dacite-ratio is a power-gated, ratio-type capacitance-to-digital hard macro on SKY130 for an automotive capacitive-sensor chip. It measures a femtofarad sensor capacitor C_X against a 200 fF cap_mim_m3_1 reference C_O by charge balancing on a 2 pF auto-zeroed integrator. A 200 mV pulse couples one capacitor's packet into the integrator in every 500 ns cycle, and the comparator chooses which capacitor couples next. After D couplings of C_O against N of C_X the ratio is C_X/C_O = D/N. A forward mode integrates C_X on rising edges and C_O on falling edges, a reverse mode swaps the edges, and the result is the harmonic mean of the two, C_X/C_O = 2·D/(N_fwd + N_rev). The comparator's threshold moves by half a C_O packet with the mode, which centres the integrator's dwell on the same level in both modes, so the charge that depends on the integrator output cancels between them.
 
-The macro is hand-written SPICE on the sky130A PDK, with a SystemVerilog controller that runs in ngspice through d_cosim and Verilator.
+The macro is hand-written SPICE on the sky130A PDK, with a SystemVerilog controller that runs in ngspice through d_cosim and Verilator. doc/datasheet.md describes it as a user sees it.
 
 ## 1. Block diagram
 
@@ -69,8 +69,8 @@ The table gives the specification's rows as the whole `signoff run signoff/dacit
 | wake_time, PD_N release to ready | at most 5 µs | 3.0 µs | every corner | extracted core |
 | active_power at 1.8 V, 27 C | at most 1.5 mW | 0.53 mW | tt | extracted core |
 | pd_current at ff, 125 C (stretch) | at most 1 µA | 0.028 µA | ff_hot | extracted core |
-| ratio_err_model, model ratio error from 2 fF to 20 fF, full-scale counts | at most 0.5 % | 0.048 % | tt | model fitted on the extracted core |
-| ratio_err_2f_model, the same at 2 fF (stretch) | at most 0.2 % | 0.048 % | tt | model fitted on the extracted core |
+| ratio_err_model, model ratio error from 2 fF to 20 fF, full-scale counts | at most 0.5 % | 0.046 % | tt | model fitted on the extracted core |
+| ratio_err_2f_model, the same at 2 fF (stretch) | at most 0.2 % | 0.046 % | tt | model fitted on the extracted core |
 | model_agreement, model against transistors on the 10 fF packet | at most 0.3 % | 0.070 % | tt | model and extracted core, one run |
 | logic_bench, failed checks of the controller around the model | 0 | 0 | no corner | logic simulation |
 | logic_reset, controller outputs unknown after reset | 0 | 0 | no corner | logic simulation (Icarus) |

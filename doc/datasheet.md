@@ -96,7 +96,7 @@ A coupling cycle follows the controller's clock as in the following table, in ns
 | STRB | 187.5 | 375 |
 | S4 opens, then S3 closes | 250 | 437.5 |
 
-A conversion runs, for each mode, two cycles of integrator reset, a trip search of a probe cycle and the couplings up to the first call for C_O after a C_X coupling (at most 256 cycles), and then N + D counted cycles. Its length is therefore about (N_fwd + N_rev + 2·D + 10)·500 ns. With full-scale counts (N near 32000) a conversion takes 32 ms to 35 ms, and with D = 2 at 20 fF about 27 µs.
+A conversion runs, for each mode, two cycles of integrator reset, a trip search of a probe cycle and the couplings up to the first call for C_O after a C_X coupling (at most 256 cycles), and then N + D counted cycles. Its length is therefore (N_fwd + N_rev + 2·D + 4)·500 ns plus the two searches, each of which walks VL from the reset level to the trip point (about 10 mV) in C_X packets, a handful of cycles at 20 fF and about 50 at 2 fF. With full-scale counts (N near 32000) a conversion takes 32 ms to 35 ms, and with D = 2 at 20 fF about 27 µs.
 
 ## 6. Wake-up and power-down
 

@@ -407,4 +407,8 @@ The model bench over five samples first stopped in one of them with N over 32767
 | Reverse mode | −0.160 % | −0.123 % |
 | Harmonic mean | −0.553 % | −0.312 % |
 
-The two differ by 0.24 %, against the 0.3 % that the specification allows at 10 fF. Both are far from the model's 0.048 % with full-scale counts at the same corner, because with D = 2 each mode sees only two C_O couplings and VL's dwell never averages over a whole C_O step (6.5), and the error scales as 1/C_X. The transistors' 0.553 % is a figure of this short sequence and is judged by no row; the specification's 2 fF row is the model's with full 15-bit counts. The difference between the two is larger in the forward mode, which has not been traced.
+The two differ by 0.24 %, against the 0.3 % that the specification allows at 10 fF. Both are far from the model's 0.046 % with full-scale counts at the same corner (CI's run), because with D = 2 each mode sees only two C_O couplings and VL's dwell never averages over a whole C_O step (6.5), and the error scales as 1/C_X. The transistors' 0.553 % is a figure of this short sequence and is judged by no row; the specification's 2 fF row is the model's with full 15-bit counts. The difference between the two is larger in the forward mode, which has not been traced.
+
+### 6.9 CI time with the model, logic and flow
+
+The whole .ci/run, in a clean clone of commit 114999d with the shared folder beside it and an empty HOME, took 16.4 minutes on eight cores and 79.4 CPU-minutes (user time of every process, the flow's second thread included), and ended SIGNOFF PASS for dac_core and SIGNOFF OPEN for dacite with only the three coupling rows of signoff/pending missed. The sum of the runs, each alone, is therefore within the 100 minutes that keep CI under its limit on a machine with fewer cores. Each packet run now holds its transistor run of about 3.5 minutes and block runs of about 1.8 minutes (ota 1 s, history 58 s, trip 36 s, compnoise 12 s), and each model run the block runs alone. The flow bench took about 1.5 minutes on two threads and the logic bench about 10 s.
