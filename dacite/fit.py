@@ -8,9 +8,8 @@ import numpy as np
 
 from . import blocks
 from .coupling import NetlistError, capacitors, cell_lines
-from .cycles import held_edges, measured_capacitance
+from .cycles import held_edges, logic, measured_capacitance, runs
 from .model import LATER, Edge, Parameters
-from .cycles import logic, runs
 from .settle import SAMPLE_GUARD, Window, find_windows
 from .waves import RecordError, constant, read_record, value_at
 
@@ -176,7 +175,10 @@ def parameters(gain, history, trip, noise, stray=(0.0, 0.0)):
     a0 = 10 ** (gain["gain_db"] / 20)
     c_nf = C_PAR + c_o + ground
 
-    slope, edges = {}, {}
+    def finite_gain(vl):
+        return c_nf * vl / a0
+
+    slope, x_offsets, edges = {}, {}, {}
     for mode in modes:
         sensor, other = mode.rising, not mode.rising
 
@@ -185,28 +187,20 @@ def parameters(gain, history, trip, noise, stray=(0.0, 0.0)):
             raise RecordError("the sensor cycles before and after C_O sit at the same VL")
         total = (mode.far - mode.residue) / (mode.far_vl - mode.residue_vl)
         slope[sensor] = total - c_nf / a0
-
-        def finite_gain(vl):
-            return c_nf * vl / a0
-
-        shares = dict(window=mode.window, lost=mode.lost)
-        x_offset = (mode.residue - slope[sensor] * mode.residue_vl
-                    - finite_gain(mode.residue_vl))
-        edges[("x", sensor)] = Edge(offset=x_offset, **shares)
+        x_offsets[sensor] = (mode.residue - slope[sensor] * mode.residue_vl
+                             - finite_gain(mode.residue_vl))
 
         # the C_O cycle less its packet, its first gap's share, injection
-        # and finite gain; C_O's shares stand for C_X's on the same edge
+        # and finite gain
         packet = (1.0 if other else -1.0) * c_o * v_p
         o_offset = (mode.coupling - packet * (1 + mode.lost[0])
                     - slope[sensor] * mode.coupling_vl - finite_gain(mode.coupling_end))
-        edges[("o", other)] = Edge(offset=o_offset, **shares)
+        edges[("o", other)] = Edge(offset=o_offset, window=mode.window, lost=mode.lost)
 
     # the C_O shares of each edge serve both capacitors on that edge
     for rising in (True, False):
-        edges[("x", rising)] = Edge(offset=edges[("x", rising)].offset,
-                                    window=edges[("o", rising)].window,
+        edges[("x", rising)] = Edge(offset=x_offsets[rising], window=edges[("o", rising)].window,
                                     lost=edges[("o", rising)].lost)
-    slope[False] = slope.get(False, 0.0)
 
     return Parameters(
         c_o=c_o,

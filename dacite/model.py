@@ -9,6 +9,8 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
+from .ratio import harmonic_mean, ratio_from_counts
+
 N_MAX = 32767
 SEARCH_MAX = 256
 LATER = 4
@@ -235,7 +237,7 @@ def ratio_error(parameters, c_x, d_set=None, seed=1):
     plant = Integrator(parameters, c_x, seed)
     d_set = d_set or measured_d_set(parameters, c_x, seed)
     n_fwd, n_rev = convert(plant, d_set)
-    ratio = 2.0 * d_set / (n_fwd + n_rev)
+    ratio = ratio_from_counts(d_set, n_fwd, n_rev)
     return (ratio / (c_x / parameters.c_o) - 1) * 100, d_set, n_fwd, n_rev
 
 
@@ -265,7 +267,7 @@ def packet_ratio(parameters, c_x, d_set=2, conversions=20, seed=1):
         if not x_steps or not o_steps:
             raise ModelError(f"{mode} mode gave no C_X or no C_O step")
         errors[mode] = -np.mean(x_steps) / np.mean(o_steps) / ideal_ratio
-    mean = 2.0 / (1.0 / errors["fwd"] + 1.0 / errors["rev"])
+    mean = harmonic_mean(errors["fwd"], errors["rev"])
     return (mean - 1) * 100, (errors["fwd"] - 1) * 100, (errors["rev"] - 1) * 100
 
 

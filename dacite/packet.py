@@ -9,6 +9,7 @@ from .conversion import load, packet_figures
 from .fit import block_runs
 from .model import packet_ratio
 from .model_bench import seed
+from .ratio import harmonic_mean
 from .waves import constant
 
 
@@ -27,8 +28,7 @@ def figures(deck="packet.sp"):
 
     parameters, measured = block_runs(env)
     error, error_fwd, error_rev = packet_ratio(parameters, c_x, d_set, seed=seed())
-    mean = (found["ratio_fwd"] * found["ratio_rev"] * 2
-            / (found["ratio_fwd"] + found["ratio_rev"]))
+    mean = harmonic_mean(found["ratio_fwd"], found["ratio_rev"])
     transistor = (mean / found["ratio_ideal"] - 1) * 100
     found.update({
         "model_err_pct": error,
