@@ -56,6 +56,22 @@ The flow reads the clock period for ABC from the SDC's first `set clk_period` or
 
 After the clock tree was built, 105 endpoints missed hold by up to 1.115 ns in the flow's two-corner session, the worst being the removal check of rise_q[2] from rst_n. Every input arrives at 0 ns at the earliest, against a clock tree of 0.69 ns and a removal time of 0.85 ns at the slow Liberty (0.26 ns and 0.22 ns at the fast). The flow's hold repair, with both corners and HOLD_SLACK_MARGIN = 0.1 ns, put delay gates (dlygate4sd3_1) on rst_n and pd and a buffer on the reset net behind its input buffer, and every hold and removal check is then met at both corners (1.5).
 
+### 1.8 Icarus could not read the controller
+
+Icarus rejected the search step with "This assignment requires an explicit cast", because an enum was assigned from a ternary of enum constants. The step now uses if and else, and a Yosys equivalence check (equiv_make, equiv_induct) proved the new controller equal to the old one on all 214 cells. The planted fault search_stale_decision restores the ternary, so its patched copy builds in Verilator (make test-ctrl, its check) but not in Icarus.
+
+### 1.9 The logic bench's binary never exited
+
+The Verilated controller, held in a global pointer, outlived its local VerilatedContext, and the binary hung after `quit`. The model is now released before main returns, and dacite/logic.py kills a binary that runs past 300 s, so that a hang ends in an error.
+
+### 1.10 Unknown outputs listed without names
+
+Icarus 13 returned empty strings from `return cond ? $sformatf(...) : $sformatf(...)`, so the reset test listed unknown outputs without their names. The reader rejects such lines as garbled, and the testbench now uses two separate returns.
+
+### 1.11 The reset testbench hung
+
+The reset testbench stopped the clock before waiting for its rising edge and then waited for an edge that never came. It now stops the clock on that edge. In a scratch copy with rise_q and n_fwd left out of the reset, s1 to strb stayed unknown through 40 clock periods and a wake, because each switch output is the exclusive-or of a rising-edge and a falling-edge register, which never recovers from an unknown value; both registers keep their asynchronous reset.
+
 ## 2. Blocks
 
 ### 2.1 Off PMOS leak at ff_hot
