@@ -53,7 +53,7 @@ The controller is synthesized, placed and routed by the stock OpenROAD flow on s
 
 ## 3. Results
 
-The table gives the specification's rows as the whole `signoff run signoff/dacite.toml` printed them on the final netlist. The integrator core is simulated from its extraction (capacitance only) in every macro bench; the bias, strings, gate drivers and comparator are schematics with junction areas and estimated wire loads. `signoff run signoff/dac_core.toml` ends SIGNOFF PASS, with DRC, LVS, extraction and the core's own OTA gain (70.6 dB worst, at ff_hot). The figures are the worst over tt, ss_cold and ff_hot unless the row names one corner.
+The table gives the specification's rows as the whole `signoff run signoff/dacite.toml` printed them on the final netlist. The integrator core is simulated from its extraction (capacitance only) in every macro bench; the bias, strings, gate drivers and comparator are schematics with junction areas and estimated wire loads. `signoff run signoff/dac_core.toml` ends SIGNOFF PASS, with DRC, LVS, extraction and the core's own OTA gain (70.6 dB worst, at ff_hot). The figures are the worst over tt, ss_cold and ff_hot unless the row names one corner. Sign-off's own table marks every row of this configuration, which is of kind models, "met on the schematic" even though the notes of the same run name dac_core as simulated from its extraction, so the Source column below, not that label, gives each figure's source.
 
 | Row | Specification's limit | Worst | Corner | Source |
 |---|---|---|---|---|

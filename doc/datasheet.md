@@ -62,7 +62,7 @@ The macro was simulated over the conditions in the following table.
 
 ## 4. Electrical characteristics
 
-The following table gives the specification's limits and the worst figure at each corner, from the whole `signoff run signoff/dacite.toml` of CI. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The integrator core is simulated from its extraction (capacitance only); the bias, strings, gate drivers and comparator are schematics with junction areas and estimated wire loads.
+The following table gives the specification's limits and the worst figure at each corner, from the whole `signoff run signoff/dacite.toml` of CI. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, −40 C, resistors and capacitors high) and ff_hot (ff, 1.98 V, 125 C, resistors and capacitors low). The integrator core is simulated from its extraction (capacitance only); the bias, strings, gate drivers and comparator are schematics with junction areas and estimated wire loads. The sign-off report's own table marks every row of this configuration, which is of kind models, "met on the schematic" even though its notes name the core as simulated from its extraction, so the Source column here, not that label, gives each figure's source.
 
 | Characteristic | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
