@@ -20,7 +20,7 @@ SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
 .PHONY: all venv cosim layout picture test test-ctrl test-python lint logic convert \
-        crossings mismatch count-sweep packet-2f plots flow flow-picture clean
+        crossings mismatch count-sweep packet-2f packet-2f-d8 plots flow flow-picture clean
 
 all: venv cosim layout
 
@@ -155,6 +155,11 @@ packet-2f: venv $(COSIM)
 	mkdir -p $(STUDIES)
 	$(SIGNOFF) sim benches/packet_2f.toml packet_2f --corner tt --samples 0 2>&1 \
 	  | tee $(STUDIES)/packet-2f.log
+
+packet-2f-d8: venv $(COSIM)
+	mkdir -p $(STUDIES)
+	$(SIGNOFF) sim benches/packet_2f.toml packet_2f_d8 --corner tt --samples 0 2>&1 \
+	  | tee $(STUDIES)/packet-2f-d8.log
 
 # The datasheet's plots, from the last whole sign-off run of dacite.toml
 plots: venv
