@@ -7,8 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .cycles import find_windows, held_edges, measured_capacitance, vl_steps
-from .ratio import count_errors, harmonic_mean, ratio_from_counts
+from .cycles import find_windows, held_edges, measured_capacitance, mode_estimate, vl_steps
+from .ratio import count_errors, harmonic_mean, ratio_from_counts, two_mode
 from .waves import RecordError, check_run_log, constant, read_record, value_at
 
 # a C_X step counts as steady when this many sensor windows come before it
@@ -57,27 +57,21 @@ def memory_growth(windows, reverse):
 
 
 def packet_figures(record):
-    """Packet ratio of each mode, their harmonic mean and its error."""
+    """Packet ratio of each mode, their harmonic mean and its error, the
+    two-mode solution, and the same over the couplings the counts see."""
     c_x = constant(record, "c_x")
     c_o = measured_capacitance(held_edges(record), "o")
     ideal = c_x / c_o
 
     windows = find_windows(record)
     steps = vl_steps(windows)
-    estimates = {}
-    for reverse, mode in ((False, "fwd"), (True, "rev")):
-        x_steps = [step for kind, rev, step in steps if kind == "x" and rev == reverse]
-        o_steps = [step for kind, rev, step in steps if kind == "o" and rev == reverse]
-        if not x_steps or not o_steps:
-            raise RecordError(f"{mode} mode has {len(x_steps)} C_X and {len(o_steps)} C_O steps")
-        x_mean, o_mean = float(np.mean(x_steps)), float(np.mean(o_steps))
-        if x_mean * o_mean >= 0:
-            raise RecordError(f"{mode} mode: C_X and C_O steps move VL the same way")
-        estimates[mode] = -x_mean / o_mean
+    forward, reverse = mode_estimate(steps, False), mode_estimate(steps, True)
+    counted_fwd = mode_estimate(steps, False, only_counted=True)
+    counted_rev = mode_estimate(steps, True, only_counted=True)
 
-    mean = harmonic_mean(estimates["fwd"], estimates["rev"])
-    error_fwd = estimates["fwd"] / ideal - 1
-    error_rev = estimates["rev"] / ideal - 1
+    mean = harmonic_mean(forward, reverse)
+    error_fwd = forward / ideal - 1
+    error_rev = reverse / ideal - 1
     growth_fwd = memory_growth(windows, False)
     growth_rev = memory_growth(windows, True)
     vcm_moves = [abs(value_at(record, "vcm", window.stop) - value_at(record, "vcm", window.start))
@@ -87,14 +81,18 @@ def packet_figures(record):
         "err_fwd_pct": error_fwd * 100,
         "err_rev_pct": error_rev * 100,
         "residue_pct": (error_rev - error_fwd) / 2 * 100,
+        "two_mode_err_pct": (two_mode(forward, reverse) / ideal - 1) * 100,
+        "counted_err_fwd_pct": (counted_fwd / ideal - 1) * 100,
+        "counted_err_rev_pct": (counted_rev / ideal - 1) * 100,
+        "counted_ratio_err_pct": (harmonic_mean(counted_fwd, counted_rev) / ideal - 1) * 100,
         "memory_fwd_pct": growth_fwd * 100,
         "memory_rev_pct": growth_rev * 100,
         "memory_pct": max(abs(growth_fwd), abs(growth_rev)) * 100,
         "vcm_move_uv": max(vcm_moves) * 1e6,
         "c_o_ff": c_o * 1e15,
         "ratio_ideal": ideal,
-        "ratio_fwd": estimates["fwd"],
-        "ratio_rev": estimates["rev"],
+        "ratio_fwd": forward,
+        "ratio_rev": reverse,
     }
 
 

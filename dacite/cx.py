@@ -6,7 +6,7 @@ import argparse
 import sys
 
 from .coupling import NetlistError, value
-from .ratio import ratio_from_counts
+from .ratio import ratio_from_counts, two_mode_from_counts
 
 COUNT_MAX = 32767
 
@@ -42,10 +42,16 @@ def c_x(n_fwd, n_rev, d_set, c_o):
     return ratio_from_counts(d_set, n_fwd, n_rev) * c_o
 
 
+def c_x_two_mode(n_fwd, n_rev, d_set, c_o):
+    """C_X from both modes solved for a charge common to every coupling."""
+    return two_mode_from_counts(d_set, n_fwd, n_rev) * c_o
+
+
 def parse(arguments):
     parser = argparse.ArgumentParser(
         prog="python3 -m dacite.cx",
-        description="C_X from a conversion's counts, by the harmonic mean of both modes.")
+        description="C_X from a conversion's counts, by the harmonic mean of both modes, "
+                    "and beside it by the two-mode solution for a charge common to every coupling.")
     parser.add_argument("--n-fwd", required=True, help="forward count N_f")
     parser.add_argument("--n-rev", required=True, help="reverse count N_r")
     parser.add_argument("--d-set", required=True, help="C_O couplings D of each mode")
@@ -64,8 +70,11 @@ def main(arguments=None):
         print(f"error: {error}", file=sys.stderr)
         return 2
     result = c_x(n_fwd, n_rev, d_set, farads)
+    solved = c_x_two_mode(n_fwd, n_rev, d_set, farads)
     print(f"c_x_ff = {result * 1e15:.6g}")
     print(f"ratio = {result / farads:.8g}")
+    print(f"ratio_two_mode = {solved / farads:.8g}")
+    print(f"c_x_two_mode_ff = {solved * 1e15:.6g}")
     return 0
 
 

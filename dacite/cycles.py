@@ -95,16 +95,46 @@ def find_windows(record):
     return windows
 
 
+def counted(kinds, starts):
+    """Flags of the couplings a mode's counts see: from the first C_O
+    coupling after a C_X coupling up to the next start of a mode."""
+    flags, found_x, counting = [], False, False
+    for kind, start in zip(kinds, starts):
+        if start:
+            found_x = counting = False
+        counting = counting or (found_x and kind == "o")
+        found_x = found_x or kind == "x"
+        flags.append(counting)
+    return flags
+
+
 def vl_steps(windows):
-    """(kind, reverse, step) for each coupling whose VL start is known."""
+    """(kind, reverse, step, counted) for each coupling whose VL start is known."""
+    starts = [index == 0 or window.after_reset or window.reverse != windows[index - 1].reverse
+              for index, window in enumerate(windows)]
+    flags = counted([window.kind for window in windows], starts)
     steps = []
-    for previous, window in zip(windows, windows[1:]):
-        if window.after_reset or window.kind == "probe":
+    for previous, window, start, flag in zip(windows, windows[1:], starts[1:], flags[1:]):
+        if start or window.kind == "probe":
             continue
-        if window.reverse != previous.reverse:
-            continue
-        steps.append((window.kind, window.reverse, window.vl_end - previous.vl_end))
+        steps.append((window.kind, window.reverse, window.vl_end - previous.vl_end, flag))
     return steps
+
+
+def mode_estimate(steps, reverse, only_counted=False):
+    """-mean C_X step over mean C_O step of one mode's couplings."""
+    mode = "reverse" if reverse else "forward"
+    chosen = [(kind, step) for kind, rev, step, flag in steps
+              if rev == reverse and (flag or not only_counted)]
+    x_steps = [step for kind, step in chosen if kind == "x"]
+    o_steps = [step for kind, step in chosen if kind == "o"]
+    if not x_steps or not o_steps:
+        part = "counted " if only_counted else ""
+        raise RecordError(f"{mode} mode has {len(x_steps)} {part}C_X and {len(o_steps)} {part}C_O steps")
+    x_mean, o_mean = float(np.mean(x_steps)), float(np.mean(o_steps))
+    if x_mean * o_mean >= 0:
+        raise RecordError(f"{mode} mode: C_X and C_O steps move VL the same way")
+    return -x_mean / o_mean
 
 
 def held_edges(record):

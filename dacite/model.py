@@ -9,7 +9,9 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from .ratio import harmonic_mean, ratio_from_counts
+from .cycles import counted, mode_estimate
+from .ratio import harmonic_mean, ratio_from_counts, two_mode, two_mode_from_counts
+from .waves import RecordError
 
 N_MAX = 32767
 SEARCH_MAX = 256
@@ -233,42 +235,65 @@ def measured_d_set(parameters, c_x, seed=1, margin=0.01):
 
 
 def ratio_error(parameters, c_x, d_set=None, seed=1):
-    """Harmonic-mean error of C_X/C_O, in %, with the counts that give it."""
+    """Harmonic-mean error of C_X/C_O, in %, with the counts that give it
+    and, last, the two-mode solution's error."""
     plant = Integrator(parameters, c_x, seed)
     d_set = d_set or measured_d_set(parameters, c_x, seed)
     n_fwd, n_rev = convert(plant, d_set)
-    ratio = ratio_from_counts(d_set, n_fwd, n_rev)
-    return (ratio / (c_x / parameters.c_o) - 1) * 100, d_set, n_fwd, n_rev
+    ideal_ratio = c_x / parameters.c_o
+    error = ratio_from_counts(d_set, n_fwd, n_rev) / ideal_ratio - 1
+    solved = two_mode_from_counts(d_set, n_fwd, n_rev) / ideal_ratio - 1
+    return error * 100, d_set, n_fwd, n_rev, solved * 100
 
 
 def sweep(parameters, capacitances, seed=1):
-    """ratio_error at each C_X, as a list of (c_x, error %, d_set, n_fwd, n_rev)."""
+    """ratio_error at each C_X, as a list of
+    (c_x, error %, d_set, n_fwd, n_rev, two-mode error %)."""
     return [(c_x, *ratio_error(parameters, c_x, seed=seed)) for c_x in capacitances]
 
 
 def packet_ratio(parameters, c_x, d_set=2, conversions=20, seed=1):
-    """Harmonic mean of the modes' mean VL steps, C_X over C_O, as the
-    packet bench reads them; error in %, with each mode's error."""
+    """Errors in % of C_X/C_O from the modes' mean VL steps, as the packet
+    bench reads them: over every coupling (harmonic mean, each mode and the
+    two-mode solution) and over the couplings the counts see."""
     plant = Integrator(parameters, c_x, seed)
     windows = []
     for _ in range(conversions):
         convert(plant, d_set, windows)
 
-    steps = {(kind, reverse): [] for kind in KINDS for reverse in (False, True)}
-    for previous, window in zip(windows, windows[1:]):
-        if previous is None or window is None or window[0] == "probe":
+    # a reset starts a mode
+    couplings, start = [], True
+    for window in windows:
+        if window is None:
+            start = True
             continue
-        steps[(window[0], window[1])].append(window[2] - previous[2])
+        couplings.append((*window, start))
+        start = False
+    flags = counted([kind for kind, *_ in couplings], [first for *_, first in couplings])
+    steps = [(kind, reverse, vl - previous[2], flag)
+             for previous, (kind, reverse, vl, first), flag in zip(couplings, couplings[1:], flags[1:])
+             if not first and kind != "probe"]
 
+    try:
+        forward, reverse = mode_estimate(steps, False), mode_estimate(steps, True)
+        counted_fwd = mode_estimate(steps, False, only_counted=True)
+        counted_rev = mode_estimate(steps, True, only_counted=True)
+    except RecordError as problem:
+        raise ModelError(str(problem)) from None
     ideal_ratio = c_x / parameters.c_o
-    errors = {}
-    for reverse, mode in ((False, "fwd"), (True, "rev")):
-        x_steps, o_steps = steps[("x", reverse)], steps[("o", reverse)]
-        if not x_steps or not o_steps:
-            raise ModelError(f"{mode} mode gave no C_X or no C_O step")
-        errors[mode] = -np.mean(x_steps) / np.mean(o_steps) / ideal_ratio
-    mean = harmonic_mean(errors["fwd"], errors["rev"])
-    return (mean - 1) * 100, (errors["fwd"] - 1) * 100, (errors["rev"] - 1) * 100
+
+    def error(ratio):
+        return (ratio / ideal_ratio - 1) * 100
+
+    return {
+        "err_pct": error(harmonic_mean(forward, reverse)),
+        "err_fwd_pct": error(forward),
+        "err_rev_pct": error(reverse),
+        "two_mode_err_pct": error(two_mode(forward, reverse)),
+        "counted_err_fwd_pct": error(counted_fwd),
+        "counted_err_rev_pct": error(counted_rev),
+        "counted_ratio_err_pct": error(harmonic_mean(counted_fwd, counted_rev)),
+    }
 
 
 def with_changes(parameters, **changes):

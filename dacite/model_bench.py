@@ -40,17 +40,21 @@ def parameter_figures(parameters):
 
 
 def sweep_figures(parameters, number=None):
-    """Error at each C_X, the worst of them and the 2 fF error."""
+    """Error at each C_X, the worst of them and the 2 fF error, by the
+    harmonic mean and (err2, two_mode) by the two-mode solution."""
     figures = {}
     results = sweep(parameters, CAPACITANCES, seed=number or seed())
-    for c_x, error, d_set, n_fwd, n_rev in results:
+    for c_x, error, d_set, n_fwd, n_rev, solved in results:
         name = f"{c_x * 1e15:g}f"
         figures[f"err_{name}_pct"] = error
+        figures[f"err2_{name}_pct"] = solved
         figures[f"d_set_{name}"] = d_set
         figures[f"n_fwd_{name}"] = n_fwd
         figures[f"n_rev_{name}"] = n_rev
     figures["ratio_err_pct"] = max(abs(error) for _, error, *_ in results)
     figures["ratio_err_2f_pct"] = abs(results[0][1])
+    figures["two_mode_err_pct"] = max(abs(solved) for *_, solved in results)
+    figures["two_mode_err_2f_pct"] = abs(results[0][-1])
     return figures
 
 

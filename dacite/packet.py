@@ -27,15 +27,13 @@ def figures(deck="packet.sp"):
     d_set = int(round(constant(record, "d_set")))
 
     parameters, measured = block_runs(env)
-    error, error_fwd, error_rev = packet_ratio(parameters, c_x, d_set, seed=seed())
+    model = packet_ratio(parameters, c_x, d_set, seed=seed())
     mean = harmonic_mean(found["ratio_fwd"], found["ratio_rev"])
     transistor = (mean / found["ratio_ideal"] - 1) * 100
     found.update({
-        "model_err_pct": error,
-        "model_err_fwd_pct": error_fwd,
-        "model_err_rev_pct": error_rev,
+        **{f"model_{name}": value for name, value in model.items()},
         "transistor_err_pct": transistor,
-        "agree_pct": agreement(transistor, error),
+        "agree_pct": agreement(transistor, model["err_pct"]),
         **{f"block_{name}": value for name, value in measured.items()},
     })
     return found

@@ -21,7 +21,7 @@ def cycle_slots(kind, reverse):
 
 def make_record(c_x=10e-15, c_o=200e-15, gain_fwd=1.0, gain_rev=1.0,
                 residue=0.0, pattern=None, vcm_moves=None, power=0.7e-3,
-                growth_fwd=0.0, growth_rev=0.0,
+                growth_fwd=0.0, growth_rev=0.0, search_gain=1.0,
                 n_fwd=40, n_rev=40, d_set=2, done=True, err=False, step=1e-9):
     """A two-mode record on a uniform grid.
 
@@ -29,7 +29,8 @@ def make_record(c_x=10e-15, c_o=200e-15, gain_fwd=1.0, gain_rev=1.0,
     packet ratio is (c_x/c_o)*gain. residue is a VL step added to every
     coupling. vcm_moves maps a coupling's index to a V_CM shift across it.
     growth_fwd and growth_rev scale the first C_X packet after each C_O
-    coupling of a mode.
+    coupling of a mode. search_gain scales the C_X packets of each mode's
+    trip search, which ends at the first C_O coupling after a C_X coupling.
     """
     pattern = pattern or ["probe", "o", "x", "x", "x", "x", "x", "o", "x", "x"]
     vcm_moves = vcm_moves or {}
@@ -50,6 +51,7 @@ def make_record(c_x=10e-15, c_o=200e-15, gain_fwd=1.0, gain_rev=1.0,
     columns["xdrv_v"][:] = V_LO
 
     vl, charge, coupling, previous = 0.6, 0.0, 0, None
+    searching, found_x = True, False
     for index, (kind, reverse) in enumerate(cycles):
         base = index * 8
         in_cycle = (slot_of >= base) & (slot_of < base + 8)
@@ -59,8 +61,11 @@ def make_record(c_x=10e-15, c_o=200e-15, gain_fwd=1.0, gain_rev=1.0,
             columns["s4_v"][in_cycle] = VDD
             vl = 0.6
             columns["vl"][in_cycle] = vl
-            previous = None
+            previous, searching, found_x = None, True, False
             continue
+        if kind == "o" and found_x:
+            searching = False
+        found_x = found_x or kind == "x"
 
         s4, integrated = cycle_slots(kind, reverse)
         local = slot_of - base
@@ -83,6 +88,8 @@ def make_record(c_x=10e-15, c_o=200e-15, gain_fwd=1.0, gain_rev=1.0,
             capacitance = c_x * (gain_rev if reverse else gain_fwd) if kind == "x" else c_o
             if kind == "x" and previous == "o":
                 capacitance *= 1 + (growth_rev if reverse else growth_fwd)
+            if kind == "x" and searching:
+                capacitance *= search_gain
             rising = integrated == 2
             delta = (-1 if rising else 1) * capacitance * (V_HI - V_LO) / C_INT + residue
         columns["vl"][in_cycle] = vl

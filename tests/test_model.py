@@ -20,15 +20,16 @@ def centred_off(parameters):
 @pytest.mark.parametrize("c_x", [2e-15, 7e-15, 20e-15])
 def test_ideal_blocks_give_d_over_n(c_x):
     parameters = model.ideal()
-    error, d_set, n_fwd, n_rev = model.ratio_error(parameters, c_x)
+    error, d_set, n_fwd, n_rev, solved = model.ratio_error(parameters, c_x)
     ideal_n = d_set * parameters.c_o / c_x
     assert abs(n_fwd - ideal_n) <= 1 and abs(n_rev - ideal_n) <= 1
     assert abs(error) < 100 / n_fwd
+    assert abs(solved) < 100 / n_fwd
 
 
 def test_full_scale_counts_stay_below_the_limit():
     for c_x in (2e-15, 20e-15):
-        _, d_set, n_fwd, n_rev = model.ratio_error(model.typical(), c_x)
+        _, d_set, n_fwd, n_rev, _ = model.ratio_error(model.typical(), c_x)
         assert 30000 < max(n_fwd, n_rev) < 32767
 
 
@@ -71,9 +72,53 @@ def test_constant_residue_leaves_its_square():
     q_x = 2e-15 * 0.2
     error = model.ratio_error(parameters, 2e-15)[0]
     assert error == pytest.approx(-(residue / q_x) ** 2 * 100, abs=0.01)
-    _, fwd, rev = model.packet_ratio(parameters, 2e-15, d_set=20, conversions=5)
-    assert fwd == pytest.approx(-rev, rel=0.1)
-    assert abs(fwd) == pytest.approx(residue / q_x * 100, rel=0.1)
+    figures = model.packet_ratio(parameters, 2e-15, d_set=20, conversions=5)
+    assert figures["err_fwd_pct"] == pytest.approx(-figures["err_rev_pct"], rel=0.1)
+    assert abs(figures["err_fwd_pct"]) == pytest.approx(residue / q_x * 100, rel=0.1)
+
+
+@pytest.mark.parametrize("residue", [32e-18, -32e-18])
+def test_two_mode_solution_removes_a_common_residue(residue):
+    # 32 aC at 2 fF: -0.64 % by the harmonic mean, in both signs
+    edges = {(kind, rising): Edge(offset=residue) for kind in "xo" for rising in (True, False)}
+    parameters = model.ideal(edges=edges)
+    error, _, n_fwd, n_rev, solved = model.ratio_error(parameters, 2e-15)
+    assert error == pytest.approx(-0.64, abs=0.02)
+    assert abs(solved) < 0.01
+    assert (n_fwd < n_rev) == (residue > 0)
+    figures = model.packet_ratio(parameters, 2e-15, d_set=20, conversions=2)
+    assert figures["err_pct"] == pytest.approx(-0.64, abs=0.02)
+    assert abs(figures["two_mode_err_pct"]) < 0.01
+
+
+def test_two_mode_solution_with_unequal_residues():
+    # 32 aC on every C_X coupling and -16 aC on every C_O coupling at 2 fF:
+    # -0.637 % by the harmonic mean and -0.009 % by the two-mode solution
+    edges = {("x", True): Edge(offset=32e-18), ("x", False): Edge(offset=32e-18),
+             ("o", True): Edge(offset=-16e-18), ("o", False): Edge(offset=-16e-18)}
+    error, _, _, _, solved = model.ratio_error(model.ideal(edges=edges), 2e-15)
+    assert error == pytest.approx(-0.637, abs=0.01)
+    assert solved == pytest.approx(-0.009, abs=0.003)
+
+
+def test_counted_couplings_without_the_search():
+    # the VL slope walks VL from reset to the trip point during the search,
+    # so the counted couplings alone are closer at D = 2
+    slope = 1.25e-15
+    parameters = model.ideal(slope={True: slope, False: slope})
+    figures = model.packet_ratio(parameters, 10e-15, d_set=2)
+    assert figures["err_pct"] == pytest.approx(-0.125, abs=0.005)
+    assert figures["counted_ratio_err_pct"] == pytest.approx(-0.064, abs=0.005)
+    short = model.packet_ratio(parameters, 2e-15, d_set=2)
+    assert short["err_pct"] == pytest.approx(-0.354, abs=0.005)
+    assert short["counted_ratio_err_pct"] == pytest.approx(-0.042, abs=0.005)
+
+
+def test_ideal_packets_are_exact_over_counted_couplings():
+    figures = model.packet_ratio(model.ideal(), 10e-15, d_set=2)
+    for name in ("err_pct", "two_mode_err_pct", "counted_err_fwd_pct", "counted_err_rev_pct",
+                 "counted_ratio_err_pct"):
+        assert abs(figures[name]) < 1e-9, name
 
 
 def test_memory_share_moves_the_next_window():
@@ -156,11 +201,15 @@ def test_agreement_is_a_distance_in_both_orders():
 def test_worst_error_in_both_orders(monkeypatch, errors):
     from dacite import model_bench
     capacitances = (2e-15, 10e-15, 20e-15)
-    results = [(c_x, error, 10, 100, 100) for c_x, error in zip(capacitances, errors)]
+    results = [(c_x, error, 10, 100, 100, error / 10) for c_x, error in zip(capacitances, errors)]
     monkeypatch.setattr(model_bench, "sweep", lambda *arguments, **keywords: results)
     figures = model_bench.sweep_figures(model.ideal(), 1)
     assert figures["ratio_err_pct"] == pytest.approx(0.3)
     assert figures["ratio_err_2f_pct"] == pytest.approx(abs(errors[0]))
+    assert figures["two_mode_err_pct"] == pytest.approx(0.03)
+    assert figures["two_mode_err_2f_pct"] == pytest.approx(abs(errors[0]) / 10)
+    assert figures["err2_2f_pct"] == pytest.approx(errors[0] / 10)
+    assert figures["err_2f_pct"] == pytest.approx(errors[0])
 
 
 def test_seed_must_be_a_number(monkeypatch):
@@ -182,6 +231,6 @@ def test_d_set_leaves_room_for_a_mode_moved_by_residue():
     ideal_d = model.full_scale_d_set(2e-15, parameters.c_o)
     with pytest.raises(ConversionError):
         model.convert(Integrator(parameters, 2e-15), ideal_d)
-    _, d_set, n_fwd, n_rev = model.ratio_error(parameters, 2e-15)
+    _, d_set, n_fwd, n_rev, _ = model.ratio_error(parameters, 2e-15)
     assert d_set < ideal_d
     assert 31000 < max(n_fwd, n_rev) <= 32767

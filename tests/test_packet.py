@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from dacite.conversion import count_figures, load, packet_figures
+from dacite.cycles import counted
 from dacite.ratio import count_errors, harmonic_mean, ratio_from_counts
 from dacite.waves import RecordError
 from synthetic import make_record, write_record
@@ -75,6 +76,60 @@ def test_packets_moving_vl_the_same_way_fail():
 def test_vcm_movement_is_the_largest(moves):
     figures = packet_figures(make_record(vcm_moves=moves))
     assert figures["vcm_move_uv"] == pytest.approx(3.0, rel=1e-3)
+
+
+# ----------------------------------------------------------------------
+# Two-mode solution and counted couplings
+# ----------------------------------------------------------------------
+
+def test_two_mode_removes_a_common_residue():
+    # 40 uV on every coupling is 80 aC, 4 % of a 10 fF packet and 0.2 % of
+    # C_O's: the harmonic mean keeps about -(4 %)^2, the two-mode solution nothing
+    figures = packet_figures(make_record(residue=40e-6))
+    assert figures["err_fwd_pct"] == pytest.approx((0.96 / 1.002 - 1) * 100, rel=1e-3)
+    assert figures["err_rev_pct"] == pytest.approx((1.04 / 0.998 - 1) * 100, rel=1e-3)
+    assert figures["ratio_err_pct"] == pytest.approx(0.168, rel=0.01)
+    assert abs(figures["two_mode_err_pct"]) < 1e-3
+
+
+def test_two_mode_keeps_a_common_gain():
+    figures = packet_figures(make_record(gain_fwd=1.004, gain_rev=1.004))
+    assert figures["two_mode_err_pct"] == pytest.approx(0.4, rel=1e-3)
+
+
+def test_search_couplings_are_not_counted():
+    # each mode searches with five C_X couplings 10 % large, then counts
+    # one C_O and two C_X couplings: 7.14 % over all, nothing over the counted
+    figures = packet_figures(make_record(search_gain=1.1))
+    assert figures["err_fwd_pct"] == pytest.approx(100 * 0.5 / 7, rel=1e-3)
+    assert figures["err_rev_pct"] == pytest.approx(100 * 0.5 / 7, rel=1e-3)
+    assert abs(figures["counted_err_fwd_pct"]) < 1e-4
+    assert abs(figures["counted_err_rev_pct"]) < 1e-4
+    assert abs(figures["counted_ratio_err_pct"]) < 1e-4
+
+
+@pytest.mark.parametrize("forward, reverse", [(1.02, 0.99), (0.99, 1.02)])
+def test_counted_modes_in_both_orders(forward, reverse):
+    figures = packet_figures(make_record(gain_fwd=forward, gain_rev=reverse, search_gain=1.1))
+    assert figures["counted_err_fwd_pct"] == pytest.approx((forward - 1) * 100, rel=1e-3)
+    assert figures["counted_err_rev_pct"] == pytest.approx((reverse - 1) * 100, rel=1e-3)
+    expected = 2 / (1 / forward + 1 / reverse) - 1
+    assert figures["counted_ratio_err_pct"] == pytest.approx(expected * 100, rel=1e-3)
+
+
+def test_counted_part_starts_at_the_first_c_o_after_c_x():
+    kinds = ["probe", "o", "o", "x", "x", "o", "x", "o", "probe", "x", "o", "x"]
+    starts = [True] + [False] * 7 + [True] + [False] * 3
+    assert counted(kinds, starts) == [False] * 5 + [True] * 3 + [False] * 2 + [True] * 2
+
+
+@pytest.mark.parametrize("pattern, missing", [
+    (["probe", "o", "x", "x", "x", "x"], "counted C_X and 0 counted C_O"),
+    (["probe", "x", "x", "o", "o", "o"], "0 counted C_X"),
+])
+def test_mode_without_counted_couplings_fails(pattern, missing):
+    with pytest.raises(RecordError, match=missing):
+        packet_figures(make_record(pattern=pattern))
 
 
 # ----------------------------------------------------------------------

@@ -109,7 +109,14 @@ The ODRV figure is the fringe of the two C_O units onto their own bottom plates,
 
 Four studies run outside CI and are recorded in doc/design_notes.md section 5 and the datasheet, failures too: `make crossings` (each block's shortest bench at the crossings of the specification's ranges), `make mismatch` (the OTA's and comparator's offsets over 30 samples, and packet and convert over 10, on other seeds than CI's), `make count-sweep` (convert from 19.8 fF to 20.2 fF at ss_cold and ff_hot) and `make packet-2f` (the transistor packet at 2 fF at tt beside the model). `make plots` draws the datasheet's plots from the last whole sign-off run.
 
-`python3 -m dacite.cx --n-fwd 19 --n-rev 21 --d-set 2 --c-o 200f` turns a conversion's counts into C_X by the harmonic mean (here 20 fF).
+`python3 -m dacite.cx --n-fwd 19 --n-rev 21 --d-set 2 --c-o 200f` turns a conversion's counts into C_X. It prints the figures in the following table, the specification's harmonic mean first, with a = N_f/D and b = N_r/D.
+
+| Output | Solution | Example |
+|---|---|---|
+| c_x_ff, ratio | harmonic mean, C_X/C_O = 2·D/(N_f + N_r) | 20 fF, 0.1 |
+| c_x_two_mode_ff, ratio_two_mode | two-mode solution for a charge common to every coupling, C_X/C_O = (2 + a + b)/(a + b + 2·a·b) | 20.0456 fF, 0.10022779 |
+
+A charge e common to every coupling leaves −(e/Q_X)² in the harmonic mean and nothing in the two-mode solution. The two-mode solution also reads the counts' quantization as such a charge, so it is meant for full-scale counts. With D = 2, as in the example, it is 0.23 % high where the counts are exact.
 
 ## 5. Tools
 
