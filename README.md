@@ -116,7 +116,7 @@ Four studies run outside CI and are recorded in doc/design_notes.md section 5 an
 | c_x_ff, ratio | harmonic mean, C_X/C_O = 2·D/(N_f + N_r) | 20 fF, 0.1 |
 | c_x_two_mode_ff, ratio_two_mode | two-mode solution for a charge common to every coupling, C_X/C_O = (2 + a + b)/(a + b + 2·a·b) | 20.0456 fF, 0.10022779 |
 
-A charge e common to every coupling leaves −(e/Q_X)² in the harmonic mean and nothing in the two-mode solution. The two-mode solution also reads the counts' quantization as such a charge, so it is meant for full-scale counts. With D = 2, as in the example, it is 0.23 % high where the counts are exact.
+A charge e common to every coupling leaves −(e/Q_X)² in the harmonic mean and nothing in the two-mode solution. The two-mode solution also reads the counts' quantization as such a charge, so it is meant for full-scale counts. In the example (D = 2) it takes the spread of 19 and 21 for a common charge and gives 0.23 % more than the harmonic mean.
 
 ## 5. Tools
 

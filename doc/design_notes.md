@@ -428,3 +428,37 @@ The two differ by 0.24 %, against the 0.3 % that the specification allows at 10 
 ### 6.9 CI time with the model, logic and flow
 
 The whole .ci/run, in a clean clone of commit 114999d with the shared folder beside it and an empty HOME, took 16.4 minutes on eight cores and 79.4 CPU-minutes (user time of every process, the flow's second thread included), and ended SIGNOFF PASS for dac_core and SIGNOFF OPEN for dacite with only the three coupling rows of signoff/pending missed. The sum of the runs, each alone, is therefore within the 100 minutes that keep CI under its limit on a machine with fewer cores. Each packet run now holds its transistor run of about 3.5 minutes and block runs of about 1.8 minutes (ota 1 s, history 58 s, trip 36 s, compnoise 12 s), and each model run the block runs alone. The flow bench took about 1.5 minutes on two threads and the logic bench about 10 s.
+
+### 6.20 A charge common to both modes after the harmonic mean
+
+A charge e common to every coupling moves the two modes by about −e/Q_X and +e/Q_X, and the harmonic mean cancels it only to first order, leaving −(e/Q_X)², or −0.64 % at 2 fF for 32 aC. Mismatch samples at 10 fF carry residues of this size (section 5.3). The counts are now also solved for e. With a = N_f/D and b = N_r/D the two modes give C_X/C_O = (2 + a + b)/(a + b + 2·a·b), which `python3 -m dacite.cx`, the packet bench and the model bench print beside the harmonic mean. The harmonic mean stays the specification's figure. The following table gives the model with ideal blocks and full-scale counts at 2 fF (tests/test_model.py).
+
+| Charge per coupling | Harmonic mean | Two-mode solution |
+|---|---|---|
+| 32 aC on every coupling | −0.64 % | under 0.01 % |
+| 32 aC on C_X couplings, −16 aC on C_O couplings | −0.637 % | −0.009 % |
+
+The solution reads the counts' quantization as a common charge too, so it is meant for full-scale counts. With D = 2 the counts 19 and 21 give 0.23 % more than the harmonic mean. With nominal devices the two agree within 0.0004 % from 2 fF to 20 fF, 0.0457 % and 0.0461 % at 2 fF (`signoff sim model tt`, model fitted on the extracted core), because the nominal modes differ by little and what is left is not a common charge. On the 10 fF packet at tt the two-mode error is −0.147 % on the transistors and −0.077 % in the model, the same as the harmonic mean's (`signoff sim packet tt --samples 0`, extracted core). No mismatch sample was run with the two-mode figure.
+
+### 6.21 The packet ratio held the trip search's couplings
+
+The packet ratio averages every coupling of a mode, but the counts see only the couplings from the first C_O coupling after a C_X coupling onward, which is where the trip search ends. During the search VL walks from the reset level to the trip point, about 5 mV off centre, and the VL slope of about 1.25 fF/V changes each of those packets. With D = 2 the search is a large share of a mode, most of all at 2 fF. The model with ideal blocks and that slope alone gives the figures in the following table (dacite.model.packet_ratio, 20 conversions, as in tests/test_model.py).
+
+| Ideal blocks, 1.25 fF/V, D = 2 | Every coupling | Counted couplings |
+|---|---|---|
+| 10 fF | −0.125 % | −0.064 % |
+| 2 fF | −0.354 % | −0.042 % |
+
+The packet bench and the model therefore also print the ratio of the counted couplings alone, for each mode and after the harmonic mean (counted_err_fwd_pct, counted_err_rev_pct, counted_ratio_err_pct). ratio_err_pct and agree_pct still come from every coupling. The following table gives the 10 fF packet at tt with nominal devices (`signoff sim packet tt --samples 0`, extracted core and the model fitted from the same run's block runs).
+
+| Figure at tt, 10 fF, D = 2 | Transistors, every coupling | Transistors, counted | Model, every coupling | Model, counted |
+|---|---|---|---|---|
+| Forward mode | −0.230 % | −0.171 % | −0.126 % | −0.056 % |
+| Reverse mode | −0.065 % | +0.009 % | −0.029 % | +0.044 % |
+| Harmonic mean | −0.147 % | −0.081 % | −0.077 % | −0.006 % |
+
+Leaving out the search moves both harmonic means by about 0.07 %, and the distance between transistors and model stays near 0.07 %. The counted figures were not run at ss_cold, ff_hot or under mismatch.
+
+### 6.22 One packet run started six transistor runs
+
+`signoff sim signoff/dacite.toml packet --corner tt` also runs the five mismatch samples that the row ratio_err_10f_tt asks for, so it started six transistor packets at once on a machine of eight cores shared with other runs. It was stopped before any result. A single nominal run while designing takes `--samples 0`, and it took 9.6 minutes with its block runs on a loaded machine.
