@@ -458,7 +458,3 @@ The packet bench and the model therefore also print the ratio of the counted cou
 | Harmonic mean | −0.147 % | −0.081 % | −0.077 % | −0.006 % |
 
 Leaving out the search moves both harmonic means by about 0.07 %, and the distance between transistors and model stays near 0.07 %. The counted figures were not run at ss_cold, ff_hot or under mismatch.
-
-### 6.22 One packet run started six transistor runs
-
-`signoff sim signoff/dacite.toml packet --corner tt` also runs the five mismatch samples that the row ratio_err_10f_tt asks for, so it started six transistor packets at once on a machine of eight cores shared with other runs. It was stopped before any result. A single nominal run while designing takes `--samples 0`, and it took 9.6 minutes with its block runs on a loaded machine.
