@@ -268,3 +268,57 @@ def make_history_record(c_o=200e-15, v_p=0.2, stop=11.2e-6, **known):
                    "s1_v": record["s1"], "s2_v": record["s2"], "s3_v": record["s3"],
                    "s4_v": record["s4"], "step_v": record["step"]})
     return record
+
+
+# ----------------------------------------------------------------------
+# Residue bench records
+# ----------------------------------------------------------------------
+
+RESIDUE_CYCLES = [False] * 3 + [None] + [True] * 3
+
+
+def make_residue_record(rise=3e-18, fall=-2e-18, first=10e-18, c_x=0.0,
+                        c_int=2e-12, step=0.5e-9, cycles=None):
+    """A residue bench record: rising sensor couplings with REV low, an
+    integrator reset (None), then falling ones with REV high. rise and fall
+    are the charge into NF of each coupling, and first is added to the
+    first window of each edge."""
+    cycles = RESIDUE_CYCLES if cycles is None else cycles
+    end = SETTLE_START + len(cycles) * SETTLE_CYCLE
+    times = np.arange(0, end + 30e-9, step)
+    pins = {name: np.zeros(times.shape) for name in ("s1", "s2", "s3", "s4", "step", "rev")}
+    pins["s1"][times >= SETTLE_START] = VDD
+    pins["s3"][:] = VDD
+    pins["s4"][times < SETTLE_START] = VDD
+
+    def level(name, first_time, last_time, value):
+        pins[name][(times >= first_time) & (times < last_time)] = value
+
+    # charge into NF lowers C_INT*(VL - NF)
+    charge = np.zeros(times.shape)
+    previous = None
+    for index, falling in enumerate(cycles):
+        base = SETTLE_START + index * SETTLE_CYCLE
+        if falling is None:
+            level("s4", base, base + SETTLE_CYCLE, VDD)
+            level("rev", base + 62.5e-9, end + 1, VDD)
+            charge[times >= base] = 0.0
+            continue
+        if falling:
+            level("rev", base, end + 1, VDD)
+        _, first_ns, last_ns = settle_window("x", falling)
+        start, stop = base + first_ns * 1e-9, base + last_ns * 1e-9
+        level("s3", start, stop, 0.0)
+        level("s4", start, stop, VDD)
+        level("step", base + 125e-9, base + 312.5e-9, VDD)
+        amount = fall if falling else rise
+        if falling != previous:
+            amount += first
+        previous = falling
+        charge -= amount * np.clip((times - start - 5e-9) / 2e-9, 0.0, 1.0)
+
+    record = {"time": times, "vl": 0.6 + charge / c_int, "nf": np.full(times.shape, 0.6),
+              "vcm": np.full(times.shape, 0.6), **pins}
+    record["c_int_v"] = np.full(times.shape, c_int)
+    record["c_x"] = np.full(times.shape, c_x)
+    return record

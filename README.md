@@ -97,6 +97,8 @@ The project's own rows hold the design targets of the integrator on the same run
 
 The ODRV figure is the fringe of the two C_O units onto their own bottom plates, in parallel with C_O and measured with it. Each gate figure is the transistor's own gate-to-contact fringe, equal within 0.01 aF between each switch and its dummy; the wiring's share extracts below 0.01 aF (doc/design_notes.md 4.8, 4.10, 4.11).
 
+The row residue_sigma, added after that run, holds the spread of the residue bench's charge per coupling over seeds 1 to 10 at tt to 6 aC. `signoff sim signoff/dacite.toml residue --corner tt --samples 10` gives 15.5 aC on the extracted core, and the row is listed in signoff/pending (doc/design_notes.md 7).
+
 ## 4. Use
 
 `make` installs the Python packages of requirements.txt into build/venv, builds the co-simulation library build/cosim/dacite_cosim.so and draws the core. `make test` is what CI runs before sign-off: the controller's lint and self-checking test, and the pytest tests of the measurement code in dacite/ and of the layout scripts.

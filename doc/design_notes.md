@@ -357,7 +357,7 @@ Every count lies within one count of ideal. At ss_cold and 20.0 fF the reverse m
 
 Every sample lies inside the 25 mV either side of the trip points that the controller test covers, and outside its 4 mV cases, so the search always starts on the expected side.
 
-packet with 10 samples gave ratio_err_pct from 0.045 % to 0.191 %, against the specification's 0.5 %. Each mode alone moved far more: err_fwd_pct from −1.31 % to +1.47 % and err_rev_pct from −1.69 % to +1.05 %, with residue_pct, their half-difference, from −1.58 % to +1.18 % (sigma 0.90 %). A constant charge per coupling moves the modes apart, and at 10 fF 1.6 % of the 2 fC packet is about 32 aC, against the 0.4 aC to 1.1 aC of the nominal netlist. The likely source is the mismatch of the S3 and S4 channel charge against their dummies, which no run has isolated. The harmonic mean cancels it to first order, but its second-order remainder, −(e/Q_X)², reaches about 0.6 % at 2 fF, so the model must carry the residue's spread.
+packet with 10 samples gave ratio_err_pct from 0.045 % to 0.191 %, against the specification's 0.5 %. Each mode alone moved far more: err_fwd_pct from −1.31 % to +1.47 % and err_rev_pct from −1.69 % to +1.05 %, with residue_pct, their half-difference, from −1.58 % to +1.18 % (sigma 0.90 %). A constant charge per coupling moves the modes apart, and at 10 fF 1.6 % of the 2 fC packet is about 32 aC, against the 0.4 aC to 1.1 aC of the nominal netlist. Section 7 traces it to the threshold mismatch of the S3 and S4 fingers and their dummies. The harmonic mean cancels it to first order, but its second-order remainder, −(e/Q_X)², reaches about 0.6 % at 2 fF, so the model must carry the residue's spread.
 
 convert with 10 samples gave n_fwd = 20 in every sample and n_rev from 19 to 21 against an ideal 20.01 to 20.04. Sample 10010 counted n_rev = 19 against 20.008, a count error of 1.008, over the specification's one count. The counts_20f rows are judged on the nominal netlist, where they hold; this sample shows that the residue's spread under mismatch, about 0.1 count sigma a mode at 20 fF, can use up the margin that quantization leaves with D = 2. It is listed in signoff/pending.
 
@@ -428,3 +428,70 @@ The two differ by 0.24 %, against the 0.3 % that the specification allows at 10 
 ### 6.9 CI time with the model, logic and flow
 
 The whole .ci/run, in a clean clone of commit 114999d with the shared folder beside it and an empty HOME, took 16.4 minutes on eight cores and 79.4 CPU-minutes (user time of every process, the flow's second thread included), and ended SIGNOFF PASS for dac_core and SIGNOFF OPEN for dacite with only the three coupling rows of signoff/pending missed. The sum of the runs, each alone, is therefore within the 100 minutes that keep CI under its limit on a machine with fewer cores. Each packet run now holds its transistor run of about 3.5 minutes and block runs of about 1.8 minutes (ota 1 s, history 58 s, trip 36 s, compnoise 12 s), and each model run the block runs alone. The flow bench took about 1.5 minutes on two threads and the logic bench about 10 s.
+
+## 7. Residue under mismatch
+
+With nominal devices the charge per coupling apart from the packet is at most 1.1 aC at every corner, but under mismatch it spreads by about 15 aC sigma, which moves each mode at 10 fF by about 0.9 % (5.3). The residue bench (benches/residue.sp, dacite/residue.py) reads it. It drives the macro without the controller, with C_X removed, through three rising sensor couplings (REV low), an integrator reset in which REV rises, and three falling ones. Each edge's figure is the fall of C_INT·(VL − NF) between the openings of its second and third windows, read 2 ns before S3 opens, and residue_ac is the mean of the two edges, signed as charge into NF. The row residue_sigma holds the spread of residue_ac over seeds 1 to 10 at tt to 6 aC. The kit buffers and the macro are instantiated in the order of benches/harness.sp, so a seed draws the same chip as in the packet deck. A scratch deck of the packet harness, run to the end of the wake reset, gave the same OTA offset (−639.2 µV and −93.4 µV) and the same thresholds of the S3 and S4 fingers as the residue bench for seeds 1 and 2.
+
+### 7.1 Source of the spread
+
+The residue bench runs at reltol 1e-5, as the history run does. The following table compares it with the settle bench's residue at reltol 1e-6, as charge into NF (extracted core, `signoff sim settle CORNER` and `signoff sim residue CORNER --samples 0`).
+
+| Corner | Settle, rising | Residue bench, rising | Settle, falling | Residue bench, falling |
+|---|---|---|---|---|
+| tt | −0.36 aC | −0.05 aC | −0.38 aC | −0.52 aC |
+| ss_cold | 1.12 aC | 0.74 aC | 1.08 aC | 0.68 aC |
+| ff_hot | 0.99 aC | 0.85 aC | 0.83 aC | 0.85 aC |
+
+The two differ by at most 0.40 aC. At reltol 1e-6 the residue bench gives −0.363 aC and −0.376 aC at tt, the settle bench's figures. A first sequence without the reset between the two edges let REV rise while VL floated, and its kick held VL 1.6 mV from V_R, which moved the falling residue by 2.4 aC through the residue's slope against VL. The bench takes 31 s at tt alone, including the signoff set-up, so the row's ten samples add about 5 CPU-minutes to CI's sum.
+
+Over seeds 1 to 10 at tt the residue spreads from −24.8 aC to +31.1 aC, sigma 15.5 aC, and over seeds 10001 to 10010, the packet samples of 5.3, from −25.8 aC to +25.5 aC, sigma 16.9 aC (extracted core, `signoff sim residue tt --samples 10`, with `--seed 1` for the second set). The rising and falling figures of each sample differ by under 0.2 aC, so the spread is common to every coupling.
+
+The schematic core is a different chip under the same seed. Magic's flattened netlist instantiates the core's devices in another order, and seeds 1 to 10 give −20.0 aC to +10.3 aC on the schematic against −24.8 aC to +31.1 aC extracted, with no sample alike. Blocks were therefore removed on the schematic's own samples, with `.param MC_MM_SWITCH=0` in a scratch copy of one subcircuit, which keeps the draws of every other device. The OTA offset and the comparator's preamp outputs in reset were unchanged in every sample when dac_sw lost its mismatch. The following table gives the spread (schematic, seeds 1 to 10, `signoff sim residue tt --samples 10 --schematic` on a scratch configuration). S3 and S4 were each put into a subcircuit of their own for the last two rows, which draws the same values.
+
+| Mismatch | Residue sigma | Sample 1 | Sample 6 |
+|---|---|---|---|
+| Every device | 11.5 aC | −20.0 aC | −17.6 aC |
+| None in dac_sw | 0.98 aC | −0.2 aC | 1.4 aC |
+| dac_sw without S3, S3D (S4, S4D left) | 8.4 aC | −16.8 aC | −7.6 aC |
+| dac_sw without S4, S4D (S3, S3D left) | 5.4 aC | −3.4 aC | −8.8 aC |
+
+Each finger's share was then measured on the extracted core by raising its threshold by 20 mV with `alter @m...[delvto]` on the nominal netlist. The table gives the change of residue_ac (extracted core, tt).
+
+| Finger | Residue per mV of threshold |
+|---|---|
+| S3, each main finger | +0.20 aC |
+| S3D | −0.34 aC |
+| S4, each main finger | −0.17 aC |
+| S4D | +0.30 aC |
+
+With the kit's threshold sigma of 21.7 mV for a 0.42 µm by 0.15 µm nfet_01v8_lvt, these give 12.9 aC sigma, and a fit of the 20 extracted samples against their six thresholds leaves 0.46 aC. The dummy carries the most, because it turns on after its switch has cut off and draws its whole channel from the floating node, while each main finger leaves about 40 % of its channel there.
+
+### 7.2 Gate ramps studied with ideal current sinks
+
+A scratch copy of dac_swdrv pulled each main gate down through an ideal current sink, held the dummies off, and closed each switch only after the other's gate had fallen below about 0.45 V. The following table gives the shares of 7.1 at tt for each pull-down (extracted core, scratch runs). A sink of 0.7 µA ramps the gate line by about 0.04 V/ns.
+
+| S3 pull-down | S4 pull-down | S3, each finger | S4, each finger | Nominal residue |
+|---|---|---|---|---|
+| fast | fast | +0.21 aC/mV | −0.18 aC/mV | −75.5 aC |
+| 0.7 µA | fast | −0.01 aC/mV | −0.18 aC/mV | −120.4 aC |
+| 0.7 µA | 0.7 µA | −0.005 aC/mV | −0.030 aC/mV | −69.6 aC |
+| 0.7 µA | 1.05 µA | not run | −0.15 aC/mV | +3.8 aC |
+| 0.7 µA | 1.4 µA | +0.003 aC/mV | −0.24 aC/mV | +32.8 aC |
+| 0.7 µA | 2.8 µA | −0.005 aC/mV | −0.34 aC/mV | +34.5 aC |
+
+A ramp cuts a finger's share only when it lasts at least about 13 ns between the gate's full level and the cut-off. One of about 10 ns left nearly as much as a fast edge and one of about 8 ns left more, and a fast drop to 1.15 V or 1.3 V followed by the 0.7 µA ramp left −0.24 aC/mV to −0.51 aC/mV on S4. Even a slow ramp leaves a few hundred aC on the floating node, the charge that the loop has not returned at cut-off, about C_NF times the injected current over the OTA's transconductance, with the overlap charge after cut-off. For S3 at tt this was −646 aC, and it follows the OTA's bias current and the ramp's own current.
+
+### 7.3 Slow falls on S3 and S4
+
+The first attempt pulled G3 and G4 down through an nfet_01v8 of 0.42 µm by 5 µm with its gate at VDD, loaded each gate line with a 10 µm by 10 µm MIM (about 0.047 V/ns at tt), held both dummies off, and let each gate rise only after the other gate had fallen below about 0.45 V or while the other pin was high (reset). The residue bench gave 5.1 aC sigma over seeds 1 to 10 at tt, against 15.5 aC (extracted core, scratch configuration). The fingers' shares fell below 0.03 aC/mV, and the rest of the spread came from other devices. On the schematic it was 4.4 aC, and 2.4 aC with dac_swdrv's mismatch removed. The nominal residue was −63.3 aC (tt), −49.3 aC (ss_cold) and −65.8 aC (ff_hot), against 5 aC.
+
+The hand-over broke the timing rules. S4 now cuts off 13 ns (tt), 11 ns (ss_cold) and 16 ns (ff_hot) after its pin falls, and S3 closes 29 ns, 43 ns and 26 ns after it, so after a falling coupling S3 has been closed for only 33.5 ns, 19.2 ns and 36.3 ns when the selection changes, against 50 ns. The break-before-make was 10 ns to 33 ns, and the loop's phase margin at ss_cold stayed at 62.7° (`signoff sim loop ss_cold`, scratch configuration). S4 closed 29 ns (tt) to 43 ns (ss_cold) after S3's pin, and at ss_cold the settle bench gave 0.00999 % settling error, 0.0040 % memory and 1.28 µV of V_CM movement, against 0.0097 %, 0.0005 % and 0.07 µV with the first cut's drivers (`signoff sim settle ss_cold`, scratch configuration). The design was not kept.
+
+### 7.4 Slow fall on S3 alone
+
+The second attempt kept the slow fall of 7.3 on S3 only, where the 62.5 ns before the VP edge leave room for it, and left G4 fast with both dummies held off. S3 then closed 3.9 ns (tt), 6.5 ns (ss_cold) and 2.9 ns (ff_hot) after S4's pin. The spread grew to 24.1 aC over seeds 1 to 10 at tt, although the fingers' shares predict 5.5 aC (S3 −0.03 aC/mV, S4 −0.18 aC/mV). On the schematic the spread fell from 21.8 aC to 6.2 aC with dac_bias's mismatch removed. S3's unreturned charge follows the OTA's bias current, and without a slow S4 nothing cancels it. The nominal residue was −88.5 aC (tt), −113.3 aC (ss_cold) and +9.4 aC (ff_hot). The design was not kept.
+
+### 7.5 Design kept
+
+The first cut's drivers are kept, with 15.5 aC sigma against the 6 aC target, and residue_sigma is listed in signoff/pending. A fast opening leaves each main finger's share on the floating node, 0.17 aC/mV to 0.20 aC/mV, or 5.3 aC to 6.2 aC sigma from S3's or S4's pair alone, so the target needs both switches to open slowly. S4 opens at the end of the window, and after a falling coupling the controller changes the selection 62.5 ns later. A slow S4 needs about 13 ns above cut-off and S3 must then close, so the rule that S3 has been closed 50 ns before a selection change cannot hold with the controller's timing. With the hand-over of 7.3 the controller would have to leave 14 ns to 31 ns more between S4's opening and the next selection change. A hand-over that closed S3 about 2 ns after S4's cut-off would still need up to 6 ns more, because S4 cuts off 11 ns to 16 ns after its pin. The slow pair still leaves a nominal residue near −60 aC that moves by 16 aC over the corners, so it would also need a compensation whose swing tracks V_CM plus the threshold of a replica lvt device.
