@@ -494,4 +494,4 @@ The second attempt kept the slow fall of 7.3 on S3 only, where the 62.5 ns befor
 
 ### 7.5 Design kept
 
-The first cut's drivers are kept, with 15.5 aC sigma against the 6 aC target, and residue_sigma is listed in signoff/pending. A fast opening leaves each main finger's share on the floating node, 0.17 aC/mV to 0.20 aC/mV, or 5.3 aC to 6.2 aC sigma from S3's or S4's pair alone, so the target needs both switches to open slowly. S4 opens at the end of the window, and after a falling coupling the controller changes the selection 62.5 ns later. A slow S4 needs about 13 ns above cut-off and S3 must then close, so the rule that S3 has been closed 50 ns before a selection change cannot hold with the controller's timing. With the hand-over of 7.3 the controller would have to leave 14 ns to 31 ns more between S4's opening and the next selection change. A hand-over that closed S3 about 2 ns after S4's cut-off would still need up to 6 ns more, because S4 cuts off 11 ns to 16 ns after its pin. The slow pair still leaves a nominal residue near −60 aC that moves by 16 aC over the corners, so it would also need a compensation whose swing tracks V_CM plus the threshold of a replica lvt device.
+The first cut's drivers are kept, with 15.5 aC sigma against the 6 aC target, and residue_sigma is listed in signoff/pending. With them convert at tt still gives n_fwd = 21 and n_rev = 20 (count_err 0.97 count) and 0.534 mW (`signoff sim convert tt`, extracted core). A fast opening leaves each main finger's share on the floating node, 0.17 aC/mV to 0.20 aC/mV, or 5.3 aC to 6.2 aC sigma from S3's or S4's pair alone, so the target needs both switches to open slowly. S4 opens at the end of the window, and after a falling coupling the controller changes the selection 62.5 ns later. A slow S4 needs about 13 ns above cut-off and S3 must then close, so the rule that S3 has been closed 50 ns before a selection change cannot hold with the controller's timing. With the hand-over of 7.3 the controller would have to leave 14 ns to 31 ns more between S4's opening and the next selection change. A hand-over that closed S3 about 2 ns after S4's cut-off would still need up to 6 ns more, because S4 cuts off 11 ns to 16 ns after its pin. Delaying the plate switches' gates inside dac_swdrv would give the same room without a controller change, at the cost of settling time before the next window, and was not tried. The slow pair still leaves a nominal residue near −60 aC that moves by 16 aC over the corners, so it would also need a compensation whose swing tracks V_CM plus the threshold of a replica lvt device.
