@@ -3,8 +3,10 @@ history: residue, injection and memory of the macro for the model
 * history.sp   block run of the model's charge terms
 * ----------------------------------------------------------------------
 * The settle bench's drive at reltol 1e-5, stopped once the reverse
-* mode's held-open window has begun. At 1e-6 the run takes twice as
-* long and moves the model's ratio error by under 0.04 % at 2 fF.
+* mode's last sensor window after C_O has closed. The time step is held
+* to 2 ns, which keeps the model's figures within 0.02 % of a reltol
+* 1e-6 run at 2 fF at every corner; a 1 ns step costs a quarter more time
+* and missed that run by 0.05 % at tt.
 *
 * The sensor windows before each C_O coupling sit at V_R and the last
 * ones after it one C_O packet away, which gives the residue and its
@@ -35,7 +37,7 @@ set numdgt=15
 set wr_singlescale
 set wr_vecnames
 
-tran 0.1n 11.2u 0 1n
+tran 0.1n 10.95u 0 2n
 let vl      = v(x1.vl)
 let vcm     = v(x1.vcm)
 let odrv    = v(x1.odrv)

@@ -22,22 +22,14 @@ VS4S  s4_s   0 0
 VSTS  step_s 0 0
 VSBS  strb_s 0 0
 VRVS  rev_s  0 0
-XBPD  pd_s   0 0 vdda vdda pd_n sky130_fd_sc_hd__buf_2
-XBS1  s1_s   0 0 vdda vdda s1   sky130_fd_sc_hd__buf_2
-XBS2  s2_s   0 0 vdda vdda s2   sky130_fd_sc_hd__buf_2
-XBS3  s3_s   0 0 vdda vdda s3   sky130_fd_sc_hd__buf_2
-XBS4  s4_s   0 0 vdda vdda s4   sky130_fd_sc_hd__buf_2
-XBST  step_s 0 0 vdda vdda step sky130_fd_sc_hd__buf_2
-XBSB  strb_s 0 0 vdda vdda strb sky130_fd_sc_hd__buf_2
-XBRV  rev_s  0 0 vdda vdda rev  sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------
 * Macro and sensor
 * ----------------------------------------------------------------------
 
-X1    vdda 0 pd_n s1 s2 s3 s4 step strb rev cmp xdrv nf out outs dacite
+.include $ROOT/benches/macro.sp
+
 VINJ  out outs DC 0 AC 1
-XLOAD cmp 0 0 vdda vdda cmp_buf sky130_fd_sc_hd__buf_2
 
 CX    xdrv nf 20f
 CPAR  nf   0  1p

@@ -2,18 +2,27 @@
 # fit.py   model parameters from the block runs of one corner
 # ----------------------------------------------------------------------
 
+import os
 from dataclasses import dataclass
 
 import numpy as np
 
 from . import blocks
+from .chip import reset_offset
+from .compnoise import noise_figures
 from .coupling import NetlistError, capacitors, cell_lines
-from .cycles import held_edges, logic, measured_capacitance, runs
+from .cycles import held_edges, measured_capacitance
 from .model import LATER, Edge, Parameters
-from .settle import SAMPLE_GUARD, Window, find_windows
-from .waves import RecordError, constant, read_record, value_at
+from .settle import find_windows
+from .waves import RecordError, constant, read_record
 
 C_PAR = 1e-12    # F, the sensor's parasitic at NF in every bench
+
+BOLTZMANN = 1.380649e-23    # J/K
+ZERO_CELSIUS = 273.15       # K
+
+# from S3 opening to S4 opening, the same on either edge
+WINDOW = 187.5e-9           # s
 
 HISTORY_COLUMNS = ("vl", "nf", "vcm", "s1", "s2", "s3", "s4", "step", "rev", "c_int_v", "c_x",
                    "odrv", "xdrv_v", "s1_v", "s2_v", "s3_v", "s4_v", "step_v", "q_out")
@@ -40,33 +49,16 @@ class History:
 # History run
 # ----------------------------------------------------------------------
 
-def open_window(record, c_int):
-    """The window that the record's end cuts, with only its opening charge;
-    the run stops early to save time, and only that charge is needed."""
-    times = record["time"]
-    s1, s3, s4 = logic(record, "s1"), logic(record, "s3"), logic(record, "s4")
-    spans = runs(s4 & ~s3)
-    if not spans or spans[-1][1] != len(times) - 1:
-        raise RecordError("the record must end inside an open window")
-    first = spans[-1][0]
-    start = float(times[first])
-    q_open = c_int * (value_at(record, "vl", start - SAMPLE_GUARD)
-                      - value_at(record, "nf", start - SAMPLE_GUARD))
-    return Window(start=start, stop=float(times[-1]), kind="x" if s1[first] else "o",
-                  rising=False, reverse=bool(logic(record, "rev")[first]), q_open=q_open,
-                  q_close=float("nan"), vcm_open=value_at(record, "vcm", start - SAMPLE_GUARD))
-
-
 def mode_history(windows, reverse, c_int, scale=1.0):
-    """Charge terms of one mode: three sensor couplings, C_O, five sensor
-    couplings, then the held-open window."""
+    """Charge terms of one mode: three sensor couplings, C_O and five sensor
+    couplings."""
     mode = [window for window in windows if window.reverse == reverse]
     couplings = [index for index, window in enumerate(mode) if window.kind == "o"]
     if not couplings or couplings[0] < 2:
         raise RecordError("each mode needs a C_O coupling after two sensor couplings")
     index = couplings[0]
-    if index + LATER + 2 >= len(mode):
-        raise RecordError("the C_O coupling needs five sensor windows and one more after it")
+    if index + LATER + 1 >= len(mode):
+        raise RecordError("the C_O coupling needs five sensor windows after it")
     if any(window.kind != "x" for window in mode[index - 2:index] + mode[index + 1:index + LATER + 2]):
         raise RecordError("the windows around the C_O coupling must be sensor couplings")
     if mode[index].rising == mode[index - 1].rising:
@@ -117,7 +109,6 @@ def history_terms(record, beside=0.0):
         raise RecordError("the history run needs C_X removed (cx = 0)")
     c_int = constant(record, "c_int_v")
     windows, _ = find_windows(record)
-    windows.append(open_window(record, c_int))
     scale = (c_int + beside) / c_int
     modes = [mode_history(windows, reverse, c_int, scale) for reverse in (False, True)]
     if modes[0].rising == modes[1].rising:
@@ -161,19 +152,64 @@ def nf_stray(netlist, cell="dac_core"):
 
 
 # ----------------------------------------------------------------------
+# Charge noise
+# ----------------------------------------------------------------------
+
+def window_noise(record, window=WINDOW):
+    """rms change of the voltage across C_INT over one window, from the
+    .noise spectrum of the integrating macro.
+
+    The reset at the window's start takes away what moves more slowly than
+    the window, so the spectrum is weighted by 1 - cos(2*pi*f*T); the
+    reset's own sample is S3's kT/C. The weight swings faster than a
+    logarithmic grid's steps at high frequency, so it is integrated exactly
+    over each step, with the step's mean density.
+    """
+    frequency, density = record["frequency"], record["onoise_spectrum"]
+    if frequency[0] > 0.01 / window or frequency[-1] < 100 / window:
+        raise RecordError(f"the noise spectrum spans {frequency[0]:g} Hz to {frequency[-1]:g} Hz, "
+                          f"too little for a {window * 1e9:g} ns window")
+    if np.any(density <= 0):
+        raise RecordError("the noise spectrum holds a density that is not positive")
+    phase = 2 * np.pi * window
+    weight = np.diff(frequency) - np.diff(np.sin(phase * frequency)) / phase
+    power = (density[1:] ** 2 + density[:-1] ** 2) / 2
+    return float(np.sqrt(np.sum(power * weight)))
+
+
+def charge_terms(charge, c_int, c_nf):
+    """kT and the window's noise as a voltage at NF, from the charge noise
+    figures: window_uv across C_INT, the deck's cx_ff and the corner's
+    temp_c."""
+    missing = [name for name in ("window_uv", "cx_ff", "temp_c") if name not in charge]
+    if missing:
+        raise RecordError(f"no charge noise figure {', '.join(missing)}")
+    window, c_x, temperature = (float(charge[name]) for name in ("window_uv", "cx_ff", "temp_c"))
+    if not np.isfinite(window) or not 0 < window < 1e4:
+        raise RecordError(f"window noise of {window!r} uV across C_INT")
+    if not np.isfinite(c_x) or c_x < 0:
+        raise RecordError(f"charge noise deck with C_X = {c_x!r} fF")
+    if not np.isfinite(temperature) or not -60 <= temperature <= 200:
+        raise RecordError(f"corner temperature of {temperature!r} C")
+    kt = BOLTZMANN * (temperature + ZERO_CELSIUS)
+    return kt, c_int * window * 1e-6 / (c_nf + c_x * 1e-15)
+
+
+# ----------------------------------------------------------------------
 # Parameters
 # ----------------------------------------------------------------------
 
-def parameters(gain, history, trip, noise, stray=(0.0, 0.0)):
+def parameters(gain, history, trip, noise, charge, stray=(0.0, 0.0)):
     """Model parameters from the printed figures and the history record.
 
     gain: the ota run's gain_db, vout_dc and vcm_dc; trip: trip_fwd_mv and
-    trip_rev_mv; noise: vn_uv.
+    trip_rev_mv; noise: vn_uv; charge: window_uv, cx_ff and temp_c.
     """
     ground, beside = stray
     modes, c_o, v_p, c_int = history_terms(history, beside)
     a0 = 10 ** (gain["gain_db"] / 20)
     c_nf = C_PAR + c_o + ground
+    kt, nf_noise = charge_terms(charge, c_int, c_nf)
 
     def finite_gain(vl):
         return c_nf * vl / a0
@@ -212,6 +248,8 @@ def parameters(gain, history, trip, noise, stray=(0.0, 0.0)):
         trip_fwd=trip["trip_fwd_mv"] * 1e-3,
         trip_rev=trip["trip_rev_mv"] * 1e-3,
         noise=noise["vn_uv"] * 1e-6,
+        kt=kt,
+        nf_noise=nf_noise,
         slope=slope,
         edges=edges,
         probe=edges[("x", True)].offset,
@@ -222,16 +260,34 @@ def parameters(gain, history, trip, noise, stray=(0.0, 0.0)):
 # Block runs
 # ----------------------------------------------------------------------
 
+def corner_temperature():
+    """The corner's temperature in C, as sign-off sets it."""
+    value = os.environ.get("SIGNOFF_TEMP")
+    try:
+        return float(value)
+    except (TypeError, ValueError):
+        raise blocks.RunError(f"SIGNOFF_TEMP {value!r} is not a temperature") from None
+
+
 def block_runs(env=None):
-    """Run the four block decks of this corner and fit the model to them."""
+    """Run the block decks of this corner and fit the model to them."""
     env = env or blocks.environment()
     _, gain = blocks.run("ota", "ota.sp", expect=("gain_db", "vout_dc", "vcm_dc"), env=env)
     folder, _ = blocks.run("history", "history.sp", env=env)
     _, trip = blocks.run("trip", "trip.sp", expect=("trip_fwd_mv", "trip_rev_mv"), env=env)
-    _, noise = blocks.run("compnoise", "compnoise.sp", expect=("vn_uv",), env=env)
+    noise_folder, _ = blocks.run("compnoise", "compnoise.sp", env=env)
+    charge_folder, _ = blocks.run("chargenoise", "chargenoise.sp", env=env)
+
+    noise = noise_figures((noise_folder / "run.log").read_text(errors="replace"))
+    spectrum = read_record(charge_folder / "chargenoise.dat", required=("onoise_spectrum", "c_x"),
+                           scale="frequency")
+    charge = {"window_uv": window_noise(spectrum) * 1e6, "cx_ff": constant(spectrum, "c_x") * 1e15,
+              "temp_c": corner_temperature()}
     record = read_record(folder / "history.dat", required=HISTORY_COLUMNS)
     stray = nf_stray(env["netlist"])
-    fitted = parameters(gain, record, trip, noise, stray)
+    fitted = parameters(gain, record, trip, noise, charge, stray)
     figures = {"gain_db": gain["gain_db"], "trip_fwd_mv": trip["trip_fwd_mv"],
-               "trip_rev_mv": trip["trip_rev_mv"], "vn_uv": noise["vn_uv"]}
+               "trip_rev_mv": trip["trip_rev_mv"], "vn_uv": noise["vn_uv"],
+               "tau_ps": noise["tau_ps"], "window_uv": charge["window_uv"],
+               "vl_reset_mv": reset_offset(record)}
     return fitted, figures

@@ -57,6 +57,8 @@ class Parameters:
     trip_fwd: float = 0.0       # V, comparator trip against V_CM, REV low
     trip_rev: float = 0.0       # V, comparator trip against V_CM, REV high
     noise: float = 0.0          # V rms at the comparator's input
+    kt: float = 0.0             # J, Boltzmann's constant times the temperature
+    nf_noise: float = 0.0       # V rms at NF across a window, from .noise
     slope: dict = field(default_factory=lambda: {True: 0.0, False: 0.0})
     edges: dict = field(default_factory=dict)
     probe: float = 0.0          # C, charge of a probe cycle at V_R
@@ -69,9 +71,26 @@ class Parameters:
             value = getattr(self, name)
             if not np.isfinite(value) or value <= 0:
                 raise ModelError(f"{name} must be positive, not {value!r}")
-        if self.noise < 0:
-            raise ModelError("noise must not be negative")
+        for name in ("noise", "kt", "nf_noise"):
+            value = getattr(self, name)
+            if not np.isfinite(value) or value < 0:
+                raise ModelError(f"{name} must not be negative, not {value!r}")
         return self
+
+    def charge_noise(self, c_x):
+        """rms charge into NF a coupling, with its parts: kT/C of S3 on NF,
+        kT/C of S4 on VL and the integrator's noise across the window.
+
+        The S3 charge is sampled on the whole of NF, C_X included. S4 sees
+        C_INT in series with NF, without VL's own capacitance to ground,
+        which would lower its share. The window's part is an estimate from
+        .noise, taken as a voltage at NF.
+        """
+        c_nf = self.c_nf + c_x
+        s3 = np.sqrt(self.kt * c_nf)
+        s4 = np.sqrt(self.kt * c_nf * self.c_int / (c_nf + self.c_int))
+        window = c_nf * self.nf_noise
+        return float(np.sqrt(s3 ** 2 + s4 ** 2 + window ** 2)), float(s3), float(s4), float(window)
 
 
 def ideal(c_o=200e-15, v_p=0.2, c_int=2e-12, c_nf=1.2e-12, a0=1e12, **values):
@@ -104,6 +123,8 @@ class Integrator:
             raise ModelError("C_X must be positive")
         self.c_x = c_x
         self.random = np.random.default_rng(seed)
+        self.charge_random = np.random.default_rng((seed, 1))
+        self.q_noise = self.p.charge_noise(c_x)[0]
         self.reset()
 
     def reset(self):
@@ -130,9 +151,12 @@ class Integrator:
         q_packet = self.packet(kind, rising)
         edge = p.edge(kind, rising) if kind != "probe" else Edge(offset=p.probe)
 
-        # packet, its edge charge, injection against VL, earlier packets
+        # packet, its edge charge, injection against VL, charge noise,
+        # earlier packets
         vl_start = p.v_r + self.charge / p.c_int
         q = q_packet + edge.offset + p.slope[rising] * (vl_start - p.v_r)
+        if self.q_noise > 0:
+            q += self.charge_random.normal(0.0, self.q_noise)
         for age, (earlier_packet, earlier_edge) in enumerate(reversed(self.history[-LATER:])):
             q += earlier_edge.window[age] * earlier_packet
 
@@ -222,11 +246,12 @@ def full_scale_d_set(c_x, c_o, margin=0.02):
     return min(d_set, N_MAX)
 
 
-def measured_d_set(parameters, c_x, seed=1, margin=0.01):
-    """Full-scale D as a user finds it: a short conversion at a sixteenth
-    of the ideal D gives the larger mode's N per D, since a residue can move
-    one mode by several per cent at 2 fF."""
-    trial = max(1, full_scale_d_set(c_x, parameters.c_o) // 16)
+def measured_d_set(parameters, c_x, seed=1, margin=0.03):
+    """Full-scale D as a user finds it: a short conversion at a quarter of
+    the ideal D gives the larger mode's N per D, since a residue can move
+    one mode by several per cent at 2 fF. The charge noise leaves that
+    trial 0.7 % rms from the full conversion at 2 fF, hence the margin."""
+    trial = max(1, full_scale_d_set(c_x, parameters.c_o) // 4)
     n_fwd, n_rev = convert(Integrator(parameters, c_x, seed), trial)
     per_d = (max(n_fwd, n_rev) + 1) / trial
     return max(1, min(N_MAX, int(np.floor(N_MAX * (1 - margin) / per_d))))

@@ -30,7 +30,15 @@ def parameter_figures(parameters):
         "v_r_mv": parameters.v_r * 1e3,
         "slope_rise_af": parameters.slope[True] * 1e18,
         "slope_fall_af": parameters.slope[False] * 1e18,
+        "nf_noise_uv": parameters.nf_noise * 1e6,
     }
+    total, s3, s4, window = parameters.charge_noise(2e-15)
+    figures.update({
+        "q_noise_2f_ac": total * 1e18,
+        "q_noise_s3_2f_ac": s3 * 1e18,
+        "q_noise_s4_2f_ac": s4 * 1e18,
+        "q_noise_window_2f_ac": window * 1e18,
+    })
     for (kind, rising), edge in sorted(parameters.edges.items()):
         name = f"{kind}_{'rise' if rising else 'fall'}"
         figures[f"offset_{name}_ac"] = edge.offset * 1e18

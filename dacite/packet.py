@@ -5,9 +5,10 @@
 import sys
 
 from . import blocks
+from .chip import reset_offset, same_chip
 from .conversion import load, packet_figures
 from .fit import block_runs
-from .model import packet_ratio
+from .model import packet_ratio, with_changes
 from .model_bench import seed
 from .ratio import harmonic_mean
 from .waves import constant
@@ -26,18 +27,27 @@ def figures(deck="packet.sp"):
     c_x = constant(record, "c_x")
     d_set = int(round(constant(record, "d_set")))
 
+    # the transistors' transient is noiseless, so the model's charge
+    # noise stays out of the comparison
     parameters, measured = block_runs(env)
-    error, error_fwd, error_rev = packet_ratio(parameters, c_x, d_set, seed=seed())
+    quiet = with_changes(parameters, kt=0.0, nf_noise=0.0)
+    error, error_fwd, error_rev = packet_ratio(quiet, c_x, d_set, seed=seed())
     mean = harmonic_mean(found["ratio_fwd"], found["ratio_rev"])
     transistor = (mean / found["ratio_ideal"] - 1) * 100
+
+    offset = reset_offset(record, "s3_v", "s4_v")
     found.update({
         "model_err_pct": error,
         "model_err_fwd_pct": error_fwd,
         "model_err_rev_pct": error_rev,
         "transistor_err_pct": transistor,
         "agree_pct": agreement(transistor, error),
+        "agree_fwd_pct": agreement(found["err_fwd_pct"], error_fwd),
+        "agree_rev_pct": agreement(found["err_rev_pct"], error_rev),
+        "vl_reset_mv": offset,
         **{f"block_{name}": value for name, value in measured.items()},
     })
+    found["vl_reset_diff_mv"] = same_chip(offset, measured["vl_reset_mv"])
     return found
 
 

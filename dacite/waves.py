@@ -30,10 +30,11 @@ def check_run_log(directory):
             raise RecordError(f"{path}: the co-simulation fell out of step ({message})")
 
 
-def read_record(path, required=(), min_rows=10):
+def read_record(path, required=(), min_rows=10, scale="time"):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of column name to array; 'time' is always present.
+    Returns a dict of column name to array; the scale (time, or frequency
+    for a noise record) is always present.
     """
     path = Path(path)
     if not path.is_file():
@@ -44,8 +45,8 @@ def read_record(path, required=(), min_rows=10):
         raise RecordError(f"{path}: empty record")
 
     names = lines[0].split()
-    if not names or names[0] != "time":
-        raise RecordError(f"{path}: first line is not a header starting with 'time'")
+    if not names or names[0] != scale:
+        raise RecordError(f"{path}: first line is not a header starting with '{scale}'")
     if len(set(names)) != len(names):
         raise RecordError(f"{path}: repeated column names")
 
@@ -70,8 +71,8 @@ def read_record(path, required=(), min_rows=10):
     table = np.array(rows)
     record = {name: table[:, index] for index, name in enumerate(names)}
 
-    if np.any(np.diff(record["time"]) <= 0):
-        raise RecordError(f"{path}: time does not increase")
+    if np.any(np.diff(record[scale]) <= 0):
+        raise RecordError(f"{path}: {scale} does not increase")
 
     missing = [name for name in required if name not in record]
     if missing:

@@ -247,7 +247,7 @@ def make_settle_record(residue_window=2e-18, residue_gap=1e-18, packet=40e-15,
     return record
 
 
-def make_history_record(c_o=200e-15, v_p=0.2, stop=11.2e-6, **known):
+def make_history_record(c_o=200e-15, v_p=0.2, stop=10.95e-6, **known):
     """A history run's record: the settle record with C_O's held edges,
     whose charge the OTA returns through S3, stopped as the run is."""
     record = make_settle_record(packet=c_o * v_p, **known)

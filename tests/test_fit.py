@@ -2,6 +2,7 @@
 # test_fit.py   model parameters from known block records
 # ----------------------------------------------------------------------
 
+import numpy as np
 import pytest
 
 from dacite import blocks, fit
@@ -11,10 +12,17 @@ from synthetic import make_history_record
 GAIN = {"gain_db": 80.0, "vout_dc": 0.6005, "vcm_dc": 0.6}
 TRIP = {"trip_fwd_mv": -10.0, "trip_rev_mv": 10.0}
 NOISE = {"vn_uv": 150.0}
+CHARGE = {"window_uv": 120.0, "cx_ff": 2.0, "temp_c": 27.0}
 
 
 def fitted(**known):
-    return fit.parameters(GAIN, make_history_record(**known), TRIP, NOISE)
+    return fit.parameters(GAIN, make_history_record(**known), TRIP, NOISE, CHARGE)
+
+
+def white_spectrum(density=20e-9, start=1e3, stop=10e9, points=141):
+    frequency = np.logspace(np.log10(start), np.log10(stop), points)
+    return {"frequency": frequency, "onoise_spectrum": np.full(points, density),
+            "c_x": np.full(points, 2e-15)}
 
 
 # ----------------------------------------------------------------------
@@ -77,10 +85,41 @@ def test_memory_shares_land_on_their_edge():
 
 def test_capacitance_beside_c_int_scales_charges():
     record = make_history_record(residue_window=2e-18, residue_gap=1e-18)
-    plain = fit.parameters(GAIN, record, TRIP, NOISE)
-    beside = fit.parameters(GAIN, record, TRIP, NOISE, stray=(0.0, 20e-15))
+    plain = fit.parameters(GAIN, record, TRIP, NOISE, CHARGE)
+    beside = fit.parameters(GAIN, record, TRIP, NOISE, CHARGE, stray=(0.0, 20e-15))
     assert beside.c_int == pytest.approx(plain.c_int + 20e-15)
     assert beside.edge("x", True).offset == pytest.approx(plain.edge("x", True).offset * 1.01, rel=1e-3)
+
+
+def test_charge_noise_figures_become_parameters():
+    parameters = fitted()
+    assert parameters.kt == pytest.approx(1.380649e-23 * 300.15, rel=1e-9)
+    c_nf = parameters.c_nf + 2e-15
+    assert parameters.nf_noise == pytest.approx(parameters.c_int * 120e-6 / c_nf, rel=1e-6)
+    doubled = fit.parameters(GAIN, make_history_record(), TRIP, NOISE, {**CHARGE, "window_uv": 240.0})
+    assert doubled.nf_noise == pytest.approx(2 * parameters.nf_noise, rel=1e-9)
+
+
+def test_white_window_noise():
+    # a flat density d gives d^2 times the band, since 1 - cos averages 1
+    found = fit.window_noise(white_spectrum(20e-9))
+    band = 10e9 - 1e3
+    assert found == pytest.approx(20e-9 * np.sqrt(band), rel=0.01)
+    assert fit.window_noise(white_spectrum(40e-9)) == pytest.approx(2 * found, rel=1e-9)
+
+
+def test_reset_takes_away_slow_noise():
+    # a density confined far below the window's 5 MHz barely counts, one
+    # near it counts about twice over
+    spectrum = white_spectrum(1e-12, points=4001)
+    frequency = spectrum["frequency"]
+    slow = dict(spectrum, onoise_spectrum=np.where(frequency < 10e3, 1e-6, 1e-15))
+    assert fit.window_noise(slow) < 1e-6 * np.sqrt(10e3) * 0.01
+    peak = 1 / (2 * fit.WINDOW)
+    near = dict(spectrum, onoise_spectrum=np.where(abs(frequency / peak - 1) < 0.05, 1e-6, 1e-15))
+    inside = (frequency > peak * 0.95) & (frequency < peak * 1.05)
+    band = frequency[inside][-1] - frequency[inside][0]
+    assert fit.window_noise(near) ** 2 == pytest.approx(2e-12 * band, rel=0.15)
 
 
 # ----------------------------------------------------------------------
@@ -89,19 +128,43 @@ def test_capacitance_beside_c_int_scales_charges():
 
 def test_record_with_c_x_fails():
     with pytest.raises(RecordError):
-        fit.parameters(GAIN, make_history_record(c_x=10e-15), TRIP, NOISE)
+        fit.parameters(GAIN, make_history_record(c_x=10e-15), TRIP, NOISE, CHARGE)
 
 
 def test_record_without_held_edges_fails():
     record = make_history_record()
     record["q_out"] = record["q_out"] * 0
     with pytest.raises(RecordError):
-        fit.parameters(GAIN, record, TRIP, NOISE)
+        fit.parameters(GAIN, record, TRIP, NOISE, CHARGE)
 
 
 def test_missing_figure_fails():
     with pytest.raises(KeyError):
-        fit.parameters({"gain_db": 80.0}, make_history_record(), TRIP, NOISE)
+        fit.parameters({"gain_db": 80.0}, make_history_record(), TRIP, NOISE, CHARGE)
+
+
+@pytest.mark.parametrize("name", ["window_uv", "cx_ff", "temp_c"])
+def test_missing_charge_noise_figure_fails(name):
+    charge = {key: value for key, value in CHARGE.items() if key != name}
+    with pytest.raises(RecordError):
+        fit.parameters(GAIN, make_history_record(), TRIP, NOISE, charge)
+
+
+@pytest.mark.parametrize("name, value", [("window_uv", 0.0), ("window_uv", float("nan")),
+                                         ("window_uv", -120.0), ("window_uv", 1e6),
+                                         ("cx_ff", -2.0), ("temp_c", 1e4)])
+def test_garbled_charge_noise_figure_fails(name, value):
+    with pytest.raises(RecordError):
+        fit.parameters(GAIN, make_history_record(), TRIP, NOISE, {**CHARGE, name: value})
+
+
+def test_narrow_or_empty_spectrum_fails():
+    with pytest.raises(RecordError):
+        fit.window_noise(white_spectrum(stop=100e6))
+    spectrum = white_spectrum()
+    spectrum["onoise_spectrum"][5] = 0.0
+    with pytest.raises(RecordError):
+        fit.window_noise(spectrum)
 
 
 def test_stray_from_a_netlist(tmp_path):

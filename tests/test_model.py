@@ -2,6 +2,7 @@
 # test_model.py   charge-level model on known answers
 # ----------------------------------------------------------------------
 
+import numpy as np
 import pytest
 
 from dacite import model
@@ -98,6 +99,45 @@ def test_noise_is_seeded():
     assert first[2:] != other[2:]
 
 
+def charge_steps(parameters, c_x=2e-15, couplings=4000, seed=5):
+    """Charge each coupling adds with the parameters' charge noise, less
+    the same coupling without it."""
+    noisy = Integrator(parameters, c_x, seed)
+    quiet = Integrator(model.with_changes(parameters, kt=0.0, nf_noise=0.0), c_x, seed)
+    steps = []
+    for index in range(couplings):
+        rising = index % 2 == 0
+        before = noisy.charge - quiet.charge
+        noisy.couple("x", rising)
+        quiet.couple("x", rising)
+        steps.append(noisy.charge - quiet.charge - before)
+    return np.array(steps)
+
+
+@pytest.mark.parametrize("changes", [{"nf_noise": 80e-6}, {"kt": 4.14e-21}, {"kt": 4.14e-21, "nf_noise": 40e-6}])
+def test_charge_noise_has_the_rms_it_was_set_to(changes):
+    parameters = model.with_changes(model.ideal(), **changes)
+    total, s3, s4, window = parameters.charge_noise(2e-15)
+    assert total == pytest.approx(np.sqrt(s3 ** 2 + s4 ** 2 + window ** 2))
+    assert np.std(charge_steps(parameters)) == pytest.approx(total, rel=0.05)
+
+
+def test_charge_noise_parts():
+    # 1.2 pF + 2 fF at NF, 2 pF of C_INT, 300 K
+    parameters = model.with_changes(model.ideal(), kt=4.14e-21, nf_noise=100e-6)
+    _, s3, s4, window = parameters.charge_noise(2e-15)
+    assert s3 == pytest.approx(np.sqrt(4.14e-21 * 1.202e-12), rel=1e-6)
+    assert s4 == pytest.approx(np.sqrt(4.14e-21 * 1.202e-12 * 2e-12 / 3.202e-12), rel=1e-6)
+    assert window == pytest.approx(1.202e-12 * 100e-6, rel=1e-6)
+
+
+def test_charge_noise_is_seeded():
+    parameters = model.with_changes(model.ideal(), kt=4.14e-21, nf_noise=80e-6)
+    first = charge_steps(parameters, couplings=50, seed=3)
+    assert np.array_equal(first, charge_steps(parameters, couplings=50, seed=3))
+    assert not np.array_equal(first, charge_steps(parameters, couplings=50, seed=4))
+
+
 # ----------------------------------------------------------------------
 # Controller sequence
 # ----------------------------------------------------------------------
@@ -127,7 +167,8 @@ def test_search_that_never_trips_ends_with_err():
 # ----------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, value", [("a0", 0.0), ("c_o", -1e-15), ("c_int", float("nan")),
-                                         ("noise", -1e-6)])
+                                         ("noise", -1e-6), ("kt", -4e-21),
+                                         ("nf_noise", float("nan"))])
 def test_bad_parameter_fails(name, value):
     with pytest.raises(ModelError):
         model.with_changes(model.ideal(), **{name: value}).check()

@@ -1,0 +1,70 @@
+chargenoise: integrator noise across a window for the model
+* ----------------------------------------------------------------------
+* chargenoise.sp   noise of the charge on C_INT while integrating
+* ----------------------------------------------------------------------
+* Transient runs are noiseless, so the model takes the noise of each
+* coupling's charge from this .noise run, an estimate. The macro
+* integrates a sensor coupling: S3 open, S4 closed, S1 on the sensor's
+* plate with VP low. The output is the voltage across C_INT, whose
+* spectrum the fit weights by the window.
+*
+* NF has no DC path while S3 is open, so RDC (1 Gohm, noiseless, OUTS to
+* NF) sets the operating point. With C_INT it adds a pole near 80 Hz,
+* far below the 5 MHz that a 187.5 ns window resolves.
+
+.param cx = 2f
+
+.include $ROOT/cells/dacite.sp
+
+* ----------------------------------------------------------------------
+* Supply and logic inputs
+* ----------------------------------------------------------------------
+
+VDDA   vdda   0 {vdd}
+VPDS   pd_s   0 {vdd}
+VS1S   s1_s   0 {vdd}
+VS2S   s2_s   0 0
+VS3S   s3_s   0 0
+VS4S   s4_s   0 {vdd}
+VSTS   step_s 0 0
+VSBS   strb_s 0 0
+VRVS   rev_s  0 0
+
+.include $ROOT/benches/macro.sp
+
+* ----------------------------------------------------------------------
+* Sensor and operating point
+* ----------------------------------------------------------------------
+
+VAM    out outs 0
+CX     xdrv nf {cx}
+CPAR   nf   0  1p
+RDC    outs nf 1g noisy=0
+
+* input that the noise analysis asks for; nothing is referred to it
+VNREF  nref 0 DC 0 AC 1
+RNREF  nref 0 1k noisy=0
+
+* ----------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------
+* ngspice's noise analysis refuses the KLU solver, so this deck returns
+* to the sparse one.
+
+.options sparse
+
+.csparam c_x_value = {cx}
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+
+op
+noise v(x1.vl, nf) vnref dec 20 1k 10g
+setplot previous
+let c_x = onoise_spectrum*0 + c_x_value
+wrdata chargenoise.dat onoise_spectrum c_x
+.endc
+
+.end

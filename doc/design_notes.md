@@ -428,3 +428,89 @@ The two differ by 0.24 %, against the 0.3 % that the specification allows at 10 
 ### 6.9 CI time with the model, logic and flow
 
 The whole .ci/run, in a clean clone of commit 114999d with the shared folder beside it and an empty HOME, took 16.4 minutes on eight cores and 79.4 CPU-minutes (user time of every process, the flow's second thread included), and ended SIGNOFF PASS for dac_core and SIGNOFF OPEN for dacite with only the three coupling rows of signoff/pending missed. The sum of the runs, each alone, is therefore within the 100 minutes that keep CI under its limit on a machine with fewer cores. Each packet run now holds its transistor run of about 3.5 minutes and block runs of about 1.8 minutes (ota 1 s, history 58 s, trip 36 s, compnoise 12 s), and each model run the block runs alone. The flow bench took about 1.5 minutes on two threads and the logic bench about 10 s.
+
+### 6.10 The block runs hold the packet run's chip
+
+The block runs of a mismatch sample were other chips than the packet run of that sample (6.7). Every block deck now instantiates the whole macro in the order of benches/harness.sp, first the CMP buffer, then the buffers of PD_N, S1 to S4, STEP, STRB and REV, then X1, and every bench-only device after them. benches/macro.sp holds that part, and ota.sp, settle_drive.sp (history and settle), trip.sp, compnoise.sp and chargenoise.sp include it. The trip and noise decks no longer build a comparator from its own bias and strings. The macro sits in its integrator reset with S4 open, and a source drives the comparator's input on the net x1.vl. ngspice accepts a top-level element on a net of the expanded hierarchy. In the expanded listing of a scratch deck with a source on x1.vl (tt, extracted core), that source shares its net with the bottom plates of C_INT, S4 and its dummy, the preamp's input gates XMIA1 to XMIA8 and CWVL, and PA − PB followed the source in the operating point.
+
+Both the packet deck and the history deck reach the integrator reset before their first coupling, where VL − V_CM is the OTA's offset, which mismatch moves. The packet bench prints it from both runs (vl_reset_mv and block_vl_reset_mv) with their distance, and fails when they differ by more than 5 µV. The two decks run at reltol 1e-4 and 1e-5, yet in nominal runs they differ by 0.06 nV (tt), 0.21 nV (ss_cold) and 0.38 nV (ff_hot), because both read a settled reset (`signoff sim packet CORNER --samples 0`, extracted core). The tolerance leaves four orders of magnitude for the simulators and lies far below the offsets that tell chips apart. The following table gives the two mismatch samples at tt (`signoff sim signoff/dacite.toml packet --corner tt --samples 2`, extracted core), and the history deck of commit b9f13f4, in its old order, run in a scratch copy under the same seeds.
+
+| Sample | Packet run | History run | Distance | Old-order history run |
+|---|---|---|---|---|
+| 1 | −0.6392 mV | −0.6392 mV | 0.7 nV | +0.0512 mV |
+| 2 | −0.0935 mV | −0.0935 mV | 0.1 nV | +2.1416 mV |
+
+The old order would have failed both samples by 0.69 mV and 2.24 mV. On the same chip the model now follows each mode. In sample 1 the transistors' modes are −1.611 % and +1.334 % and the model's −1.515 % and +1.278 %, and in sample 2 −0.894 % and +0.697 % against −0.787 % and +0.582 %. Each mode agrees within 0.12 % (agree_fwd_pct 0.096 % and 0.107 %, agree_rev_pct 0.056 % and 0.115 %) and the harmonic means within 0.022 % and 0.002 % (agree_pct). Before, the model's modes spread over −0.92 % to +0.74 % in samples whose transistors spread over −1.61 % to +1.33 % (6.7). The nominal run agrees within 0.042 % (0.124 % and 0.040 % a mode).
+
+The macro's own comparator trips elsewhere than the separate comparator of the old trip deck. The following table gives the trip points against V_CM (nominal, extracted core, `signoff sim model CORNER` on commit b9f13f4 and now).
+
+| Corner | Forward, before | Forward, after | Reverse, before | Reverse, after |
+|---|---|---|---|---|
+| tt | −10.105 mV | −9.775 mV | 9.378 mV | 10.184 mV |
+| ss_cold | −8.771 mV | −8.778 mV | 9.130 mV | 9.248 mV |
+| ff_hot | −10.251 mV | −10.642 mV | 11.226 mV | 11.092 mV |
+
+At tt the taps lie at −9.741 mV and +10.208 mV from V_CM. The new deck puts the trip points 0.03 mV and 0.02 mV below them, as a nominal comparator should, where the old one found 0.36 mV and 0.83 mV. A search with 5 µV steps gave −9.7815 mV and 10.1715 mV, and a 10 kΩ source in place of 1 kΩ changed nothing. The old deck's offset was not traced further. The new trip points alone move the model's 2 fF error (without charge noise) by −0.091 % at tt, −0.025 % at ss_cold and −0.046 % at ff_hot.
+
+### 6.11 Charge noise per coupling
+
+Transient runs are noiseless, so the model adds a random charge to every coupling from a generator of its own, seeded from SIGNOFF_SEED like the comparator's. Its rms is the sum in power of three parts: kT/C of S3 on the whole of NF (C_NF with C_X), kT/C of S4 on C_INT in series with NF, and the integrator's noise over the window. The last is an estimate from .noise. benches/chargenoise.sp holds the macro integrating a 2 fF sensor coupling (S3 open, S4 closed, 1 pF and C_X at NF, a noiseless 1 GΩ from OUTS to NF for the operating point, sparse solver) and writes the spectrum of the voltage across C_INT. The fit weights it by 1 − cos(2πfT), with T = 187.5 ns from S3 opening to S4 opening, because the reset at the window's start takes away what moves more slowly, and refers it to NF as a voltage (nf_noise_uv). The S4 part leaves out VL's own capacitance to ground, which would lower it.
+
+The following table gives the rms charge a coupling at 2 fF (`signoff sim model CORNER`, model fitted on the extracted core).
+
+| Corner | S3 | S4 | Window | Total |
+|---|---|---|---|---|
+| tt | 72 aC | 57 aC | 271 aC | 286 aC |
+| ss_cold | 64 aC | 52 aC | 219 aC | 234 aC |
+| ff_hot | 82 aC | 63 aC | 337 aC | 353 aC |
+
+The window's part is three times the 0.1 fC that DR-21 expected. The OTA sets it: over the whole band of the tt spectrum the OTA's NMOS sinks give 53 % of the noise power, its other devices 31 %, the V_CM string 8 %, the bias 5 % and the comparator 2 %, while S3 and S4 give almost none. The noise is flat near 21 nV/√Hz across C_INT from 1 MHz to 10 MHz, which the loop then cuts. Model runs over 30 seeds at tt, from the nominal fit, give a 2 fF error with full-scale counts of −0.056 % mean and 0.256 % standard deviation, with 16 of the 30 above 0.2 % and the largest at 0.55 %. At 10 fF the spread is 0.054 %. The model bench itself, with the seed of its run, gives ratio_err_2f_pct = 0.011 % at tt, 0.048 % at ss_cold and 0.058 % at ff_hot, and ratio_err_pct = 0.063 %, 0.083 % and 0.058 % (`signoff sim signoff/dacite.toml model --corner CORNER`, extracted core). These meet the 0.2 % and 0.5 % rows by the draw of the seed, not by margin.
+
+The noise moved two more things. A short trial conversion at a sixteenth of the ideal D now misses the full conversion's N per D by 1.2 % rms at 2 fF, so d_set once ran N past 32767. The trial now runs at a quarter of D (0.7 % rms) and leaves 3 % to spare. The packet bench compares the model with a noiseless transient, so it leaves the model's charge noise out of agree_pct.
+
+### 6.12 The noise run stopped in sample 42420003
+
+The packet bench, tried at tt with four samples and seed 4242, stopped in sample 42420003 with "regeneration time constant not found". `signoff sim signoff/dacite.toml compnoise --corner tt --samples 3 --seed 4242` on commit b9f13f4 reproduced it (schematic comparator). The deck took tau from the mean delay of decisions 0.4 mV either side of the preamp's balance less that of decisions 4 mV either side. Its delays were 4.606 ns (+4 mV), 3.337 ns (−4 mV), 3.976 ns (+0.4 mV) and 3.805 ns (−0.4 mV), so tau came out negative. The latch has an offset of its own, which put its balance near +3 mV of the preamp's, with both small inputs on one side. The deck now prints each decision's input, delay and call, six of them at ±4 mV, ±1.3 mV and ±0.4 mV, and dacite/compnoise.py, the bench's post script, fits delay = a − tau·ln|input − balance| with the balance between the last low call and the first high one. It fails when the calls change sign twice, when fewer than four decisions are left, or when the delays miss the law by more than a tenth of tau. The kept case (tests/cases/compnoise_old_order_42420003.log, without calls) fits tau = 647 ps with the latch balanced at +3.01 mV and a misfit of 0.6 ps.
+
+With the macro in the packet deck's order sample 42420003 is another chip. `signoff sim signoff/dacite.toml compnoise --corner tt --samples 3 --seed 4242` now measures in all three samples: tau is 670 ps, 654 ps and 619 ps, the latch balances at +1.67 mV, +0.12 mV and −0.09 mV, and vn_uv is 119.5 µV, 108.2 µV and 108.5 µV. In sample 42420001 only the 4 mV decision called high. The nominal figure is 107.45 µV at tt, 85.46 µV at ss_cold and 150.28 µV at ff_hot, against 107.37 µV, 85.42 µV and 149.82 µV before (schematic comparator, extracted core).
+
+### 6.13 Block-run times
+
+The following table gives each block run's time alone at tt, nominal, on the same header and netlist, one run at a time while the machine carried other work (user seconds of ngspice). CI's figures before this stage are in 6.9.
+
+| Block run | Before | After |
+|---|---|---|
+| ota | 1.5 s | 1.5 s |
+| history | 95.9 s | 77.3 s |
+| trip | 53.0 s | 31.6 s |
+| compnoise | 17.7 s | 14.2 s |
+| chargenoise | | 1.9 s |
+| Sum | 168.1 s | 126.5 s |
+
+The sum falls by 25 %. Scaled by the ratio of CI's times to these, a model run's block runs take about 80 s where they took 107 s, against the minute aimed at. The 14 sets of block runs that CI made before (packet at three corners and five samples, model at three corners, the model's fault at three) save about 6.3 CPU-minutes together, against about 6.7 minutes for the model bench's five new samples, so those samples are about paid for and a further mismatch run of the residue is not.
+
+The trip deck replaces the 4 mV/µs ramp with levels held through each strobe, so the half-step correction needs no estimate of where the ramp stood at the decision. Four passes of rising levels cut the bracket by five each, to 58 µV, and every pass opens with a strobe on the bracket's low end, so each call follows a low one. With reltol 1e-3 the same search was twice as fast, but its calls changed sign several times inside one bracket, so the deck stays at the configuration's 1e-4. The noise deck's transients run to 40 ns with a 100 ps step, where 60 ns and 20 ps moved no delay by more than 6 ps.
+
+The history run stops once the reverse mode's last sensor window after C_O has closed, 10.95 µs instead of 11.2 µs, which changes no figure, and takes a 2 ns time step in place of 1 ns. The step matters more than its cost suggests. The following table gives the model's error without charge noise at 2 fF and 10 fF, from the same block runs with the history run at three settings (`signoff sim model CORNER`, extracted core, histories rerun in scratch copies).
+
+| Corner | reltol 1e-6, 1 ns | reltol 1e-5, 1 ns | reltol 1e-5, 2 ns |
+|---|---|---|---|
+| tt | −0.092 %, −0.028 % | −0.052 %, −0.021 % | −0.104 %, −0.029 % |
+| ss_cold | −0.105 %, −0.031 % | −0.106 %, −0.031 % | −0.125 %, −0.035 % |
+| ff_hot | −0.035 %, −0.011 % | −0.051 %, −0.015 % | −0.036 %, −0.011 % |
+
+The 2 ns step moves the 2 fF figure by 0.052 % at tt against the 1 ns step, more than the 0.02 % aimed at, but it stays within 0.020 % of the reltol 1e-6 run at every corner and 0.004 % at 10 fF, where the 1 ns step missed it by 0.040 % at tt. At tt a 3 ns step missed that run by 0.032 %, a 5 ns step by 0.016 % in 8 % less time than 2 ns (not tried at the other corners), and a 10 ns step by 0.195 %, and reltol 2e-5 with a 1 ns step moved the figure by 0.164 %. The model's 2 fF figure therefore carries about 0.02 % of numerical scatter from the history run alone. Against the reltol 1e-6 run the slopes differ by under 13 aF/V and the offsets by under 0.8 aC. Against the block runs of the previous stage the model's 2 fF error without charge noise moved from +0.048 % to −0.104 % at tt, from −0.041 % to −0.125 % at ss_cold and from +0.001 % to −0.036 % at ff_hot, most of it through the trip points of 6.10 (both with the d_set rule of 6.11).
+
+### 6.14 The model over mismatch at 2 fF
+
+The row model_mismatch_2f holds the model's 2 fF error with full-scale counts in each of five mismatch samples at tt, each fitted to its own chip. The following table gives `signoff sim signoff/dacite.toml model --corner tt --samples 5` (extracted core), the same fits without charge noise, and the spread of ten noise seeds on each fit.
+
+| Sample | Sensor residue, rising and falling | Row's run | Without charge noise | Ten seeds, mean and standard deviation |
+|---|---|---|---|---|
+| 1 | −25.0 aC, −25.0 aC | −0.496 % | −0.624 % | −0.532 %, 0.170 % |
+| 2 | −19.6 aC, −19.6 aC | −0.400 % | −0.198 % | −0.159 %, 0.161 % |
+| 3 | +3.5 aC, +3.5 aC | +0.200 % | −0.109 % | −0.092 %, 0.184 % |
+| 4 | +31.2 aC, +31.4 aC | −0.485 % | −0.595 % | −0.545 %, 0.164 % |
+| 5 | −2.6 aC, −2.6 aC | −0.365 % | −0.133 % | −0.105 %, 0.188 % |
+
+The row is met at 0.496 % in sample 1, but only by the draw of the noise. Without it samples 1 and 4 lie at −0.62 % and −0.60 %, the −(e/Q_X)² of residues of 25 aC and 31 aC, as section 12 of the architecture foresaw, and their mean over ten seeds stays beyond 0.5 %. The row therefore waits on the cut of the residue's spread at its source, and the charge noise of 6.11 takes a further 0.16 % to 0.26 % rms on top.
