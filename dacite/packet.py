@@ -5,9 +5,10 @@
 import sys
 
 from . import blocks
+from .chip import reset_offset, same_chip
 from .conversion import load, packet_figures
 from .fit import block_runs
-from .model import packet_ratio
+from .model import packet_ratio, with_changes
 from .model_bench import seed
 from .ratio import harmonic_mean
 from .waves import constant
@@ -26,16 +27,25 @@ def figures(deck="packet.sp"):
     c_x = constant(record, "c_x")
     d_set = int(round(constant(record, "d_set")))
 
+    # the transistors' transient is noiseless, so the model's charge
+    # noise stays out of the comparison
     parameters, measured = block_runs(env)
-    model = packet_ratio(parameters, c_x, d_set, seed=seed())
+    quiet = with_changes(parameters, kt=0.0, nf_noise=0.0)
+    model = packet_ratio(quiet, c_x, d_set, seed=seed())
     mean = harmonic_mean(found["ratio_fwd"], found["ratio_rev"])
     transistor = (mean / found["ratio_ideal"] - 1) * 100
+
+    offset = reset_offset(record, "s3_v", "s4_v")
     found.update({
         **{f"model_{name}": value for name, value in model.items()},
         "transistor_err_pct": transistor,
         "agree_pct": agreement(transistor, model["err_pct"]),
+        "agree_fwd_pct": agreement(found["err_fwd_pct"], model["err_fwd_pct"]),
+        "agree_rev_pct": agreement(found["err_rev_pct"], model["err_rev_pct"]),
+        "vl_reset_mv": offset,
         **{f"block_{name}": value for name, value in measured.items()},
     })
+    found["vl_reset_diff_mv"] = same_chip(offset, measured["vl_reset_mv"])
     return found
 
 
