@@ -10,9 +10,9 @@ residue: charge per coupling of the macro with C_X removed
 * REV changes inside the reset, because its kick on a floating VL would
 * hold VL 1.6 mV away from V_R, and the residue moves with VL.
 *
-* Kit buffers and the macro are instantiated in the order of harness.sp,
-* because a mismatch sample draws its devices in that order and must be
-* the same chip as in the packet deck.
+* benches/macro.sp instantiates the kit buffers and the macro in the
+* order of harness.sp, so a mismatch sample is the same chip as in the
+* packet deck.
 
 .param cx = 0
 
@@ -30,7 +30,7 @@ residue: charge per coupling of the macro with C_X removed
 
 VDDA  vdda   0 {vdd}
 VPDS  pd_s   0 {vdd}
-VZERO zero_s 0 0
+VS2   s2_s   0 0
 
 VS1   s1_s   0 pwl(0 0 500n 0 500.3n {vdd})
 
@@ -74,17 +74,7 @@ VREV  rev_s  0 pwl(0 0 2062.5n 0 2062.8n {vdd})
 * Kit buffers, macro and sensor
 * ----------------------------------------------------------------------
 
-XBCMP cmp    0 0 vdda vdda cmp_buf sky130_fd_sc_hd__buf_2
-XBPD  pd_s   0 0 vdda vdda pd_n    sky130_fd_sc_hd__buf_2
-XBS1  s1_s   0 0 vdda vdda s1      sky130_fd_sc_hd__buf_2
-XBS2  zero_s 0 0 vdda vdda s2      sky130_fd_sc_hd__buf_2
-XBS3  s3_s   0 0 vdda vdda s3      sky130_fd_sc_hd__buf_2
-XBS4  s4_s   0 0 vdda vdda s4      sky130_fd_sc_hd__buf_2
-XBST  step_s 0 0 vdda vdda step    sky130_fd_sc_hd__buf_2
-XBSB  strb_s 0 0 vdda vdda strb    sky130_fd_sc_hd__buf_2
-XBRV  rev_s  0 0 vdda vdda rev     sky130_fd_sc_hd__buf_2
-
-X1    vdda 0 pd_n s1 s2 s3 s4 step strb rev cmp xdrv nf out outs dacite
+.include $ROOT/benches/macro.sp
 VAM   out outs 0
 
 CX    xdrv nf {cx}
