@@ -15,7 +15,10 @@ fixes were in the architecture before the first circuit was written. The
 second review (DR-11 to DR-14) read the plan and the specification, and each
 of its cases was then run where a short simulation could show it. The third
 review (DR-15 to DR-20) read the first cut's netlists and waveforms. The
-table gives each failing case, its severity, the fix, and the test or run
+fourth (DR-21 to DR-25) read the plan for the residue under mismatch, the
+picofarad mode and the drawn macro; only the first of those three stages is
+built, so the findings that belong to the later two are listed as not built
+yet. The table gives each failing case, its severity, the fix, and the test or run
 that covers it, or the stage that will. Figures marked extracted come from
 the whole ``signoff run signoff/dacite.toml`` with the drawn core extracted
 and the other blocks from their schematics.
@@ -209,3 +212,54 @@ and the other blocks from their schematics.
      - wake powers the macro down in the middle of a conversion and reads
        the current over the last 1 us of a record that runs 12 us longer.
      - pd_current at ff_hot: 0.028 uA, extracted core.
+   * - DR-21
+     - The model held no charge noise per coupling. S3's kT/C alone is near
+       0.1 fC rms a coupling at 2 fF, about 0.1 % a mode at full-scale
+       counts, and a calibration conversion with C_O in both roles would
+       carry about 1 fC rms a coupling with 20 pF at NF.
+     - Lets the model's 2 fF rows pass falsely; breaks the planned
+       picofarad calibration
+     - The model adds a seeded random charge to every coupling: kT/C of S3
+       on NF with C_X, kT/C of S4, and the integrator's noise over the
+       window from a .noise run of the macro (chargenoise block run). The
+       calibration conversion is dropped from the picofarad plan.
+     - model at every corner: NOISE_TT aC rms a coupling at 2 fF at tt,
+       three times the review's estimate and mostly the OTA's; over 30
+       seeds at tt the 2 fF error spreads NOISE_SPREAD % rms (model on the
+       extracted core, doc/design_notes.md 6.11, signoff/pending). The K
+       deck of the picofarad mode is not built yet.
+   * - DR-22
+     - The VL slope and the residue were taken with 1.3 pF at NF; with
+       20 pF of sensor the slope is about 5 fF/V and leaves 0.26 % at 74 dB.
+     - Breaks the picofarad rows
+     - The model takes every term that depends on the charge at NF with C_X
+       included; the OTA's gain or the slope's other part brings the term
+       within 0.15 % at 20 pF.
+     - The model's finite-gain and noise terms already take C_NF with C_X.
+       The picofarad packet and sweep are not built yet (signoff/pending,
+       picofarad_mode).
+   * - DR-23
+     - With the picofarad buffer driving VP, each selection change steps
+       20 pF by the buffer's offset, and 0.2 % to 0.3 % of that step is
+       still on NF when S3 opens.
+     - Breaks the picofarad rows under mismatch
+     - The selection changes one clock period after S3 closes in the
+       picofarad mode.
+     - Not built yet (picofarad mode).
+   * - DR-24
+     - Picofarad transistor runs at M = 8 and a calibration on transistors
+       would pass CI's 100-minute sum.
+     - Breaks the CI budget
+     - No calibration on transistors; every picofarad deck gets a run-time
+       target, and longer runs are make targets.
+     - Not built yet (picofarad mode). CI's times of this stage are in
+       doc/design_notes.md 6.15 onward.
+   * - DR-25
+     - A flat extraction of the whole macro joins OUT and OUTS, so the loop
+       bench could no longer break the loop, and the ota, loop and settle
+       benches would fall back to a schematic without wire loads.
+     - Breaks loop_pm on the drawn macro
+     - OUT and OUTS stay separate pins of the drawn macro, and those
+       benches run on an extracted netlist.
+     - Not built yet (the whole macro is not drawn). Today OUT and OUTS are
+       separate pins of dac_core and of dacite, joined in the benches.
