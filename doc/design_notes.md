@@ -515,6 +515,22 @@ The row model_mismatch_2f holds the model's 2 fF error with full-scale counts in
 
 The row is met at 0.496 % in sample 1, but only by the draw of the noise. Without it samples 1 and 4 lie at −0.62 % and −0.60 %, the −(e/Q_X)² of residues of 25 aC and 31 aC, as section 12 of the architecture foresaw, and their mean over ten seeds stays beyond 0.5 %. The row therefore waits on the cut of the residue's spread at its source, and the charge noise of 6.11 takes a further 0.16 % to 0.26 % rms on top.
 
+### 6.17 Packet at 2 fF with D = 8
+
+With D = 2 each mode holds only two C_O couplings, over which VL's dwell does not average (6.8). `make packet-2f-d8` runs the transistor packet at 2 fF with D = 8 (about 800 C_X couplings a mode) at tt, nominal. It took 102 minutes and 2.1 GB on one thread, on a machine shared with other runs (6104 s of CPU), so it stays outside CI. The transistor record was taken on the first-cut drivers of 7 and read again with the counted and two-mode figures of 6.20 and 6.21. The model column is fitted from the block runs of `signoff sim signoff/dacite.toml model --corner tt` on the decks of 6.10, without its charge noise as in the packet bench, and converts the same sequence 20 times (dacite.model.packet_ratio, D = 8). The following table gives both (extracted core).
+
+| Figure at 2 fF, D = 8, tt | Transistors | Model |
+|---|---|---|
+| Forward mode, every coupling | −0.685 % | −0.245 % |
+| Reverse mode, every coupling | +0.127 % | −0.183 % |
+| Harmonic mean, every coupling | −0.281 % | −0.214 % |
+| Two-mode solution | −0.279 % | −0.214 % |
+| Forward mode, counted couplings | −0.581 % | −0.139 % |
+| Reverse mode, counted couplings | +0.236 % | −0.076 % |
+| Harmonic mean, counted couplings | −0.174 % | −0.107 % |
+
+The harmonic means agree within 0.07 %, where D = 2 left 0.24 % (6.8), but each mode still differs by 0.3 % to 0.45 %, which is about 1.7 aC a C_X coupling, of opposite sign in the two modes. A residue that the model reads with C_X removed cannot show a charge that comes only with the sensor present, and that difference has not been traced. The model with its charge noise gives −0.295 % on the same sequence, since 1600 couplings carry about 0.1 % of noise.
+
 ### 6.20 A charge common to both modes after the harmonic mean
 
 A charge e common to every coupling moves the two modes by about −e/Q_X and +e/Q_X, and the harmonic mean cancels it only to first order, leaving −(e/Q_X)², or −0.64 % at 2 fF for 32 aC. Mismatch samples at 10 fF carry residues of this size (section 5.3). The counts are now also solved for e. With a = N_f/D and b = N_r/D the two modes give C_X/C_O = (2 + a + b)/(a + b + 2·a·b), which `python3 -m dacite.cx`, the packet bench and the model bench print beside the harmonic mean. The harmonic mean stays the specification's figure. The following table gives the model with ideal blocks and full-scale counts at 2 fF (tests/test_model.py).
