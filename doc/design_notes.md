@@ -492,6 +492,46 @@ The hand-over broke the timing rules. S4 now cuts off 13 ns (tt), 11 ns (ss_cold
 
 The second attempt kept the slow fall of 7.3 on S3 only, where the 62.5 ns before the VP edge leave room for it, and left G4 fast with both dummies held off. S3 then closed 3.9 ns (tt), 6.5 ns (ss_cold) and 2.9 ns (ff_hot) after S4's pin. The spread grew to 24.1 aC over seeds 1 to 10 at tt, although the fingers' shares predict 5.5 aC (S3 −0.03 aC/mV, S4 −0.18 aC/mV). On the schematic the spread fell from 21.8 aC to 6.2 aC with dac_bias's mismatch removed. S3's unreturned charge follows the OTA's bias current, and without a slow S4 nothing cancels it. The nominal residue was −88.5 aC (tt), −113.3 aC (ss_cold) and +9.4 aC (ff_hot). The design was not kept.
 
-### 7.5 Design kept
+### 7.5 Delayed selection and a compensation plate
 
-The first cut's drivers are kept, with 15.5 aC sigma against the 6 aC target, and residue_sigma is listed in signoff/pending. With them convert at tt still gives n_fwd = 21 and n_rev = 20 (count_err 0.97 count) and 0.534 mW (`signoff sim convert tt`, extracted core). A fast opening leaves each main finger's share on the floating node, 0.17 aC/mV to 0.20 aC/mV, or 5.3 aC to 6.2 aC sigma from S3's or S4's pair alone, so the target needs both switches to open slowly. S4 opens at the end of the window, and after a falling coupling the controller changes the selection 62.5 ns later. A slow S4 needs about 13 ns above cut-off and S3 must then close, so the rule that S3 has been closed 50 ns before a selection change cannot hold with the controller's timing. With the hand-over of 7.3 the controller would have to leave 14 ns to 31 ns more between S4's opening and the next selection change. A hand-over that closed S3 about 2 ns after S4's cut-off would still need up to 6 ns more, because S4 cuts off 11 ns to 16 ns after its pin. Delaying the plate switches' gates inside dac_swdrv would give the same room without a controller change, at the cost of settling time before the next window, and was not tried. The slow pair still leaves a nominal residue near −60 aC that moves by 16 aC over the corners, so it would also need a compensation whose swing tracks V_CM plus the threshold of a replica lvt device.
+The third attempt kept the slow falls and the hand-over of 7.3 and added two parts to dac_swdrv, whose new ports VLO and NF were wired in cells/dacite.sp with 3 fF of estimated wire each. S1 and S2 reached their drivers through a res_high_po of 0.35 µm by 100 µm into a 14 µm by 14 µm MIM and two inverters, which delayed both edges of the selection by about 28 ns (tt), 38 ns (ss_cold) and 24 ns (ff_hot). A plate under NF stepped from VSS to V_LO (5/18 of VDD) once G3 had fallen below about 0.45 V, after S3's cut-off, and back when G3 rose again, after S4's cut-off. Its capacitance was the gate overlap of two pfet_01v8 fingers of 0.42 µm and 0.44 µm by 0.15 µm, with the gate on NF, source and drain on the plate and the well on VDD, so the channel never inverts. V_HI is not a port of dac_pulse, whose port list the block decks share, so the plate stepped from VSS rather than from V_LO to V_HI. In a scratch deck the overlap took 70.6 aC (tt), 61.7 aC (ss_cold) and 81.9 aC (ff_hot) per µm of width for the step, 0.4 % less with the gate 50 mV higher, and the pair's 60.6 aC at tt spread by 0.013 aC over seeds 1 to 10.
+
+Over seeds 1 to 10 at tt the residue spread by 5.68 aC sigma, from −14.0 aC to +4.1 aC (extracted core, `signoff sim signoff/dacite.toml residue --corner tt --samples 10`). These are other chips than those of 7.1, because dac_swdrv is instantiated before the core and its added devices move the core's draws. The following table gives the nominal residue (extracted core, `signoff sim residue CORNER --samples 0` on a scratch configuration whose copy of the deck also writes the gate lines).
+
+| Corner | Rising | Falling | residue_ac |
+|---|---|---|---|
+| tt | −4.75 aC | −2.41 aC | −3.58 aC |
+| ss_cold | +1.67 aC | +4.16 aC | +2.91 aC |
+| ff_hot | +4.79 aC | +2.75 aC | +3.77 aC |
+
+The rising and falling couplings differ by 2.0 aC to 2.5 aC, as in 7.3, so no single plate size brings both edges of every corner closer than about 4.7 aC to zero.
+
+Timing was read from the gate lines of the residue and settle records, with a switch taken as cut off where its gate passes 1.19 V (tt), 1.27 V (ss_cold) or 1.07 V (ff_hot) and the selection as changed where its first gate passes half the supply. The following table gives it (extracted core, scratch copies of the two decks). The settle bench was not run at tt, and the residue bench has no selection change after a falling coupling, so the tt figure of the last row comes from the rows above it.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| S3 and S4 cut off after their select falls | 12.6 ns | 10.3 ns | 15.6 ns |
+| S4 closes after S3's cut-off | 16.9 ns | 34.1 ns | 10.7 ns |
+| S3 closes after S4's select falls | 28.0 ns to 28.6 ns | 42.0 ns to 42.9 ns | 25.5 ns to 25.9 ns |
+| S3 closes after S4's cut-off | 15.4 ns to 16.0 ns | 31.7 ns to 32.6 ns | 9.9 ns to 10.3 ns |
+| First selection gate after the select pin | 27.7 ns | 37.9 ns to 38.0 ns | 23.9 ns to 24.0 ns |
+| Last selection gate after the select pin | 29.7 ns (rising select) | 40.6 ns to 49.7 ns | 25.8 ns to 26.6 ns |
+| S3 closed before the selection changes, after a falling coupling | 61.6 ns | 57.5 ns | 60.5 ns |
+
+The plate stepped up 15.4 ns (tt), 30.9 ns (ss_cold) and 10.0 ns (ff_hot) after S3's cut-off and down 15.8 ns, 31.8 ns and 10.3 ns after S4's. Where the settle drive closes S3 and changes the selection at the same edge, at the start of the integrator reset after the held-open window, the selection changed 40.4 ns (ss_cold) and 21.9 ns (ff_hot) after S3 closed.
+
+The settle bench then gave the following figures (extracted core, `signoff sim settle CORNER` on the scratch configuration).
+
+| Row | Target | ss_cold | ff_hot |
+|---|---|---|---|
+| settle_error | at most 0.01 % | 0.0101 %, missed | 0.0029 % |
+| settle_residue, worse edge | at most 5 aC | 4.17 aC | 4.74 aC |
+| settle_vcm | at most 1.5 µV | 12.6 µV, missed | 0.24 µV |
+| settle_memory | at most 0.01 % | 0.0087 % | 0.00074 % |
+| settle_tolerance | at most 0.3 µV | 0.14 µV | 0.055 µV |
+
+Both misses are at ss_cold. V_CM misses after the falling C_O coupling, where the next window is a rising one. There the selection's last gate moved 49.7 ns after the select pin and S3 opened 72.8 ns after it, which leaves V_CM 23 ns to recover from the selection change with a string time constant of about 25 ns. In 7.3 it had about 70 ns and moved 1.28 µV. The first memory window after that coupling moved to −0.0086 %, against +0.0038 % in 7.3, which fits the same cause. The settling error is the rising C_O coupling's, 0.0101 % against 0.00999 % in 7.3, and its cause has not been traced. The loop's phase margin at ss_cold stayed at 62.7° (`signoff sim signoff/dacite.toml loop --corner ss_cold`, extracted core), and convert at tt gave n_fwd = 21 and n_rev = 20 (count_err 0.95 count) and 0.536 mW (`signoff sim signoff/dacite.toml convert --corner tt`, extracted core). The design was not kept.
+
+### 7.6 Design kept
+
+The first cut's drivers are kept, with 15.5 aC sigma against the 6 aC target, and residue_sigma is listed in signoff/pending. With them convert at tt gives n_fwd = 21 and n_rev = 20 (count_err 0.97 count) and 0.534 mW (`signoff sim convert tt`, extracted core). A fast opening leaves each main finger's share on the floating node, 0.17 aC/mV to 0.20 aC/mV, or 5.3 aC to 6.2 aC sigma from S3's or S4's pair alone, so the target needs both switches to open slowly, and a slow S3 alone does not cut the spread (7.4). Slow openings of both switches cut it to 5.1 aC (7.3) and 5.7 aC (7.5), and a plate stepped by a fixed fraction of VDD brings their nominal residue within 5 aC at every corner (7.5). The timing is what remains. At ss_cold S3 closes 42 ns to 43 ns after S4's select, and opens 10 ns after its own select for the next window, so about 92 ns pass between S3's closing and its next opening when a rising coupling follows a falling one. The selection must change at least 50 ns after S3's closing and, for V_CM, about 70 ns before its opening, which that interval cannot hold. A hand-over that closes S3 sooner at ss_cold, or more time in the controller between S4's opening and a selection change after a falling coupling, would be needed.
