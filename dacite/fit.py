@@ -274,8 +274,8 @@ def block_runs(env=None):
     env = env or blocks.environment()
     _, gain = blocks.run("ota", "ota.sp", expect=("gain_db", "vout_dc", "vcm_dc"), env=env)
     folder, _ = blocks.run("history", "history.sp", env=env)
-    _, trip = blocks.run("trip", "trip.sp", expect=("trip_fwd_mv", "trip_rev_mv"), env=env)
-    noise_folder, _ = blocks.run("compnoise", "compnoise.sp", env=env)
+    noise_folder, trip = blocks.run("compnoise", "compnoise.sp", expect=("trip_fwd_mv", "trip_rev_mv"),
+                                    env=env)
     charge_folder, _ = blocks.run("chargenoise", "chargenoise.sp", env=env)
 
     noise = noise_figures((noise_folder / "run.log").read_text(errors="replace"))

@@ -39,9 +39,9 @@ def test_clean_log_passes(tmp_path):
 
 def test_deck_keeps_title_and_inlines_the_project(tmp_path):
     header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    deck = blocks.compose("trip.sp", header, netlist)
+    deck = blocks.compose("compnoise.sp", header, netlist)
     lines = deck.splitlines()
-    assert lines[0].startswith("trip:")
+    assert lines[0].startswith("compnoise:")
     assert lines[1] == f".include {header}"
     assert lines[2] == f".include {netlist}"
     assert "$ROOT" not in deck

@@ -2,12 +2,15 @@
 # test_fit.py   model parameters from known block records
 # ----------------------------------------------------------------------
 
+import math
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
 from dacite import blocks, fit
 from dacite.waves import RecordError
-from synthetic import make_history_record
+from synthetic import make_history_record, write_record
 
 GAIN = {"gain_db": 80.0, "vout_dc": 0.6005, "vcm_dc": 0.6}
 TRIP = {"trip_fwd_mv": -10.0, "trip_rev_mv": 10.0}
@@ -177,3 +180,66 @@ def test_stray_from_a_netlist(tmp_path):
     assert beside == pytest.approx(10e-15)
     with pytest.raises(RecordError):
         fit.nf_stray(tmp_path / "none.spice")
+
+
+# ----------------------------------------------------------------------
+# Block runs
+# ----------------------------------------------------------------------
+
+def noise_log(trip_fwd=-9.5, trip_rev=10.3, tau=600e-12):
+    lines = [f"decision {value:g} {1e-9 - tau * math.log(abs(value)):.6e} {int(value > 0)}"
+             for value in (4e-3, -4e-3, 1.3e-3, -1.3e-3, 0.4e-3, -0.4e-3)]
+    lines += ["vn_pre_uv = 88.0", "latch_nv_rthz = 2.0", "t_pulse_ps = 15500"]
+    if trip_fwd is not None:
+        lines.append(f"trip_fwd_mv = {trip_fwd}")
+    if trip_rev is not None:
+        lines.append(f"trip_rev_mv = {trip_rev}")
+    return "\n".join(lines) + "\n"
+
+
+def fake_ngspice(made, compnoise):
+    """Stands in for ngspice: each block run's log and records by its folder."""
+    def run(command, cwd, stdout, **_):
+        name = cwd.name
+        made.append(name)
+        if name == "ota":
+            stdout.write("gain_db = 80\nvout_dc = 0.6005\nvcm_dc = 0.6\n")
+        elif name == "history":
+            write_record(make_history_record(), cwd / "history.dat")
+        elif name == "compnoise":
+            stdout.write(compnoise)
+        elif name == "chargenoise":
+            spectrum = white_spectrum()
+            write_record({"frequency": spectrum["frequency"],
+                          "onoise_spectrum": spectrum["onoise_spectrum"],
+                          "c_x": spectrum["c_x"]}, cwd / "chargenoise.dat")
+        else:
+            stdout.write(f"Error: no such block run {name}\n")
+        return SimpleNamespace(returncode=0)
+    return run
+
+
+def block_environment(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text(".subckt dac_core VDD VSS NF VL OUTS\nC1 NF VSS 30f\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return {"header": header, "netlist": netlist, "folder": tmp_path / "runs"}
+
+
+def test_trip_points_come_from_the_noise_run(tmp_path, monkeypatch):
+    made = []
+    monkeypatch.setattr(blocks.subprocess, "run", fake_ngspice(made, noise_log()))
+    parameters, figures = fit.block_runs(block_environment(tmp_path, monkeypatch))
+    assert made == ["ota", "history", "compnoise", "chargenoise"]
+    assert parameters.trip_fwd == pytest.approx(-9.5e-3)
+    assert parameters.trip_rev == pytest.approx(10.3e-3)
+    assert (figures["trip_fwd_mv"], figures["trip_rev_mv"]) == (-9.5, 10.3)
+
+
+@pytest.mark.parametrize("missing", ["trip_fwd", "trip_rev"])
+def test_noise_run_without_a_trip_point_fails(tmp_path, monkeypatch, missing):
+    log = noise_log(**{missing: None})
+    monkeypatch.setattr(blocks.subprocess, "run", fake_ngspice([], log))
+    with pytest.raises(blocks.RunError):
+        fit.block_runs(block_environment(tmp_path, monkeypatch))

@@ -78,7 +78,7 @@ The table gives the specification's rows as the whole `signoff run signoff/dacit
 | flow_hold_slack, worst hold slack, 5 % derate | at least 0 ns | 0.116 ns | fast Liberty | routed controller |
 | flow_violations, routing violations and unrouted nets | 0 | 0 | final layout | routed controller |
 
-At 20 fF the counts are n_fwd = 21 and n_rev = 20 at tt, 23 and 22 at ss_cold, and 17 and 17 at ff_hot, where C_O is 200.3 fF, 229.3 fF and 173.5 fF as measured in the same run. The ideal counts are 20.03, 22.93 and 17.35, so each count is inside the ±1 that quantization leaves with D = 2. The model bench fits dacite/model.py at each corner from five short block runs of its own (the OTA's gain, the macro with C_X removed, the comparator's trip points, the comparator's noise and the integrator's noise while it integrates) and converts 2 fF to 20 fF with full 15-bit counts and a random charge on every coupling. Each block run instantiates the whole macro in the packet deck's order, so a mismatch sample of the model is the same chip as the transistor run of that sample. The packet bench makes the same block runs beside its transistor run and prints agree_pct. The flow rows time the routed controller with the slow (ss, −40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty one at a time. The run ends SIGNOFF OPEN, with only the three coupling rows below missed, as listed in signoff/pending.
+At 20 fF the counts are n_fwd = 21 and n_rev = 20 at tt, 23 and 22 at ss_cold, and 17 and 17 at ff_hot, where C_O is 200.3 fF, 229.3 fF and 173.5 fF as measured in the same run. The ideal counts are 20.03, 22.93 and 17.35, so each count is inside the ±1 that quantization leaves with D = 2. The model bench fits dacite/model.py at each corner from four short block runs of its own (the OTA's gain, the macro with C_X removed, the comparator's noise and trip points, and the integrator's noise while it integrates) and converts 2 fF to 20 fF with full 15-bit counts and a random charge on every coupling. Each block run instantiates the whole macro in the packet deck's order, so a mismatch sample of the model is the same chip as the transistor run of that sample. The packet bench makes the same block runs beside its transistor run and prints agree_pct. The flow rows time the routed controller with the slow (ss, −40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty one at a time. The run ends SIGNOFF OPEN, with only the three coupling rows below missed, as listed in signoff/pending.
 
 The project's own rows hold the design targets of the integrator on the same run. The following table gives them.
 

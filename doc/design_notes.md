@@ -515,6 +515,20 @@ The row model_mismatch_2f holds the model's 2 fF error with full-scale counts in
 
 The row is met at 0.496 % in sample 1, but only by the draw of the noise. Without it samples 1 and 4 lie at −0.62 % and −0.60 %, the −(e/Q_X)² of residues of 25 aC and 31 aC, as section 12 of the architecture foresaw, and their mean over ten seeds stays beyond 0.5 %. The row therefore waits on the cut of the residue's spread at its source, and the charge noise of 6.11 takes a further 0.16 % to 0.26 % rms on top.
 
+### 6.15 Trip points from the noise run
+
+The trip deck and the noise deck each built the same macro in its integrator reset, so the trip search now runs at the end of benches/compnoise.sp, and benches/trip.sp is gone. The search starts from the bracket that the noise run's six decisions leave, and the reverse mode from the forward trip point moved with REF, 0.29 mV either side. A starting bracket that fails gives way to the old span from 8 mV below V_TF to 8 mV above V_TR. Each pass takes no more levels than the 40 µV target needs, and the source on VL is raised to 1 kΩ for the search only, as in the old deck, while the noise figures keep it stiff. The following table gives the trip points against V_CM and the run times (nominal, extracted core, `signoff sim signoff/dacite.toml compnoise --corner CORNER`, three runs side by side on a machine with other runs), against the trip deck of 6.10.
+
+| Corner | Forward, trip deck | Forward, noise run | Reverse, trip deck | Reverse, noise run | Noise run, user time |
+|---|---|---|---|---|---|
+| tt | −9.775 mV | −9.801 mV | 10.184 mV | 10.148 mV | 36.9 s |
+| ss_cold | −8.778 mV | −8.789 mV | 9.248 mV | 9.250 mV | 32.6 s |
+| ff_hot | −10.642 mV | −10.673 mV | 11.092 mV | 11.059 mV | 35.8 s |
+
+The two decks agree within 36 µV, inside the old deck's 58 µV bracket, and the new brackets are 32 µV to 40 µV wide. vn_uv is unchanged at every corner (107.45 µV, 85.46 µV, 150.28 µV). The two runs took 45.8 s together at tt (6.13), so each set of block runs saves about 9 s, while the compnoise bench of the comp_noise row now pays the search at each corner.
+
+A cut of the settle deck to a 10 ns time step between marked edges, stopping at 12.05 µs, saved only 2 % to 10 % of its time (595 s, 581 s and 614 s of user time against 662 s, 596 s and 636 s at tt, ss_cold and ff_hot, side by side) and moved the reltol 1e-6 run's settle_o_fall_pct at ff_hot from 0.00064 % to 0.00012 % while the 1e-7 run stayed at 0.0006 %. It was not kept.
+
 ### 6.17 Packet at 2 fF with D = 8
 
 With D = 2 each mode holds only two C_O couplings, over which VL's dwell does not average (6.8). `make packet-2f-d8` runs the transistor packet at 2 fF with D = 8 (about 800 C_X couplings a mode) at tt, nominal. It took 102 minutes and 2.1 GB on one thread, on a machine shared with other runs (6104 s of CPU), so it stays outside CI. The transistor record was taken on the first-cut drivers of 7 and read again with the counted and two-mode figures of 6.20 and 6.21. The model column is fitted from the block runs of `signoff sim signoff/dacite.toml model --corner tt` on the decks of 6.10, without its charge noise as in the packet bench, and converts the same sequence 20 times (dacite.model.packet_ratio, D = 8). The following table gives both (extracted core).
