@@ -84,7 +84,11 @@ and the other blocks from their schematics.
        residue target 10 aC.
      - settle reads the residue with C_X removed at every corner: 0.38 aC
        to 1.12 aC (extracted, signoff run), against the later 5 aC target of
-       DR-18.
+       DR-18. Under mismatch the residue spreads far more: the
+       residue_sigma row reads 15.5 aC sigma over seeds 1 to 10 at tt
+       against 6 aC, from the S3 and S4 fingers and their dummies; three
+       driver attempts are recorded and the row stays in signoff/pending
+       (doc/design_notes.md 7).
    * - DR-7
      - The count rows have 0.1 count to spare at ss_cold (ideal count 22.9).
      - Risks counts_20f rows
@@ -223,9 +227,9 @@ and the other blocks from their schematics.
        on NF with C_X, kT/C of S4, and the integrator's noise over the
        window from a .noise run of the macro (chargenoise block run). The
        calibration conversion is dropped from the picofarad plan.
-     - model at every corner: NOISE_TT aC rms a coupling at 2 fF at tt,
+     - model at every corner: 286 aC rms a coupling at 2 fF at tt,
        three times the review's estimate and mostly the OTA's; over 30
-       seeds at tt the 2 fF error spreads NOISE_SPREAD % rms (model on the
+       seeds at tt the 2 fF error spreads 0.256 % rms (model on the
        extracted core, doc/design_notes.md 6.11, signoff/pending). The K
        deck of the picofarad mode is not built yet.
    * - DR-22

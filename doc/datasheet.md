@@ -12,6 +12,12 @@ C_X = 2·D·C_O / (N_fwd + N_rev).
 
 `python3 -m dacite.cx --n-fwd N_FWD --n-rev N_REV --d-set D --c-o 200f` prints C_X in fF and the ratio. It fails on a count outside 1 to 32767, a missing argument or a capacitance it cannot read.
 
+The harmonic mean leaves −(e/Q_X)² of a charge e common to every coupling, with Q_X = C_X·V_P. With a = N_fwd/D and b = N_rev/D, the forward mode gives N_fwd·(Q_X + e) = D·(Q_O − e) and the reverse mode N_rev·(Q_X − e) = D·(Q_O + e), whose solution
+
+C_X/C_O = (2 + a + b)/(a + b + 2·a·b)
+
+is exact for such a charge. dacite.cx prints it beside the harmonic mean as ratio_two_mode and c_x_two_mode_ff. The harmonic mean stays the figure that the specification's rows judge, and section 7 gives both.
+
 ## 2. Pins
 
 The analog macro (cell dacite) has the pins in the following table. Logic inputs come from sky130_fd_sc_hd__buf_2 buffers driven by the controller.
@@ -149,9 +155,9 @@ What was simulated, and what was not, is listed below.
 
 - The integrator core is drawn and extracted with capacitance only. The bias, strings, gate drivers and comparator are schematics with estimated wire loads, and their layout is not drawn.
 - Three extracted coupling figures exceed the project's own budget: ODRV into NF (352 aF, the fringe inside the C_O units, in parallel with C_O and measured with it) and each S3 and S4 gate into NF and VL (12.65 aF, the switch's own fringe, equal within 0.01 aF between each switch and its dummy).
-- Comparator noise is an estimate from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
-- The transistor conversions use D = 2 at 10 fF and 20 fF. Full 15-bit conversions, and every C_X from 2 fF to 20 fF, are simulated only by the model, fitted at each corner.
-- Mismatch is simulated at tt with five samples in CI and with ten on other seeds outside it. One of ten conversions at 20 fF counted 1.008 counts from ideal (doc/design_notes.md 5.3). In a mismatch sample the model's block runs draw their own devices.
+- Comparator noise, and the integrator's charge noise that the model adds to every coupling, are estimates from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient. Every transistor conversion is noiseless.
+- The transistor conversions in CI use D = 2 at 10 fF and 20 fF. One transistor packet at 2 fF with D = 8 was run outside CI, at tt only (section 7). Full 15-bit conversions, and every C_X from 2 fF to 20 fF, are simulated only by the model, fitted at each corner.
+- Mismatch is simulated at tt only: five samples of the packet and the model, and ten of the residue bench, in CI, and ten packet and conversion samples on other seeds outside it (doc/design_notes.md 5.3). In a mismatch sample the model's block runs instantiate the macro as the packet deck does, so they hold the same chip. The residue's spread over mismatch, 15.5 aC sigma against the 6 aC aimed at, is not cut (doc/design_notes.md 7, signoff/pending).
 - The crossings of the supply, temperature and process ranges were run outside CI. The settling target is missed at ff, 125 C, 1.98 V with resistors and capacitors high (0.027 % against 0.01 %), and no row of the specification is missed there.
 - The conversion decks run at reltol 1e-4, where the packet figure moves by 0.033 % against 1e-5.
 - The controller is simulated at the logic level in the conversions. Its gate-level netlist and the routed block are timed by OpenSTA only, and the controller's power is not simulated.
