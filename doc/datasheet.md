@@ -125,7 +125,7 @@ The plot shows V_CM and ready at the first release of PD_N in the wake bench's r
 
 ## 7. Range of C_X and the choice of d_set
 
-N counts C_X couplings, so the count resolution is 1/N of C_X/C_O and D sets it. A mismatch residue can move one mode by several per cent at 2 fF, so d_set is best found from a short conversion at the smallest C_X of the sensor (C_min): with a trial D near 2000·C_min/C_O, the larger count N_max gives d_set = floor(0.99·32767·D/(N_max + 1)). Every C_X above C_min then stays below 32767. The model's sweep makes exactly this choice at each C_X, with a trial D of a sixteenth of the ideal one. A d_set that lets N pass 32767 ends the conversion with err.
+N counts C_X couplings, so the count resolution is 1/N of C_X/C_O and D sets it. A mismatch residue can move one mode by several per cent at 2 fF, so d_set is best found from a short conversion at the smallest C_X of the sensor (C_min): with a trial D near 8000·C_min/C_O, a quarter of full scale, the larger count N_max gives d_set = floor(0.97·32767·D/(N_max + 1)). The 3 % covers the charge noise, which leaves such a trial about 0.7 % rms from the full conversion at 2 fF (model, doc/design_notes.md 6.11). Every C_X above C_min then stays below 32767. The model's sweep makes exactly this choice at each C_X. A d_set that lets N pass 32767 ends the conversion with err.
 
 A constant residue e per coupling leaves −(e/Q_X)² after the harmonic mean, where Q_X = C_X·V_P, so the error grows as 1/C_X² below 2 fF. Over five mismatch samples at tt the model, fitted from each sample's own block runs, found residues of −2.3 aC to +16.5 aC and ratio errors at 2 fF of −0.11 % to −0.20 % (`signoff sim model tt --samples 5`, extracted core). Above 20 fF the C_O packet is less than ten C_X packets, and the specification does not cover that range.
 

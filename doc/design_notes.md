@@ -361,6 +361,28 @@ packet with 10 samples gave ratio_err_pct from 0.045 % to 0.191 %, against the s
 
 convert with 10 samples gave n_fwd = 20 in every sample and n_rev from 19 to 21 against an ideal 20.01 to 20.04. Sample 10010 counted n_rev = 19 against 20.008, a count error of 1.008, over the specification's one count. The counts_20f rows are judged on the nominal netlist, where they hold; this sample shows that the residue's spread under mismatch, about 0.1 count sigma a mode at 20 fF, can use up the margin that quantization leaves with D = 2. It is listed in signoff/pending.
 
+#### Rerun with the model on the same chip
+
+`make mismatch` was run again on the circuit of section 7.6, which is that of the runs above, with the block runs of 6.10 and the figures of 6.20 and 6.21 (`signoff sim signoff/dacite.toml BENCH --corner tt --samples N --seed 1`, extracted core, four samples at a time). The offset bench's 30 samples gave the table above again. The first packet run stopped in four of its ten samples (10002, 10008, 10009 and 10010) because benches/trip.sp was removed from the checkout (6.15) while they ran, and the whole packet run was made again. The following table gives that run.
+
+| Sample | Forward | Reverse | Harmonic mean | Two-mode | Counted, harmonic mean | Model | agree_fwd_pct | agree_rev_pct | agree_pct |
+|---|---|---|---|---|---|---|---|---|---|
+| nominal | −0.230 % | −0.065 % | −0.147 % | −0.147 % | −0.081 % | −0.113 % | 0.108 % | 0.041 % | 0.034 % |
+| 10001 | +1.156 % | −1.503 % | −0.191 % | −0.175 % | −0.120 % | −0.161 % | 0.069 % | 0.006 % | 0.031 % |
+| 10002 | −0.271 % | −0.002 % | −0.137 % | −0.137 % | −0.072 % | −0.133 % | 0.135 % | 0.129 % | 0.004 % |
+| 10003 | +0.343 % | −0.484 % | −0.072 % | −0.070 % | +0.000 % | −0.053 % | 0.090 % | 0.051 % | 0.019 % |
+| 10004 | +1.469 % | −1.688 % | −0.135 % | −0.111 % | −0.072 % | −0.140 % | 0.030 % | 0.039 % | 0.006 % |
+| 10005 | −1.313 % | +1.055 % | −0.143 % | −0.130 % | −0.068 % | −0.123 % | 0.127 % | 0.091 % | 0.020 % |
+| 10006 | +0.093 % | −0.344 % | −0.126 % | −0.125 % | −0.055 % | −0.098 % | 0.085 % | 0.029 % | 0.027 % |
+| 10007 | −0.898 % | +0.823 % | −0.045 % | −0.038 % | −0.012 % | −0.054 % | 0.056 % | 0.076 % | 0.009 % |
+| 10008 | −0.166 % | −0.009 % | −0.087 % | −0.087 % | −0.017 % | −0.118 % | 0.065 % | 0.127 % | 0.031 % |
+| 10009 | +0.149 % | −0.307 % | −0.080 % | −0.079 % | −0.007 % | −0.092 % | 0.071 % | 0.096 % | 0.013 % |
+| 10010 | −0.976 % | +0.696 % | −0.147 % | −0.140 % | −0.069 % | −0.114 % | 0.096 % | 0.033 % | 0.033 % |
+
+Each mode's spread at 10 fF is unchanged: forward −1.31 % to +1.47 % (sigma 0.90 %), reverse −1.69 % to +1.05 % (sigma 0.91 %), residue_pct −1.58 % to +1.18 % (sigma 0.90 %). The harmonic mean stays within −0.045 % to −0.191 % and the two-mode solution within −0.038 % to −0.175 %; the two differ by at most 0.024 % (sample 10004), as the −(e/Q_X)² of a 10 fF packet predicts. The model now follows each mode of the same chip within 0.135 % and the harmonic mean within 0.033 %, where its modes once spread over other samples (6.7). In every sample the reset levels of the packet and history runs differ by under 1 nV, against the 5 µV tolerance, over OTA offsets of −3.64 mV to +2.00 mV.
+
+The conversions gave the same counts as before: n_fwd = 20 in every sample, n_rev = 21 in sample 10004 (count error 0.970), 19 in sample 10010 (count error 1.008, missed) and 20 elsewhere. The count margin at 20 fF is therefore still 1.008 count against one, in signoff/pending. The packet run took 29 minutes on four parallel jobs with the conversion run beside it (6398 s of user time for eleven runs), and the conversion run 12.6 minutes (2723 s).
+
 ## 6. Model
 
 ### 6.1 The C_O window held 0.5 % less than the held edge
