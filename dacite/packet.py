@@ -8,10 +8,26 @@ from . import blocks
 from .chip import reset_offset, same_chip
 from .conversion import load, packet_figures
 from .fit import block_runs
-from .model import packet_ratio, with_changes
+from .model import packet_ratio, ratio_error, with_changes
 from .model_bench import seed
 from .ratio import harmonic_mean
 from .waves import constant
+
+
+SMALLEST = 2e-15
+
+
+def full_scale(parameters, c_x=SMALLEST, number=1):
+    """The model's conversion of c_x with full-scale counts and its charge
+    noise, as the model bench sweeps it: harmonic-mean error (signed and
+    its size) and the two-mode solution's error, in %."""
+    error, d_set, n_fwd, n_rev, solved = ratio_error(parameters, c_x, seed=number)
+    return {
+        "full_2f_pct": abs(error),
+        "full_2f_signed_pct": error,
+        "full_2f_two_mode_pct": solved,
+        "full_2f_d_set": d_set,
+    }
 
 
 def agreement(transistor, model):
@@ -34,6 +50,9 @@ def figures(deck="packet.sp"):
     model = packet_ratio(quiet, c_x, d_set, seed=seed())
     mean = harmonic_mean(found["ratio_fwd"], found["ratio_rev"])
     transistor = (mean / found["ratio_ideal"] - 1) * 100
+
+    # a mismatch sample's chip at 2 fF, on the fit of its own block runs
+    found.update(full_scale(parameters, number=seed()))
 
     offset = reset_offset(record, "s3_v", "s4_v")
     found.update({

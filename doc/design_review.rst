@@ -257,7 +257,8 @@ and the other blocks from their schematics.
      - No calibration on transistors; every picofarad deck gets a run-time
        target, and longer runs are make targets.
      - Not built yet (picofarad mode). CI's times of this stage are in
-       doc/design_notes.md 6.15 onward.
+       doc/design_notes.md 6.16: 169 CPU-minutes already, over the budget
+       before any picofarad run (signoff/pending, ci_budget).
    * - DR-25
      - A flat extraction of the whole macro joins OUT and OUTS, so the loop
        bench could no longer break the loop, and the ota, loop and settle

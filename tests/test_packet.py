@@ -247,3 +247,18 @@ def test_memory_shrinking_step_keeps_its_sign():
 def test_memory_needs_steady_steps():
     with pytest.raises(RecordError):
         packet_figures(make_record(pattern=["probe", "o", "x", "x", "o", "x"]))
+
+
+@pytest.mark.parametrize("residue", [32e-18, -32e-18])
+def test_full_scale_figure_of_a_sample(residue):
+    # the 2 fF figure of a mismatch sample: -0.64 % for 32 aC, its size
+    # as the row's figure, and the two-mode solution near zero
+    from dacite import model
+    from dacite.model import Edge
+    from dacite.packet import full_scale
+    edges = {(kind, rising): Edge(offset=residue) for kind in "xo" for rising in (True, False)}
+    figures = full_scale(model.ideal(edges=edges))
+    assert figures["full_2f_signed_pct"] == pytest.approx(-0.64, abs=0.02)
+    assert figures["full_2f_pct"] == pytest.approx(0.64, abs=0.02)
+    assert abs(figures["full_2f_two_mode_pct"]) < 0.01
+    assert 250 < figures["full_2f_d_set"] < 330

@@ -76,9 +76,11 @@ The following table gives the specification's limits and the worst figure at eac
 | Count error at 20 fF, D = 2, reverse | at most 1 count | 0.03 | 0.93 | 0.35 | extracted core |
 | Packet ratio error at 10 fF after the harmonic mean | at most 1.0 % (0.5 % at tt) | 0.147 % | 0.118 % | 0.123 % | extracted core |
 | The same over 5 mismatch samples at tt | at most 0.5 % | 0.105 % to 0.160 % | | | extracted core |
-| Ratio error from 2 fF to 20 fF, full 15-bit counts | at most 0.5 % | 0.046 % | 0.033 % | 0.009 % | model |
-| Ratio error at 2 fF, full 15-bit counts (stretch) | at most 0.2 % | 0.046 % | 0.033 % | 0.001 % | model |
-| Model against transistors, 10 fF packet | at most 0.3 % | 0.070 % | 0.031 % | 0.045 % | model and extracted core |
+| Ratio error from 2 fF to 20 fF, full 15-bit counts | at most 0.5 % | 0.063 % | 0.091 % | 0.078 % | model |
+| Ratio error at 2 fF, full 15-bit counts (stretch) | at most 0.2 % | 0.020 % | 0.050 % | 0.078 % | model |
+| The same over 5 mismatch samples at tt (design target) | at most 0.5 % | 0.202 % to 0.511 %, missed | | | model |
+| Model against transistors, 10 fF packet | at most 0.3 % | 0.034 % | 0.007 % | 0.039 % | model and extracted core |
+| Residue spread with C_X removed, 10 mismatch samples at tt (design target) | at most 6 aC σ | 15.5 aC, missed | | | extracted core |
 | OTA DC gain in the integrator | at least 66 dB | 76.2 dB | 76.0 dB | 74.0 dB | extracted core |
 | OTA DC gain at 1.62 V and 1.98 V | at least 66 dB | 74.9 dB | 76.0 dB | 67.6 dB | extracted core |
 | Integrator loop phase margin | at least 60° | 70.2° | 62.7° | 70.1° | extracted core |
@@ -88,7 +90,7 @@ The following table gives the specification's limits and the worst figure at eac
 | Active power at 1.8 V, 27 C | at most 1.5 mW | 0.53 mW | | | extracted core |
 | Powered-down current at 125 C (stretch) | at most 1 µA | | | 0.028 µA | extracted core |
 
-The counts at 20 fF are 21 and 20 at tt, 23 and 22 at ss_cold, and 17 and 17 at ff_hot, against 20.03, 22.93 and 17.35, where C_O is 200.3 fF, 229.3 fF and 173.5 fF as the same runs measure it. With D = 2 quantization alone leaves up to one count. The model's error at each C_X is plotted in section 7. The controller's bench around the model reports no failed check, the reset test in Icarus no unknown output, and the routed controller 34.93 ns of setup slack (slow Liberty) and 0.116 ns of hold slack (fast Liberty) with a 5 % derate and no routing violation.
+The counts at 20 fF are 21 and 20 at tt, 23 and 22 at ss_cold, and 17 and 17 at ff_hot, against 20.03, 22.93 and 17.35, where C_O is 200.3 fF, 229.3 fF and 173.5 fF as the same runs measure it. With D = 2 quantization alone leaves up to one count. The model's error at each C_X is plotted in section 7. The two design targets under mismatch are missed: the residue's spread is 15.5 aC against 6 aC, which leaves two of the five mismatch samples near −0.5 % at 2 fF after the harmonic mean (section 7, doc/design_notes.md 7). The controller's bench around the model reports no failed check, the reset test in Icarus no unknown output, and the routed controller 34.93 ns of setup slack (slow Liberty) and 0.116 ns of hold slack (fast Liberty) with a 5 % derate and no routing violation.
 
 ## 5. Timing
 
@@ -127,9 +129,21 @@ The plot shows V_CM and ready at the first release of PD_N in the wake bench's r
 
 N counts C_X couplings, so the count resolution is 1/N of C_X/C_O and D sets it. A mismatch residue can move one mode by several per cent at 2 fF, so d_set is best found from a short conversion at the smallest C_X of the sensor (C_min): with a trial D near 8000·C_min/C_O, a quarter of full scale, the larger count N_max gives d_set = floor(0.97·32767·D/(N_max + 1)). The 3 % covers the charge noise, which leaves such a trial about 0.7 % rms from the full conversion at 2 fF (model, doc/design_notes.md 6.11). Every C_X above C_min then stays below 32767. The model's sweep makes exactly this choice at each C_X. A d_set that lets N pass 32767 ends the conversion with err.
 
-A constant residue e per coupling leaves −(e/Q_X)² after the harmonic mean, where Q_X = C_X·V_P, so the error grows as 1/C_X² below 2 fF. Over five mismatch samples at tt the model, fitted from each sample's own block runs, found residues of −2.3 aC to +16.5 aC and ratio errors at 2 fF of −0.11 % to −0.20 % (`signoff sim model tt --samples 5`, extracted core). Above 20 fF the C_O packet is less than ten C_X packets, and the specification does not cover that range.
+A constant residue e per coupling leaves −(e/Q_X)² after the harmonic mean, where Q_X = C_X·V_P, so the error grows as 1/C_X² below 2 fF. The counts also give the two-mode solution C_X/C_O = (2 + a + b)/(a + b + 2·a·b), with a = N_fwd/D and b = N_rev/D, which removes a residue common to every coupling. `python3 -m dacite.cx` prints it beside the harmonic mean, which stays the specification's figure. Above 20 fF the C_O packet is less than ten C_X packets, and the specification does not cover that range.
 
-The model's ratio error with full 15-bit counts is plotted below for each corner, from the model benches of CI's run. At 2 fF the transistor packet with D = 2 (`make packet-2f`, tt, extracted core) gave −0.944 % forward, −0.160 % reverse and −0.553 % after the harmonic mean, where the model fitted in the same run gave −0.500 %, −0.123 % and −0.312 %. Such a short conversion holds only two C_O couplings a mode, over which VL's dwell does not average out, and it is not how the macro is meant to be used at 2 fF.
+Under mismatch the residue spreads 15.5 aC σ at tt (residue bench, ten samples, extracted core), against 0.4 aC to 1.1 aC in the nominal corners. The following table gives the model's error at 2 fF with full-scale counts in each of the five mismatch samples of CI's run at tt, each fitted to the block runs of its own chip, with the residue that the fit found (model, fitted on the extracted core).
+
+| Sample | Residue, rising and falling | Harmonic mean | Two-mode solution |
+|---|---|---|---|
+| 1 | −25.0 aC, −25.0 aC | −0.511 % | −0.037 % |
+| 2 | −19.6 aC, −19.6 aC | −0.386 % | −0.293 % |
+| 3 | +3.5 aC, +3.5 aC | +0.202 % | +0.216 % |
+| 4 | +31.2 aC, +31.4 aC | −0.485 % | +0.017 % |
+| 5 | −2.6 aC, −2.6 aC | −0.365 % | −0.361 % |
+
+The harmonic means spread from −0.511 % to +0.202 % and the two-mode solutions from −0.361 % to +0.216 %. The two-mode solution takes away the residue's square, which dominates samples 1 and 4. What remains in each sample is mostly the charge noise of its seed. Transient runs are noiseless, so the model adds to every coupling a random charge estimated from .noise (kT/C of S3 and S4 and the integrator's noise over the window), 286 aC rms a coupling at 2 fF and tt. Over 30 noise seeds on the nominal fit at tt it spreads the 2 fF error with full-scale counts by 0.256 % rms, with the largest at 0.55 % (doc/design_notes.md 6.11), so a single conversion at 2 fF meets 0.5 % only in most cases, and an average of several conversions is needed for the stretch target of 0.2 %.
+
+The model's ratio error with full 15-bit counts is plotted below for each corner, from the model benches of CI's run. At 2 fF the transistor packet with D = 2 (`make packet-2f`, tt, extracted core) gave −0.944 % forward, −0.160 % reverse and −0.553 % after the harmonic mean, where the model fitted in the same run gave −0.500 %, −0.123 % and −0.312 %. Such a short conversion holds only two C_O couplings a mode, over which VL's dwell does not average out, and it is not how the macro is meant to be used at 2 fF. With D = 8 (`make packet-2f-d8`, about 800 C_X couplings a mode, tt, nominal, extracted core, 102 minutes on one thread and outside CI) the transistors give −0.685 % forward, +0.127 % reverse, −0.281 % after the harmonic mean and −0.279 % by the two-mode solution, and −0.174 % after the harmonic mean of the counted couplings alone. The model fitted at tt, without its charge noise, gives −0.214 % and −0.107 % on the same sequence. The harmonic means agree within 0.07 %, but each mode still differs by 0.3 % to 0.45 % of opposite sign, about 1.7 aC a C_X coupling that comes only with the sensor present and has not been traced (doc/design_notes.md 6.17).
 
 ![Model ratio error at each corner](model_error.png)
 

@@ -551,6 +551,27 @@ The two decks agree within 36 µV, inside the old deck's 58 µV bracket, and the
 
 A cut of the settle deck to a 10 ns time step between marked edges, stopping at 12.05 µs, saved only 2 % to 10 % of its time (595 s, 581 s and 614 s of user time against 662 s, 596 s and 636 s at tt, ss_cold and ff_hot, side by side) and moved the reltol 1e-6 run's settle_o_fall_pct at ff_hot from 0.00064 % to 0.00012 % while the 1e-7 run stayed at 0.0006 %. It was not kept.
 
+### 6.16 CI time of this stage
+
+The whole .ci/run, in a clean clone of commit 0ca5bc4 with the shared folder beside it, an empty HOME and eight cores, took 30.4 minutes and 169 CPU-minutes (user time of every process). dac_core ended SIGNOFF PASS. dacite ended SIGNOFF FAIL, because model_mismatch_2f missed its 0.5 % in sample 1 (0.511 %) and was not yet in signoff/pending. Nothing else ran on the machine until the fault runs of the last five minutes, which shared it with other simulations. The following table gives each bench's time from the same run. Every ngspice run is single-threaded and the machine held at most eight at once, so a run's time from its first file to its last log line stands for its time alone, within the load's few per cent (a residue run alone took 38 s against 40 s to 50 s in CI).
+
+| Bench | Runs | Each run | Sum |
+|---|---|---|---|
+| packet (transistor run and block runs) | 3 corners, 5 samples | 534 s to 693 s | 80.5 min |
+| settle | 3 corners | 591 s to 648 s | 31.3 min |
+| model (block runs and sweep) | 3 corners, 5 samples | 144 s to 161 s | 20.3 min |
+| convert | 3 corners | 238 s to 272 s | 12.8 min |
+| residue | 10 samples | 40 s to 50 s | 7.4 min |
+| flow (two threads) | 1 | 213 s | 3.5 min |
+| wake | 3 corners | 61 s to 69 s | 3.2 min |
+| compnoise | 3 corners | 39 s to 50 s | 2.2 min |
+| logic, ota, loop, startup, coupling | 17 | 0 s to 22 s | 0.8 min |
+| faults (model at 3 corners for reference_shift_removed, startup, controller test) | 5 | 1 s to 170 s | 8.0 min |
+
+In each packet run the transistor packet took 431 s to 528 s, the history block run 85 s to 122 s and the noise run with its trip search 36 s to 49 s. These are about twice the times of the machine of 6.9 (3.5 minutes and 58 s), so the sum of the runs is about 170 minutes here against the 100 minutes that keep CI within its limit on a machine with fewer cores.
+
+The model bench's five mismatch samples repeated block runs that the packet bench already makes in the same five samples of ratio_err_10f_tt, on the same chips. The packet bench now converts 2 fF with full-scale counts and charge noise on its own fit, with the model bench's seed (full_2f_pct, with the signed and two-mode figures beside it), and model_mismatch_2f takes that figure, so the model bench runs at the three corners alone. This saves 12.6 CPU-minutes. The other cuts tried so far saved 2 % to 10 % of a run each (6.13, 6.15). What remains is over the budget, and ci_budget in signoff/pending holds it with the final run's figure.
+
 ### 6.17 Packet at 2 fF with D = 8
 
 With D = 2 each mode holds only two C_O couplings, over which VL's dwell does not average (6.8). `make packet-2f-d8` runs the transistor packet at 2 fF with D = 8 (about 800 C_X couplings a mode) at tt, nominal. It took 102 minutes and 2.1 GB on one thread, on a machine shared with other runs (6104 s of CPU), so it stays outside CI. The transistor record was taken on the first-cut drivers of 7 and read again with the counted and two-mode figures of 6.20 and 6.21. The model column is fitted from the block runs of `signoff sim signoff/dacite.toml model --corner tt` on the decks of 6.10, without its charge noise as in the packet bench, and converts the same sequence 20 times (dacite.model.packet_ratio, D = 8). The following table gives both (extracted core).
