@@ -7,14 +7,16 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/dacite.toml
 CX      ?= 20f
 
-BUILD   := build
-VENV    := $(BUILD)/venv
-PYTHON  := $(VENV)/bin/python
-COSIM   := $(BUILD)/cosim/dacite_cosim.so
-CORE    := $(BUILD)/gds/dac_core.gds
-RTL     := rtl/dacite_ctrl.sv
-WRAPPER := rtl/dacite_cosim.v
-CTRL_TB := $(BUILD)/ctrl_tb/dacite_ctrl_tb
+BUILD      := build
+VENV       := $(BUILD)/venv
+PYTHON     := $(VENV)/bin/python
+COSIM      := $(BUILD)/cosim/dacite_cosim.so
+COSIM_PF   := $(BUILD)/cosim_pf/dacite_cosim_pf.so
+CORE       := $(BUILD)/gds/dac_core.gds
+RTL        := rtl/dacite_ctrl.sv
+WRAPPER    := rtl/dacite_cosim.v
+WRAPPER_PF := rtl/dacite_cosim_pf.v
+CTRL_TB    := $(BUILD)/ctrl_tb/dacite_ctrl_tb
 
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
@@ -45,16 +47,24 @@ $(VENV)/installed: requirements.txt
 # Controller in ngspice
 # ----------------------------------------------------------------------
 # vlnggen builds in the current folder and names the library after the
-# first .v file, so it runs inside the build folder.
+# first .v file, so each wrapper builds in a folder of its own. The
+# picofarad wrapper ties pf high and stretch to M = 8.
 
-cosim: $(COSIM)
+cosim: $(COSIM) $(COSIM_PF)
 
-$(COSIM): $(RTL) $(WRAPPER)
-	rm -rf $(BUILD)/cosim
-	mkdir -p $(BUILD)/cosim
-	cd $(BUILD)/cosim && ngspice vlnggen $(CURDIR)/$(WRAPPER) $(CURDIR)/$(RTL) > vlnggen.log 2>&1 \
+define vlnggen
+	rm -rf $(@D)
+	mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen $(CURDIR)/$< $(CURDIR)/$(RTL) > vlnggen.log 2>&1 \
 	  || { tail -30 vlnggen.log; exit 1; }
 	test -f $@
+endef
+
+$(COSIM): $(WRAPPER) $(RTL)
+	$(vlnggen)
+
+$(COSIM_PF): $(WRAPPER_PF) $(RTL)
+	$(vlnggen)
 
 # ----------------------------------------------------------------------
 # Drawn core

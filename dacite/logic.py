@@ -22,14 +22,17 @@ RESET_TB = ROOT / "rtl" / "tb" / "dacite_ctrl_reset_tb.sv"
 HALF_PERIOD_NS = 62.5
 CYCLE_EDGES = 8
 SELECT_HOLD_NS = 50.0
+SELECT_DELAY_EDGES = 2
 WAKE_EDGES = 48
 CONVERSION_EDGES = 1_200_000
 TIME_LIMIT_S = 300
+K = 100
+PICOFARAD_STRETCH = 3
 
-OUTPUTS = ("pd_n", "s1", "s2", "s3", "s4", "step", "strb", "rev",
+OUTPUTS = ("pd_n", "s1", "s2", "s3", "s4", "step", "strb", "rev", "amp",
            "ready", "busy", "done", "err")
-RESET_BITS = (*OUTPUTS[:8], *(f"n_fwd[{bit}]" for bit in range(15)),
-              *(f"n_rev[{bit}]" for bit in range(15)), *OUTPUTS[8:])
+RESET_BITS = (*OUTPUTS[:9], *(f"n_fwd[{bit}]" for bit in range(15)),
+              *(f"n_rev[{bit}]" for bit in range(15)), *OUTPUTS[9:])
 
 
 class BenchError(RuntimeError):
@@ -55,6 +58,7 @@ class Pins(NamedTuple):
     step: int
     strb: int
     rev: int
+    amp: int
     ready: int
     busy: int
     done: int
@@ -128,6 +132,10 @@ def expected_rising(kind, reverse):
     return True if kind == "probe" else (kind == "x") != reverse
 
 
+def ns(edges):
+    return f"{edges * HALF_PERIOD_NS:g} ns"
+
+
 class Monitor:
     def __init__(self):
         self.case = "power_up"
@@ -137,10 +145,15 @@ class Monitor:
         self.pins = None
         self.events = 0
         self.plant = None
+        self.picofarad = False
+        self.factor = 1
         self.windows = []
         self.window = None
         self.s3_closed = None
+        self.step_fell = None
         self.short_from = None
+        self.cycle_start = None
+        self.decided = None
         self.cmp = 0
 
     def fail(self, text, edge=None):
@@ -148,10 +161,15 @@ class Monitor:
         edge = self.edge if edge is None else edge
         self.failures.append(Failure(self.case, edge - self.case_from, text))
 
-    def attach(self, plant):
-        """A fresh integrator for the next conversion; its windows start anew."""
+    def attach(self, plant, picofarad=False, factor=1):
+        """A fresh integrator for the next conversion, in the mode and with
+        the stretch M (factor) that the controller sampled at its start;
+        its windows start anew."""
         self.plant = plant
+        self.picofarad = picofarad
+        self.factor = factor if picofarad else 1
         self.windows = []
+        self.cycle_start = None
 
     def event(self, edge, pins):
         """Takes one output change; returns the comparator's decision when
@@ -167,17 +185,19 @@ class Monitor:
 
         # selection and the integrator's switches
         if powered and (old.s1 != new.s1 or old.s2 != new.s2):
-            if not (old.s3 and new.s3) or self.s3_closed is None:
-                self.fail("S1 or S2 changed while S3 was open")
-            elif (edge - self.s3_closed) * HALF_PERIOD_NS < SELECT_HOLD_NS:
-                self.fail(f"S1 or S2 changed {(edge - self.s3_closed) * HALF_PERIOD_NS:g} ns "
-                          f"after S3 closed")
+            self.selection(edge, old, new)
         if powered and new.s1 and new.s2:
             self.fail("S1 and S2 closed together")
         if powered and not new.s3 and not new.s4:
             self.fail("S3 and S4 both open, NF floating")
         if new.s3 and not old.s3:
             self.s3_closed = edge
+        if old.step and not new.step:
+            self.step_fell = edge
+
+        # VP's high level
+        if powered:
+            self.amplitude(old, new)
 
         # VP edges: inside a window, or while S3 holds NF
         if powered and new.step != old.step:
@@ -199,12 +219,13 @@ class Monitor:
         shorted = new.s3 and new.s4
         if shorted and not shorted_before:
             self.short_from = edge
+            self.cycle_start = None
             if self.plant is not None:
                 self.plant.reset()
         if shorted_before and not shorted and powered:
-            if edge - self.short_from < CYCLE_EDGES:
-                self.fail(f"S3 and S4 closed together for "
-                          f"{(edge - self.short_from) * HALF_PERIOD_NS:g} ns inside a coupling cycle")
+            if edge - self.short_from < CYCLE_EDGES * self.factor:
+                self.fail(f"S3 and S4 closed together for {ns(edge - self.short_from)} "
+                          f"inside a coupling cycle")
         if shorted and (new.s1 or new.s2 or new.step or new.strb):
             self.fail("coupling activity with the integrator shorted")
 
@@ -225,6 +246,39 @@ class Monitor:
         if new.strb and not old.strb:
             return self.strobe(edge, is_open)
         return None
+
+    def selection(self, edge, old, new):
+        """S1 and S2 move while S3 has held NF for 50 ns and VP is at V_LO,
+        on the decision of the last window, inside that window's cycle or
+        at its end. In the picofarad mode with M of 2 or more they move one
+        clock period after the later of S3 closing and VP falling."""
+        if not (old.s3 and new.s3) or self.s3_closed is None:
+            self.fail("S1 or S2 changed while S3 was open")
+        elif (edge - self.s3_closed) * HALF_PERIOD_NS < SELECT_HOLD_NS:
+            self.fail(f"S1 or S2 changed {ns(edge - self.s3_closed)} after S3 closed")
+        if old.step or new.step:
+            self.fail("S1 or S2 changed with VP high")
+        if self.decided is None or edge - self.decided > CYCLE_EDGES * self.factor:
+            self.fail("S1 or S2 changed on no decision strobed in the cycle")
+        if self.picofarad and self.factor > 1:
+            if self.s3_closed is None or self.step_fell is None:
+                self.fail("S1 or S2 changed before S3 closed and VP fell")
+                return
+            delay = edge - max(self.s3_closed, self.step_fell)
+            if delay != SELECT_DELAY_EDGES:
+                self.fail(f"S1 or S2 changed {ns(delay)} after S3 closed and VP fell, "
+                          f"{ns(SELECT_DELAY_EDGES)} expected")
+
+    def amplitude(self, old, new):
+        """AMP is high through every C_X coupling of the picofarad mode, low
+        otherwise, and moves only while VP is at V_LO."""
+        if new.amp != old.amp and (old.step or new.step):
+            self.fail("AMP changed with VP high")
+        if new.amp and not self.picofarad:
+            self.fail("AMP high in the femtofarad mode")
+        elif (new.step or old.step) and new.amp != (self.picofarad and new.s1):
+            self.fail(f"AMP {'high' if new.amp else 'low'} at VP high with "
+                      f"{'C_X' if new.s1 else 'C_O' if new.s2 else 'no capacitor'} selected")
 
     def strobe(self, edge, is_open):
         window = self.window
@@ -255,18 +309,27 @@ class Monitor:
         if len(window.strobes) != 1:
             self.fail(f"{len(window.strobes)} strobes in a {mode} {name} window")
 
-        # the cycle's timing table, in half periods of the clock
-        if (window.opened % 2 == 0) != rising:
+        # the cycle's timing table in half periods of the clock, each period
+        # of the cycle M clock periods long; a cycle starts at a rising edge
+        factor = self.factor
+        cycle_start = window.opened - factor * (1 if rising else 4)
+        if cycle_start % 2 == 0:
             self.fail(f"{mode} {name} window opened on a {'rising' if window.opened % 2 else 'falling'} "
                       f"clock edge", window.opened)
         steps = ([edge for edge, _ in window.vp_edges[:1]] or [None],
                  window.strobes[:1] or [None], [edge])
         offsets = tuple(None if times[0] is None else times[0] - window.opened for times in steps)
-        if offsets != (1, 2, 3):
-            shown = ", ".join("none" if offset is None else f"{offset * HALF_PERIOD_NS:g} ns"
-                              for offset in offsets)
+        if offsets != (factor, 2 * factor, 3 * factor):
+            shown = ", ".join("none" if offset is None else ns(offset) for offset in offsets)
+            expected = [offset * factor * HALF_PERIOD_NS for offset in (1, 2, 3)]
             self.fail(f"{mode} {name} window off the table: VP edge, STRB and S4 opening at "
-                      f"{shown} after S4 closed, 62.5, 125 and 187.5 ns expected")
+                      f"{shown} after S4 closed, {expected[0]:g}, {expected[1]:g} and "
+                      f"{expected[2]:g} ns expected")
+        if self.cycle_start is not None and cycle_start - self.cycle_start != CYCLE_EDGES * factor:
+            self.fail(f"{mode} {name} cycle began {ns(cycle_start - self.cycle_start)} after the "
+                      f"last, {ns(CYCLE_EDGES * factor)} expected", window.opened)
+        self.cycle_start = cycle_start
+        self.decided = cycle_start if window.strobes else None
         self.windows.append((window.kind, window.reverse, window.cmp))
 
 
@@ -375,6 +438,7 @@ class Bench:
     def __init__(self, link):
         self.link = link
         self.monitor = Monitor()
+        self.inputs = {"pf": 0, "stretch": 0}
         self.expect_end()
 
     @property
@@ -424,7 +488,14 @@ class Bench:
         return self.monitor.pins
 
     def set(self, name, value):
+        self.inputs[name] = int(value)
         return self.command(f"set {name} {int(value)}")
+
+    def mode(self, picofarad, stretch):
+        """pf and stretch for the next start, each sent only if it moves."""
+        for name, value in (("pf", picofarad), ("stretch", stretch)):
+            if self.inputs[name] != int(value):
+                self.set(name, value)
 
     def run(self, edges, until=None):
         first = self.edge
@@ -468,11 +539,23 @@ def power_up(bench):
     bench.run(4)
 
 
-def reference(parameters, c_x, d_set, seed):
+class PicofaradIntegrator(Integrator):
+    """The model's integrator with every C_X coupling stepped by V_P/K."""
+
+    def packet(self, kind, rising):
+        packet = super().packet(kind, rising)
+        return packet / K if kind == "x" else packet
+
+
+def plant(parameters, c_x, seed, picofarad=False):
+    return (PicofaradIntegrator if picofarad else Integrator)(parameters, c_x, seed)
+
+
+def reference(parameters, c_x, d_set, seed, picofarad=False):
     """Counts of the model's own sequence, or its error, with its windows."""
     windows = []
     try:
-        counts, error = convert(Integrator(parameters, c_x, seed), d_set, windows), None
+        counts, error = convert(plant(parameters, c_x, seed, picofarad), d_set, windows), None
     except ConversionError as problem:
         counts, error = None, str(problem)
     return counts, error, [(kind, reverse) for kind, reverse, _ in filter(None, windows)]
@@ -490,22 +573,27 @@ def compare_windows(bench, expected):
     bench.check(len(seen) == len(expected), f"{len(seen)} windows, the model {len(expected)}")
 
 
-def conversion(bench, case, parameters, c_x, d_set, seed=1, meanwhile=None):
+def conversion(bench, case, parameters, c_x, d_set, seed=1, meanwhile=None, picofarad=False,
+               stretch=0):
     """One conversion against a fresh integrator, checked count for count
-    and window for window against the model's own sequence."""
+    and window for window against the model's own sequence. pf and stretch
+    are set before the start; a change meanwhile must not reach the monitor's
+    timing, which keeps the mode of the start."""
     bench.case = case
-    bench.monitor.attach(Integrator(parameters, c_x, seed))
+    bench.mode(picofarad, stretch)
+    factor = 1 << stretch if picofarad else 1
+    bench.monitor.attach(plant(parameters, c_x, seed, picofarad), picofarad, factor)
     bench.set("d_set", d_set)
     bench.set("start", 1)
     bench.run(2)
     bench.set("start", 0)
     if meanwhile:
         meanwhile(bench)
-    pins = bench.run(CONVERSION_EDGES, until=("busy", 0))
+    pins = bench.run(CONVERSION_EDGES * factor, until=("busy", 0))
     bench.check(not pins.busy, f"busy still high after {CONVERSION_EDGES // CYCLE_EDGES} cycles")
-    pins = bench.run(CYCLE_EDGES)
+    pins = bench.run(CYCLE_EDGES * factor)
 
-    counts, error, windows = reference(parameters, c_x, d_set, seed)
+    counts, error, windows = reference(parameters, c_x, d_set, seed, picofarad)
     if error is None:
         bench.check(pins.done and not pins.err, f"done {pins.done:d} and err {pins.err:d} at the end")
         bench.check((pins.n_fwd, pins.n_rev) == counts,
@@ -515,7 +603,11 @@ def conversion(bench, case, parameters, c_x, d_set, seed=1, meanwhile=None):
                     f"the model stopped: {error}")
     compare_windows(bench, windows)
     summary = f"{pins.n_fwd} {pins.n_rev}" if error is None else "err"
-    print(f"case {case}: C_X {c_x * 1e15:g} fF, d_set {d_set}, counts {summary}, "
+    if picofarad:
+        size = f"{c_x * 1e12:g} pF in the picofarad mode with M = {factor}"
+    else:
+        size = f"{c_x * 1e15:g} fF"
+    print(f"case {case}: C_X {size}, d_set {d_set}, counts {summary}, "
           f"{len(bench.monitor.windows)} windows")
     return pins, error
 
@@ -553,6 +645,7 @@ def errors(bench):
     bench.check(error and "256" in error, "the model's search ended within 256 cycles")
 
     bench.case = "d_set_zero"
+    bench.mode(False, 0)
     _, error, _ = reference(parameters, 10e-15, 0, 7)
     bench.check(error is not None, "the model converted with d_set 0")
     bench.monitor.attach(Integrator(parameters, 10e-15, 7))
@@ -591,6 +684,7 @@ def pd_while_busy(bench):
     """pd in the forward count powers down at the next rising edge: every
     switch open, busy low, no done; a wake and a conversion follow."""
     bench.case = "pd_while_busy"
+    bench.mode(False, 0)
     bench.monitor.attach(Integrator(typical(), 10e-15, 9))
     bench.set("d_set", 20)
     bench.set("start", 1)
@@ -599,7 +693,7 @@ def pd_while_busy(bench):
     bench.run(1001)
     bench.set("pd", 1)
     pins = bench.run(2)
-    active = [name for name in ("pd_n", "s1", "s2", "s3", "s4", "step", "strb", "rev",
+    active = [name for name in ("pd_n", "s1", "s2", "s3", "s4", "step", "strb", "rev", "amp",
                                 "ready", "busy", "done") if getattr(pins, name)]
     bench.check(not active, f"{', '.join(active)} high one period after pd rose")
     events = bench.monitor.events
@@ -640,7 +734,57 @@ def stopped_clock(bench):
     conversion(bench, "stopped_clock", typical(), 10e-15, 20, seed=11, meanwhile=stops)
 
 
-CASES = (counts, search_sides, errors, start_while_busy, pd_while_busy, stopped_clock)
+def picofarad(bench):
+    """The picofarad mode over its range at M = 8, with N near K·D·C_O/C_X,
+    then at 2 pF with the other stretches. The search keeps its limit of
+    256 cycles: 5 fF is out of the range, so that it never reaches the trip
+    point."""
+    parameters = typical()
+    for seed, (c_x, d_set) in enumerate(((0.2e-12, 20), (2e-12, 200), (20e-12, 2000)), start=13):
+        conversion(bench, f"picofarad_{c_x * 1e12:g}p", parameters, c_x, d_set, seed=seed,
+                   picofarad=True, stretch=PICOFARAD_STRETCH)
+    for stretch in (0, 1, 2):
+        conversion(bench, f"picofarad_2p_m{1 << stretch}", parameters, 2e-12, 20,
+                   seed=16 + stretch, picofarad=True, stretch=stretch)
+
+    far = with_changes(parameters, trip_fwd=-0.025)
+    _, error = conversion(bench, "search_overflow_pf", far, 5e-15, 2, seed=19, picofarad=True,
+                          stretch=PICOFARAD_STRETCH)
+    bench.check(error and "256" in error, "the model's search ended within 256 cycles")
+
+
+def mode_while_busy(bench):
+    """pf and stretch moved during a conversion change nothing before the
+    next start, in either mode; the next start takes them without a
+    further change."""
+    def move(bench, name, value):
+        bench.check(bench.pins.busy, f"busy low before {name} moved")
+        bench.set(name, value)
+
+    def moves(bench):
+        bench.run(1500)
+        move(bench, "pf", 0)
+        bench.run(700)
+        move(bench, "stretch", 1)
+        bench.run(CONVERSION_EDGES, until=("rev", 1))
+        move(bench, "stretch", 0)
+        bench.run(300)
+        move(bench, "pf", 1)
+
+    def raises(bench):
+        bench.run(150)
+        move(bench, "pf", 1)
+        move(bench, "stretch", PICOFARAD_STRETCH)
+
+    conversion(bench, "mode_while_busy_pf", typical(), 2e-12, 20, seed=20, picofarad=True,
+               stretch=PICOFARAD_STRETCH, meanwhile=moves)
+    conversion(bench, "mode_while_busy_ff", typical(), 10e-15, 20, seed=21, meanwhile=raises)
+    conversion(bench, "mode_after_busy", typical(), 20e-12, 20, seed=22, picofarad=True,
+               stretch=PICOFARAD_STRETCH)
+
+
+CASES = (counts, search_sides, errors, start_while_busy, pd_while_busy, stopped_clock, picofarad,
+         mode_while_busy)
 
 
 def run_bench(link):

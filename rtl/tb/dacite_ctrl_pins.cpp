@@ -13,9 +13,9 @@
 
 namespace {
 
-const char* const OUTPUTS[] = {"pd_n", "s1",  "s2",    "s3",   "s4",   "step",
-                               "strb", "rev", "ready", "busy", "done", "err"};
-const int BITS = 12;
+const char* const OUTPUTS[] = {"pd_n", "s1",  "s2",  "s3",    "s4",   "step", "strb",
+                               "rev",  "amp", "ready", "busy", "done", "err"};
+const int BITS = 13;
 
 std::unique_ptr<Vdacite_ctrl> ctrl;
 unsigned long edge = 0;
@@ -32,8 +32,9 @@ unsigned shown_fwd = ~0u, shown_rev = ~0u;
 // ----------------------------------------------------------------------
 
 void levels(char* text) {
-  const int bits[BITS] = {ctrl->pd_n, ctrl->s1,  ctrl->s2,    ctrl->s3,   ctrl->s4,   ctrl->step,
-                          ctrl->strb, ctrl->rev, ctrl->ready, ctrl->busy, ctrl->done, ctrl->err};
+  const int bits[BITS] = {ctrl->pd_n, ctrl->s1,   ctrl->s2,    ctrl->s3,   ctrl->s4,
+                          ctrl->step, ctrl->strb, ctrl->rev,   ctrl->amp,  ctrl->ready,
+                          ctrl->busy, ctrl->done, ctrl->err};
   for (int i = 0; i < BITS; i++) text[i] = bits[i] ? '1' : '0';
   text[BITS] = '\0';
 }
@@ -81,6 +82,8 @@ void set(const char* name, long value) {
   else if (!std::strcmp(name, "start")) ctrl->start = value & 1;
   else if (!std::strcmp(name, "cmp")) ctrl->cmp = value & 1;
   else if (!std::strcmp(name, "d_set")) ctrl->d_set = value & 0x7fff;
+  else if (!std::strcmp(name, "pf")) ctrl->pf = value & 1;
+  else if (!std::strcmp(name, "stretch")) ctrl->stretch = value & 3;
   else fail(std::string("no input ") + name);
   ctrl->eval();
   report();
@@ -113,7 +116,7 @@ void hold(long count) {
 // Command loop
 // ----------------------------------------------------------------------
 // One command a line:
-//   set NAME VALUE           rst_n, pd, start, cmp or d_set
+//   set NAME VALUE           rst_n, pd, start, cmp, d_set, pf or stretch
 //   run EDGES [NAME VALUE]   clock edges, stopping once output NAME has VALUE
 //   hold COUNT               evaluations with the clock stopped
 //   quit
@@ -133,6 +136,8 @@ int main(int argc, char** argv) {
   ctrl->start = 0;
   ctrl->cmp = 0;
   ctrl->d_set = 0;
+  ctrl->pf = 0;
+  ctrl->stretch = 0;
   ctrl->eval();
   report();
   std::printf("end %lu\n", edge);

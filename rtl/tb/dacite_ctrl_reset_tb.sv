@@ -6,29 +6,31 @@
 
 module dacite_ctrl_reset_tb;
 
-  // Every input starts unknown, the clock included. Only pd and start are
-  // given levels before reset is released, because the controller reads
-  // d_set and cmp only inside a conversion.
+  // Every input starts unknown, the clock included. Only pd, start, pf and
+  // stretch are given levels before reset is released, because the
+  // controller reads d_set and cmp only inside a conversion.
   logic        clk;
   logic        rst_n;
   logic        pd;
   logic        start;
   logic [14:0] d_set;
+  logic        pf;
+  logic [1:0]  stretch;
   logic        cmp;
-  logic        pd_n, s1, s2, s3, s4, step, strb, rev;
+  logic        pd_n, s1, s2, s3, s4, step, strb, rev, amp;
   logic [14:0] n_fwd, n_rev;
   logic        ready, busy, done, err;
 
   dacite_ctrl dut (.*);
 
-  localparam int BITS = 42;
+  localparam int BITS = 43;
 
   // ----------------------------------------------------------------------
   // Output bits
   // ----------------------------------------------------------------------
 
   function automatic logic [BITS-1:0] levels();
-    return {pd_n, s1, s2, s3, s4, step, strb, rev, n_fwd, n_rev, ready, busy, done, err};
+    return {pd_n, s1, s2, s3, s4, step, strb, rev, amp, n_fwd, n_rev, ready, busy, done, err};
   endfunction
 
   // name of bit i of levels(), counted from the left
@@ -42,13 +44,14 @@ module dacite_ctrl_reset_tb;
       5:       return "step";
       6:       return "strb";
       7:       return "rev";
-      38:      return "ready";
-      39:      return "busy";
-      40:      return "done";
-      41:      return "err";
+      8:       return "amp";
+      39:      return "ready";
+      40:      return "busy";
+      41:      return "done";
+      42:      return "err";
     endcase
-    if (i < 23) return $sformatf("n_fwd[%0d]", 22 - i);
-    return $sformatf("n_rev[%0d]", 37 - i);
+    if (i < 24) return $sformatf("n_fwd[%0d]", 23 - i);
+    return $sformatf("n_rev[%0d]", 38 - i);
   endfunction
 
   logic [BITS-1:0] seen = '0;
@@ -91,8 +94,10 @@ module dacite_ctrl_reset_tb;
     #1 check("clock running, reset asserted");
 
     // released into power-down, then woken to idle
-    pd    = 1'b1;
-    start = 1'b0;
+    pd      = 1'b1;
+    start   = 1'b0;
+    pf      = 1'b1;
+    stretch = 2'd3;
     @(negedge clk) rst_n = 1'b1;
     repeat (8) @(posedge clk);
     #1 check("clock running, powered down");

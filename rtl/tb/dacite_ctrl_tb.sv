@@ -25,8 +25,10 @@ module dacite_ctrl_tb;
   logic        pd = 1'b1;
   logic        start = 1'b0;
   logic [14:0] d_set = 15'd2;
+  logic        pf = 1'b0;
+  logic [1:0]  stretch = 2'd3;
   logic        cmp = 1'b0;
-  logic        pd_n, s1, s2, s3, s4, step, strb, rev;
+  logic        pd_n, s1, s2, s3, s4, step, strb, rev, amp;
   logic [14:0] n_fwd, n_rev;
   logic        ready, busy, done, err;
 
@@ -80,6 +82,9 @@ module dacite_ctrl_tb;
     if ((s1 || s2 || step || strb) && s3 && s4)
       fail("coupling activity with the integrator shorted");
   end
+
+  // the femtofarad mode ignores stretch and keeps AMP low
+  always @(posedge amp) fail("amp rose with pf low");
 
   // one strobe a cycle, while S4 is closed
   int strobes = 0;
