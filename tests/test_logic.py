@@ -212,10 +212,19 @@ def test_femtofarad_table_in_the_picofarad_mode_fails():
 
 
 def test_selection_at_the_start_of_p1_fails_in_the_picofarad_mode():
+    # VP falls 8 edges after S3 closes in a rising coupling, so VP sets the time
     steps = picofarad_cycles()
     steps[steps.index((171, {"s1": 1, "s2": 0, "amp": 1}))] = (193, {"s1": 1, "s2": 0, "amp": 1})
     monitor, _ = play(steps, picofarad=True, factor=M)
     assert texts(monitor) == ["S1 or S2 changed 1500 ns after S3 closed and VP fell, 125 ns expected"]
+
+
+def test_selection_soon_after_a_falling_coupling_fails():
+    # S3 closes 16 edges after VP's integrated fall, so S3 sets the time
+    steps = picofarad_cycles()
+    steps[-1] = (314, steps[-1][1])
+    monitor, _ = play(steps, picofarad=True, factor=M)
+    assert texts(monitor) == ["S1 or S2 changed 62.5 ns after S3 closed and VP fell, 125 ns expected"]
 
 
 def test_selection_with_vp_high_fails():
