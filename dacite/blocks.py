@@ -70,15 +70,28 @@ def inline(text, depth=0):
     return "\n".join(lines)
 
 
-def compose(bench, header, netlist):
-    """A deck: the bench's title, the corner's header and cells, then its body."""
+def set_parameters(text, values, path):
+    """The deck with each named .param line given a new value; a name the
+    deck does not set exactly once fails."""
+    for name, number in values.items():
+        pattern = re.compile(rf"^([ \t]*\.param[ \t]+{re.escape(name)}[ \t]*=[ \t]*)\S+[ \t]*$",
+                             re.I | re.M)
+        text, found = pattern.subn(lambda match: f"{match[1]}{number:.9g}", text)
+        if found != 1:
+            raise RunError(f"{path}: {found} lines '.param {name} = ...' where one is needed")
+    return text
+
+
+def compose(bench, header, netlist, values=None):
+    """A deck: the bench's title, the corner's header and cells, then its
+    body with any parameters set."""
     path = ROOT / "benches" / bench
     if not path.is_file():
         raise RunError(f"{path}: no such bench deck")
     lines = path.read_text().splitlines()
     if not lines or not lines[0].strip() or lines[0].lstrip().startswith(("*", ".")):
         raise RunError(f"{path}: the deck has no title line")
-    body = inline("\n".join(lines[1:]))
+    body = set_parameters(inline("\n".join(lines[1:])), values or {}, path)
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
 
@@ -100,14 +113,15 @@ def figures(text):
     return found
 
 
-def run(name, bench, expect=(), env=None):
-    """Run one bench deck in its own folder; returns (folder, printed figures)."""
+def run(name, bench, expect=(), env=None, values=None):
+    """Run one bench deck in its own folder, with any .param values given;
+    returns (folder, printed figures)."""
     env = env or environment()
     folder = env["folder"] / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / "run.sp"
-    deck.write_text(compose(bench, env["header"], env["netlist"]))
+    deck.write_text(compose(bench, env["header"], env["netlist"], values))
     log = folder / "run.log"
     with open(log, "w") as output:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from .cycles import find_windows, held_edges, measured_capacitance, mode_estimate, vl_steps
-from .ratio import count_errors, harmonic_mean, ratio_from_counts, two_mode
+from .ratio import count_errors, harmonic_mean, mode_scale, ratio_from_counts, two_mode
 from .waves import RecordError, check_run_log, constant, read_record, value_at
 
 # a C_X step counts as steady when this many sensor windows come before it
@@ -56,12 +56,14 @@ def memory_growth(windows, reverse):
     return float(np.mean(first)) / float(np.mean(steady)) - 1
 
 
-def packet_figures(record):
+def packet_figures(record, mode="ff"):
     """Packet ratio of each mode, their harmonic mean and its error, the
-    two-mode solution, and the same over the couplings the counts see."""
+    two-mode solution, and the same over the couplings the counts see.
+    The ratios are of the packets, Q_X/Q_O, which is C_X/(K*C_O) in the
+    picofarad mode."""
     c_x = constant(record, "c_x")
     c_o = measured_capacitance(held_edges(record), "o")
-    ideal = c_x / c_o
+    ideal = c_x / (mode_scale(mode) * c_o)
 
     windows = find_windows(record)
     steps = vl_steps(windows)

@@ -6,9 +6,12 @@ import argparse
 import sys
 
 from .coupling import NetlistError, value
-from .ratio import ratio_from_counts, two_mode_from_counts
+from .ratio import K, MODES, ratio_from_counts, two_mode_from_counts
 
 COUNT_MAX = 32767
+
+# printed unit of C_X in each mode
+UNITS = {"ff": ("ff", 1e15), "pf": ("pf", 1e12)}
 
 
 class InputError(ValueError):
@@ -37,14 +40,15 @@ def capacitance(text):
     return farads
 
 
-def c_x(n_fwd, n_rev, d_set, c_o):
-    """C_X = 2*D*C_O/(N_f + N_r), the harmonic mean of the two modes."""
-    return ratio_from_counts(d_set, n_fwd, n_rev) * c_o
+def c_x(n_fwd, n_rev, d_set, c_o, mode="ff"):
+    """C_X = 2*D*C_O/(N_f + N_r), the harmonic mean of the two modes, and
+    K times that in the picofarad mode."""
+    return ratio_from_counts(d_set, n_fwd, n_rev, mode) * c_o
 
 
-def c_x_two_mode(n_fwd, n_rev, d_set, c_o):
+def c_x_two_mode(n_fwd, n_rev, d_set, c_o, mode="ff"):
     """C_X from both modes solved for a charge common to every coupling."""
-    return two_mode_from_counts(d_set, n_fwd, n_rev) * c_o
+    return two_mode_from_counts(d_set, n_fwd, n_rev, mode) * c_o
 
 
 def parse(arguments):
@@ -56,6 +60,9 @@ def parse(arguments):
     parser.add_argument("--n-rev", required=True, help="reverse count N_r")
     parser.add_argument("--d-set", required=True, help="C_O couplings D of each mode")
     parser.add_argument("--c-o", default="200f", help="C_O, e.g. 200f (default) or 2.08e-13")
+    parser.add_argument("--mode", default="ff", choices=sorted(MODES),
+                        help=f"ff (default), or pf for the picofarad mode, whose counts are "
+                             f"scaled by K = {K}; C_X is printed in fF or pF to match")
     return parser.parse_args(arguments)
 
 
@@ -69,12 +76,13 @@ def main(arguments=None):
     except InputError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    result = c_x(n_fwd, n_rev, d_set, farads)
-    solved = c_x_two_mode(n_fwd, n_rev, d_set, farads)
-    print(f"c_x_ff = {result * 1e15:.6g}")
+    result = c_x(n_fwd, n_rev, d_set, farads, options.mode)
+    solved = c_x_two_mode(n_fwd, n_rev, d_set, farads, options.mode)
+    unit, scale = UNITS[options.mode]
+    print(f"c_x_{unit} = {result * scale:.6g}")
     print(f"ratio = {result / farads:.8g}")
     print(f"ratio_two_mode = {solved / farads:.8g}")
-    print(f"c_x_two_mode_ff = {solved * 1e15:.6g}")
+    print(f"c_x_two_mode_{unit} = {solved * scale:.6g}")
     return 0
 
 

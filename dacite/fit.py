@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 
 import os
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -11,10 +11,10 @@ from . import blocks
 from .chip import reset_offset
 from .compnoise import noise_figures
 from .coupling import NetlistError, capacitors, cell_lines
-from .cycles import held_edges, measured_capacitance
+from .cycles import held_edges, logic, measured_capacitance, runs
 from .model import LATER, Edge, Parameters
-from .settle import find_windows
-from .waves import RecordError, constant, read_record
+from .settle import SAMPLE_GUARD, find_windows
+from .waves import RecordError, constant, read_record, value_at
 
 C_PAR = 1e-12    # F, the sensor's parasitic at NF in every bench
 
@@ -26,6 +26,32 @@ WINDOW = 187.5e-9           # s
 
 HISTORY_COLUMNS = ("vl", "nf", "vcm", "s1", "s2", "s3", "s4", "step", "rev", "c_int_v", "c_x",
                    "odrv", "xdrv_v", "s1_v", "s2_v", "s3_v", "s4_v", "step_v", "q_out")
+
+# ----------------------------------------------------------------------
+# Picofarad mode
+# ----------------------------------------------------------------------
+# Each phase of a picofarad coupling lasts M clock periods, and the
+# benches use M = 8.
+
+STRETCH = 8
+PF_WINDOW = WINDOW * STRETCH
+
+# C_X of the .noise runs across the picofarad range, and of the slope run
+NOISE_POINTS = (0.2e-12, 2e-12, 20e-12)
+SLOPE_POINTS = (20e-12,)
+
+SLOPE_COLUMNS = ("vl", "nf", "s1", "s2", "s3", "s4", "step", "c_int_v", "c_x")
+
+# windows of the slope run: three sensor cycles, C_O, three sensor cycles;
+# the first is left out, and VL is read one packet apart in the second
+# and the sixth
+SLOPE_KINDS = ("x", "x", "x", "o", "x", "x", "x")
+NEAR, FAR = 1, 5
+
+# figures of the buffer's deck, once it exists: VP's step still missing
+# when S4 opens, in %
+BUFFER_DECK = "xbuf.sp"
+BUFFER_FIGURES = ("vp_settle_rise_pct", "vp_settle_fall_pct")
 
 
 @dataclass
@@ -291,3 +317,125 @@ def block_runs(env=None):
                "tau_ps": noise["tau_ps"], "window_uv": charge["window_uv"],
                "vl_reset_mv": reset_offset(record)}
     return fitted, figures
+
+
+# ----------------------------------------------------------------------
+# Picofarad fit
+# ----------------------------------------------------------------------
+
+def slope_windows(record):
+    """Start of each window of the slope run, checked against the run's
+    order of sensor and C_O windows."""
+    times = record["time"]
+    s1, s2 = logic(record, "s1"), logic(record, "s2")
+    s3, s4 = logic(record, "s3"), logic(record, "s4")
+    step = logic(record, "step")
+    starts, kinds = [], []
+    for first, last in runs(s4 & ~s3):
+        if first == 0:
+            continue
+        middle = (first + last) // 2
+        if s1[middle] == s2[middle]:
+            raise RecordError(f"window at {times[first]:g} s has no single plate selected")
+        kind = "x" if s1[middle] else "o"
+        if (step[first] != step[last]) != (kind == "o"):
+            raise RecordError(f"window at {times[first]:g} s: only the C_O window may hold a VP edge")
+        starts.append(float(times[first]))
+        kinds.append(kind)
+    if tuple(kinds) != SLOPE_KINDS:
+        raise RecordError(f"the slope run holds windows {''.join(kinds)}, not {''.join(SLOPE_KINDS)}")
+    return starts
+
+
+def slope_run(record, beside=0.0):
+    """C_X of the run and the charge per coupling into NF against VL - V_R,
+    in C/V, from two sensor cycles one C_O packet apart.
+
+    Each cycle runs from one window's opening to the next, and both are
+    read where the selection stays put, the far one two cycles after C_O.
+    The charge is scaled to the capacitance beside C_INT, as in the
+    history run.
+    """
+    c_int = constant(record, "c_int_v")
+    c_x = constant(record, "c_x")
+    if c_int <= 0:
+        raise RecordError("C_INT must be positive")
+    if c_x <= 0:
+        raise RecordError("the slope run needs the sensor at NF (cx > 0)")
+    record = dict(record)
+    record["q"] = c_int * (record["vl"] - record["nf"])
+    starts = slope_windows(record)
+    opening = [value_at(record, "q", start - SAMPLE_GUARD) for start in starts]
+    scale = (c_int + beside) / c_int
+
+    def cycle(k):
+        return -scale * (opening[k + 1] - opening[k])
+
+    near_vl, far_vl = opening[NEAR] / c_int, opening[FAR] / c_int
+    if abs(far_vl - near_vl) < 1e-3:
+        raise RecordError("the C_O coupling of the slope run moved VL by under 1 mV")
+    return c_x, (cycle(FAR) - cycle(NEAR)) / (far_vl - near_vl)
+
+
+def pf_window_charge(spectrum, c_int, c_x):
+    """rms charge across C_INT over a stretched window, from a .noise run
+    that must hold the C_X asked for."""
+    found = constant(spectrum, "c_x")
+    if abs(found - c_x) > 1e-6 * c_x:
+        raise RecordError(f"the noise run holds C_X = {found:g} F, not {c_x:g} F")
+    return c_int * window_noise(spectrum, PF_WINDOW)
+
+
+def picofarad(parameters, slopes, windows, settle=(0.0, 0.0)):
+    """The femtofarad fit with the picofarad terms: the slope's change
+    with C_X held at NF beyond finite gain and the C_X-removed slope, the
+    window noise at each C_X, and the buffer's missing shares in %."""
+    mean = (parameters.slope[True] + parameters.slope[False]) / 2
+    changes = tuple((c_x, total - parameters.gain_slope(c_x) - mean) for c_x, total in sorted(slopes))
+    rise, fall = (float(share) / 100 for share in settle)
+    return replace(parameters, slope_cx=changes, window_pf=tuple(sorted(windows)),
+                   vp_settle={True: rise, False: fall}).check()
+
+
+def label(c_x):
+    """C_X in pF as a figure's name part: 0p2, 2, 20."""
+    return f"{c_x * 1e12:g}".replace(".", "p")
+
+
+def picofarad_runs(parameters, env=None):
+    """The slope and noise runs with C_X at NF, and the buffer's deck once
+    it exists; returns the parameters with the picofarad terms and the
+    runs' own figures."""
+    env = env or blocks.environment()
+    _, beside = nf_stray(env["netlist"])
+    figures = {}
+
+    slopes = []
+    for c_x in SLOPE_POINTS:
+        folder, _ = blocks.run(f"slope_{label(c_x)}", "slope.sp", env=env, values={"cx": c_x})
+        record = read_record(folder / "slope.dat", required=SLOPE_COLUMNS)
+        found, total = slope_run(record, beside)
+        if abs(found - c_x) > 1e-6 * c_x:
+            raise RecordError(f"the slope run holds C_X = {found:g} F, not {c_x:g} F")
+        slopes.append((c_x, total))
+        figures[f"slope_run_{label(c_x)}_af"] = total * 1e18
+
+    windows = []
+    for c_x in NOISE_POINTS:
+        folder, _ = blocks.run(f"chargenoise_{label(c_x)}p", "chargenoise.sp", env=env,
+                               values={"cx": c_x})
+        spectrum = read_record(folder / "chargenoise.dat", required=("onoise_spectrum", "c_x"),
+                               scale="frequency")
+        charge = pf_window_charge(spectrum, parameters.c_int, c_x)
+        windows.append((c_x, charge))
+        figures[f"window_{label(c_x)}_ac"] = charge * 1e18
+
+    # until the buffer's deck exists its shares stay 0, and buffer_run = 0
+    # says so
+    deck = blocks.ROOT / "benches" / BUFFER_DECK
+    settle = (0.0, 0.0)
+    if deck.is_file():
+        _, printed = blocks.run("xbuf", BUFFER_DECK, expect=BUFFER_FIGURES, env=env)
+        settle = tuple(printed[name] for name in BUFFER_FIGURES)
+    figures["buffer_run"] = float(deck.is_file())
+    return picofarad(parameters, slopes, windows, settle), figures

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from .cycles import counted, mode_estimate
-from .ratio import harmonic_mean, ratio_from_counts, two_mode, two_mode_from_counts
+from .ratio import K, harmonic_mean, mode_scale, ratio_from_counts, two_mode, two_mode_from_counts
 from .waves import RecordError
 
 N_MAX = 32767
@@ -25,6 +25,15 @@ class ModelError(ValueError):
 
 class ConversionError(RuntimeError):
     """The controller's sequence ended with err."""
+
+
+def check_mode(mode):
+    """ff or pf, else ModelError."""
+    try:
+        mode_scale(mode)
+    except ValueError as error:
+        raise ModelError(str(error)) from None
+    return mode
 
 
 # ----------------------------------------------------------------------
@@ -65,11 +74,22 @@ class Parameters:
     edges: dict = field(default_factory=dict)
     probe: float = 0.0          # C, charge of a probe cycle at V_R
 
+    # picofarad mode
+    k: float = K                # V_P/V_P2, as designed unless measured
+    slope_cx: tuple = ()        # (C_X in F, C/V) change of slope with C_X held at NF
+    window_pf: tuple = ()       # (C_X in F, C rms) window noise of a stretched coupling
+    vp_settle: dict = field(default_factory=lambda: {True: 0.0, False: 0.0})
+
+    @property
+    def v_p2(self):
+        """VP's step in a picofarad C_X coupling."""
+        return self.v_p / self.k
+
     def edge(self, kind, rising):
         return self.edges.get((kind, rising), Edge())
 
     def check(self):
-        for name in ("c_o", "v_p", "c_int", "c_nf", "a0"):
+        for name in ("c_o", "v_p", "c_int", "c_nf", "a0", "k"):
             value = getattr(self, name)
             if not np.isfinite(value) or value <= 0:
                 raise ModelError(f"{name} must be positive, not {value!r}")
@@ -77,21 +97,74 @@ class Parameters:
             value = getattr(self, name)
             if not np.isfinite(value) or value < 0:
                 raise ModelError(f"{name} must not be negative, not {value!r}")
+        for name in ("slope_cx", "window_pf"):
+            points = getattr(self, name)
+            if not all(len(point) == 2 and np.all(np.isfinite(point)) for point in points):
+                raise ModelError(f"{name} must hold (C_X, value) pairs, not {points!r}")
+            capacitances = [c_x for c_x, _ in points]
+            if any(c_x <= 0 for c_x in capacitances) or capacitances != sorted(set(capacitances)):
+                raise ModelError(f"{name} needs rising positive C_X, not {capacitances!r}")
+        if any(charge < 0 for _, charge in self.window_pf):
+            raise ModelError("window_pf holds a negative rms charge")
+        for rising in (True, False):
+            share = self.vp_settle.get(rising)
+            if share is None or not np.isfinite(share) or abs(share) >= 1:
+                raise ModelError(f"vp_settle needs a share below 1 for each edge, not {self.vp_settle!r}")
         return self
 
-    def charge_noise(self, c_x):
+    # ------------------------------------------------------------------
+    # Terms that follow C_X at NF
+    # ------------------------------------------------------------------
+
+    def slope_at(self, c_x, rising):
+        """VL-dependent charge per volt beside finite gain, with C_X at NF.
+
+        The history run gives it with C_X removed, and the slope runs with
+        C_X held at NF give its change, taken as linear in C_X between the
+        points and held beyond the last.
+        """
+        if not self.slope_cx:
+            return self.slope[rising]
+        capacitances = [0.0] + [c for c, _ in self.slope_cx]
+        changes = [0.0] + [change for _, change in self.slope_cx]
+        return self.slope[rising] + float(np.interp(c_x, capacitances, changes))
+
+    def gain_slope(self, c_x):
+        """Finite gain's charge per volt of VL - V_R, C_NF*(VL - V_R)/A0."""
+        return (self.c_nf + c_x) / self.a0
+
+    def total_slope(self, c_x, rising):
+        return self.slope_at(c_x, rising) + self.gain_slope(c_x)
+
+    def window_charge(self, c_x, mode="ff"):
+        """rms charge of the integrator's noise across one window.
+
+        The femtofarad fit holds it as a voltage at NF, from one .noise run
+        at 2 fF. A stretched window with picofarads at NF is taken from
+        .noise runs at those C_X, with the power linear in C_X between them.
+        """
+        if check_mode(mode) == "ff":
+            return (self.c_nf + c_x) * self.nf_noise
+        if not self.window_pf:
+            if self.nf_noise > 0:
+                raise ModelError("the window noise of the picofarad mode was never fitted")
+            return 0.0
+        capacitances, charges = zip(*self.window_pf)
+        return float(np.sqrt(np.interp(c_x, capacitances, np.square(charges))))
+
+    def charge_noise(self, c_x, mode="ff"):
         """rms charge into NF a coupling, with its parts: kT/C of S3 on NF,
         kT/C of S4 on VL and the integrator's noise across the window.
 
         The S3 charge is sampled on the whole of NF, C_X included. S4 sees
         C_INT in series with NF, without VL's own capacitance to ground,
         which would lower its share. The window's part is an estimate from
-        .noise, taken as a voltage at NF.
+        .noise.
         """
         c_nf = self.c_nf + c_x
         s3 = np.sqrt(self.kt * c_nf)
         s4 = np.sqrt(self.kt * c_nf * self.c_int / (c_nf + self.c_int))
-        window = c_nf * self.nf_noise
+        window = self.window_charge(c_x, mode)
         return float(np.sqrt(s3 ** 2 + s4 ** 2 + window ** 2)), float(s3), float(s4), float(window)
 
 
@@ -117,16 +190,19 @@ def typical():
 # ----------------------------------------------------------------------
 
 class Integrator:
-    """The macro at charge level, driven one coupling cycle at a time."""
+    """The macro at charge level, driven one coupling cycle at a time, in
+    the femtofarad (ff) or picofarad (pf) mode."""
 
-    def __init__(self, parameters, c_x, seed=1):
+    def __init__(self, parameters, c_x, seed=1, mode="ff"):
         self.p = parameters.check()
         if c_x <= 0:
             raise ModelError("C_X must be positive")
         self.c_x = c_x
+        self.mode = check_mode(mode)
         self.random = np.random.default_rng(seed)
         self.charge_random = np.random.default_rng((seed, 1))
-        self.q_noise = self.p.charge_noise(c_x)[0]
+        self.q_noise = self.p.charge_noise(c_x, mode)[0]
+        self.slope = {rising: self.p.slope_at(c_x, rising) for rising in (True, False)}
         self.reset()
 
     def reset(self):
@@ -136,11 +212,18 @@ class Integrator:
         self.history = []
 
     def packet(self, kind, rising):
-        """C*V_P, signed by the edge."""
+        """C*V_P, signed by the edge; C_X*V_P2 in the picofarad mode, less
+        the share of VP's step that the buffer has not settled when S4
+        opens. The buffer's deck loads VP with the sensor, so that share is
+        applied to the C_X couplings alone."""
+        sign = 1.0 if rising else -1.0
         if kind == "probe":
             return 0.0
-        capacitance = self.c_x if kind == "x" else self.p.c_o
-        return (1.0 if rising else -1.0) * capacitance * self.p.v_p
+        if kind == "o":
+            return sign * self.p.c_o * self.p.v_p
+        if self.mode == "ff":
+            return sign * self.c_x * self.p.v_p
+        return sign * self.c_x * self.p.v_p2 * (1 - self.p.vp_settle[rising])
 
     def couple(self, kind, rising):
         """One cycle: the window with S4 closed, then the gap with S3 closed.
@@ -156,15 +239,16 @@ class Integrator:
         # packet, its edge charge, injection against VL, charge noise,
         # earlier packets
         vl_start = p.v_r + self.charge / p.c_int
-        q = q_packet + edge.offset + p.slope[rising] * (vl_start - p.v_r)
+        q = q_packet + edge.offset + self.slope[rising] * (vl_start - p.v_r)
         if self.q_noise > 0:
             q += self.charge_random.normal(0.0, self.q_noise)
         for age, (earlier_packet, earlier_edge) in enumerate(reversed(self.history[-LATER:])):
             q += earlier_edge.window[age] * earlier_packet
 
         # finite gain: NF ends (VL - V_R)/A0 below V_R, and C_NF keeps
-        # C_NF*(VL - V_R)/A0 of the charge from C_INT
-        c_nf = p.c_nf + (self.c_x if kind != "probe" else 0.0)
+        # C_NF*(VL - V_R)/A0 of the charge from C_INT; the sensor stays on
+        # NF whichever plate couples
+        c_nf = p.c_nf + self.c_x
         u = (self.charge - q) / p.c_int / (1 + 1 / p.a0 + c_nf / (p.a0 * p.c_int))
         self.charge -= q + c_nf * u / p.a0
         self.vl = p.v_r + u
@@ -240,48 +324,50 @@ def convert(plant, d_set, windows=None):
 # Figures
 # ----------------------------------------------------------------------
 
-def full_scale_d_set(c_x, c_o, margin=0.02):
+def full_scale_d_set(c_x, c_o, margin=0.02, mode="ff"):
     """Largest D whose larger count stays below 32767 with some margin."""
-    d_set = int(np.floor(N_MAX * (1 - margin) * c_x / c_o))
+    d_set = int(np.floor(N_MAX * (1 - margin) * c_x / (mode_scale(mode) * c_o)))
     if d_set < 1:
         raise ModelError(f"C_X = {c_x:g} F is too small against C_O for one count")
     return min(d_set, N_MAX)
 
 
-def measured_d_set(parameters, c_x, seed=1, margin=0.03):
+def measured_d_set(parameters, c_x, seed=1, margin=0.03, mode="ff"):
     """Full-scale D as a user finds it: a short conversion at a quarter of
     the ideal D gives the larger mode's N per D, since a residue can move
     one mode by several per cent at 2 fF. The charge noise leaves that
     trial 0.7 % rms from the full conversion at 2 fF, hence the margin."""
-    trial = max(1, full_scale_d_set(c_x, parameters.c_o) // 4)
-    n_fwd, n_rev = convert(Integrator(parameters, c_x, seed), trial)
+    trial = max(1, full_scale_d_set(c_x, parameters.c_o, mode=mode) // 4)
+    n_fwd, n_rev = convert(Integrator(parameters, c_x, seed, mode), trial)
     per_d = (max(n_fwd, n_rev) + 1) / trial
     return max(1, min(N_MAX, int(np.floor(N_MAX * (1 - margin) / per_d))))
 
 
-def ratio_error(parameters, c_x, d_set=None, seed=1):
+def ratio_error(parameters, c_x, d_set=None, seed=1, mode="ff"):
     """Harmonic-mean error of C_X/C_O, in %, with the counts that give it
-    and, last, the two-mode solution's error."""
-    plant = Integrator(parameters, c_x, seed)
-    d_set = d_set or measured_d_set(parameters, c_x, seed)
+    and, last, the two-mode solution's error. The picofarad mode reads the
+    counts with K as designed, so a measured K shows as error."""
+    plant = Integrator(parameters, c_x, seed, mode)
+    d_set = d_set or measured_d_set(parameters, c_x, seed, mode=mode)
     n_fwd, n_rev = convert(plant, d_set)
     ideal_ratio = c_x / parameters.c_o
-    error = ratio_from_counts(d_set, n_fwd, n_rev) / ideal_ratio - 1
-    solved = two_mode_from_counts(d_set, n_fwd, n_rev) / ideal_ratio - 1
+    error = ratio_from_counts(d_set, n_fwd, n_rev, mode) / ideal_ratio - 1
+    solved = two_mode_from_counts(d_set, n_fwd, n_rev, mode) / ideal_ratio - 1
     return error * 100, d_set, n_fwd, n_rev, solved * 100
 
 
-def sweep(parameters, capacitances, seed=1):
+def sweep(parameters, capacitances, seed=1, mode="ff"):
     """ratio_error at each C_X, as a list of
     (c_x, error %, d_set, n_fwd, n_rev, two-mode error %)."""
-    return [(c_x, *ratio_error(parameters, c_x, seed=seed)) for c_x in capacitances]
+    return [(c_x, *ratio_error(parameters, c_x, seed=seed, mode=mode)) for c_x in capacitances]
 
 
-def packet_ratio(parameters, c_x, d_set=2, conversions=20, seed=1):
+def packet_ratio(parameters, c_x, d_set=2, conversions=20, seed=1, mode="ff"):
     """Errors in % of C_X/C_O from the modes' mean VL steps, as the packet
     bench reads them: over every coupling (harmonic mean, each mode and the
-    two-mode solution) and over the couplings the counts see."""
-    plant = Integrator(parameters, c_x, seed)
+    two-mode solution) and over the couplings the counts see. The steps
+    give Q_X/Q_O, which K as designed scales in the picofarad mode."""
+    plant = Integrator(parameters, c_x, seed, mode)
     windows = []
     for _ in range(conversions):
         convert(plant, d_set, windows)
@@ -305,7 +391,7 @@ def packet_ratio(parameters, c_x, d_set=2, conversions=20, seed=1):
         counted_rev = mode_estimate(steps, True, only_counted=True)
     except RecordError as problem:
         raise ModelError(str(problem)) from None
-    ideal_ratio = c_x / parameters.c_o
+    ideal_ratio = c_x / (mode_scale(mode) * parameters.c_o)
 
     def error(ratio):
         return (ratio / ideal_ratio - 1) * 100

@@ -1,15 +1,19 @@
 # ----------------------------------------------------------------------
-# model_bench.py   model bench: block runs, fit, 2 fF to 20 fF
+# model_bench.py   model bench: block runs, fit, both modes' sweeps
 # ----------------------------------------------------------------------
 
 import os
 import sys
 
-from .blocks import RunError, report
-from .fit import block_runs
+from .blocks import RunError, environment, report
+from .fit import block_runs, label, picofarad_runs
 from .model import sweep
 
 CAPACITANCES = (2e-15, 3e-15, 5e-15, 7e-15, 10e-15, 14e-15, 20e-15)
+PF_CAPACITANCES = (0.2e-12, 0.5e-12, 1e-12, 2e-12, 5e-12, 10e-12, 20e-12)
+
+# C_X of the picofarad terms' printout
+PF_TOP = 20e-12
 
 
 def seed():
@@ -47,28 +51,74 @@ def parameter_figures(parameters):
     return figures
 
 
-def sweep_figures(parameters, number=None):
-    """Error at each C_X, the worst of them and the 2 fF error, by the
+def table(results, prefix, name):
+    """Each C_X's errors, D and counts, and the worst errors, by the
     harmonic mean and (err2, two_mode) by the two-mode solution."""
     figures = {}
-    results = sweep(parameters, CAPACITANCES, seed=number or seed())
     for c_x, error, d_set, n_fwd, n_rev, solved in results:
-        name = f"{c_x * 1e15:g}f"
-        figures[f"err_{name}_pct"] = error
-        figures[f"err2_{name}_pct"] = solved
-        figures[f"d_set_{name}"] = d_set
-        figures[f"n_fwd_{name}"] = n_fwd
-        figures[f"n_rev_{name}"] = n_rev
-    figures["ratio_err_pct"] = max(abs(error) for _, error, *_ in results)
+        part = name(c_x)
+        figures[f"{prefix}err_{part}_pct"] = error
+        figures[f"{prefix}err2_{part}_pct"] = solved
+        figures[f"{prefix}d_set_{part}"] = d_set
+        figures[f"{prefix}n_fwd_{part}"] = n_fwd
+        figures[f"{prefix}n_rev_{part}"] = n_rev
+    figures[f"{prefix}ratio_err_pct"] = max(abs(error) for _, error, *_ in results)
+    figures[f"{prefix}two_mode_err_pct"] = max(abs(solved) for *_, solved in results)
+    return figures
+
+
+def sweep_figures(parameters, number=None):
+    """Error at each C_X from 2 fF to 20 fF, the worst of them and the
+    2 fF error."""
+    results = sweep(parameters, CAPACITANCES, seed=number or seed())
+    figures = table(results, "", lambda c_x: f"{c_x * 1e15:g}f")
     figures["ratio_err_2f_pct"] = abs(results[0][1])
-    figures["two_mode_err_pct"] = max(abs(solved) for *_, solved in results)
     figures["two_mode_err_2f_pct"] = abs(results[0][-1])
     return figures
 
 
+def pf_parameter_figures(parameters, c_x=PF_TOP):
+    """The picofarad terms at 20 pF: the slope against VL with finite gain,
+    the error it leaves between the mode-centred dwells,
+    k*(1 + Q_X/Q_O)/(2*C_INT), and the charge noise per coupling."""
+    name = label(c_x)
+    rise, fall = parameters.total_slope(c_x, True), parameters.total_slope(c_x, False)
+    q_x, q_o = c_x * parameters.v_p2, parameters.c_o * parameters.v_p
+    term = (rise + fall) / 2 * (1 + q_x / q_o) / (2 * parameters.c_int)
+    figures = {
+        "pf_k": parameters.k,
+        "v_p2_mv": parameters.v_p2 * 1e3,
+        f"pf_slope_rise_{name}_af": rise * 1e18,
+        f"pf_slope_fall_{name}_af": fall * 1e18,
+        f"pf_gain_slope_{name}_af": parameters.gain_slope(c_x) * 1e18,
+        f"pf_slope_term_{name}_pct": term * 100,
+        "vp_settle_rise_pct": parameters.vp_settle[True] * 100,
+        "vp_settle_fall_pct": parameters.vp_settle[False] * 100,
+    }
+    for point in (PF_CAPACITANCES[0], c_x):
+        total, s3, s4, window = parameters.charge_noise(point, "pf")
+        figures.update({
+            f"pf_q_noise_{label(point)}_ac": total * 1e18,
+            f"pf_q_noise_s3_{label(point)}_ac": s3 * 1e18,
+            f"pf_q_noise_s4_{label(point)}_ac": s4 * 1e18,
+            f"pf_q_noise_window_{label(point)}_ac": window * 1e18,
+        })
+    return figures
+
+
+def pf_sweep_figures(parameters, number=None):
+    """The picofarad sweep's error at each C_X from 0.2 pF to 20 pF, with
+    K as designed, and the worst of them."""
+    results = sweep(parameters, PF_CAPACITANCES, seed=number or seed(), mode="pf")
+    return table(results, "pf_", label)
+
+
 def figures():
-    parameters, measured = block_runs()
-    return {**measured, **parameter_figures(parameters), **sweep_figures(parameters)}
+    env = environment()
+    parameters, measured = block_runs(env)
+    parameters, pf_measured = picofarad_runs(parameters, env)
+    return {**measured, **parameter_figures(parameters), **sweep_figures(parameters),
+            **pf_measured, **pf_parameter_figures(parameters), **pf_sweep_figures(parameters)}
 
 
 if __name__ == "__main__":

@@ -7,8 +7,8 @@ import sys
 from . import blocks
 from .chip import reset_offset, same_chip
 from .conversion import load, packet_figures
-from .fit import block_runs
-from .model import packet_ratio, with_changes
+from .fit import block_runs, picofarad_runs
+from .model import check_mode, packet_ratio, with_changes
 from .model_bench import seed
 from .ratio import harmonic_mean
 from .waves import constant
@@ -19,19 +19,23 @@ def agreement(transistor, model):
     return abs(model - transistor)
 
 
-def figures(deck="packet.sp"):
+def figures(deck="packet.sp", mode="ff"):
+    check_mode(mode)
     env = blocks.environment()
     folder, _ = blocks.run("packet", deck, env=env)
     record = load(folder)
-    found = packet_figures(record)
+    found = packet_figures(record, mode)
     c_x = constant(record, "c_x")
     d_set = int(round(constant(record, "d_set")))
 
     # the transistors' transient is noiseless, so the model's charge
     # noise stays out of the comparison
     parameters, measured = block_runs(env)
-    quiet = with_changes(parameters, kt=0.0, nf_noise=0.0)
-    model = packet_ratio(quiet, c_x, d_set, seed=seed())
+    if mode == "pf":
+        parameters, pf_measured = picofarad_runs(parameters, env)
+        measured.update(pf_measured)
+    quiet = with_changes(parameters, kt=0.0, nf_noise=0.0, window_pf=())
+    model = packet_ratio(quiet, c_x, d_set, seed=seed(), mode=mode)
     mean = harmonic_mean(found["ratio_fwd"], found["ratio_rev"])
     transistor = (mean / found["ratio_ideal"] - 1) * 100
 
@@ -51,4 +55,5 @@ def figures(deck="packet.sp"):
 
 if __name__ == "__main__":
     deck = sys.argv[1] if len(sys.argv) > 1 else "packet.sp"
-    sys.exit(blocks.report(lambda: figures(deck)))
+    mode = sys.argv[2] if len(sys.argv) > 2 else "ff"
+    sys.exit(blocks.report(lambda: figures(deck, mode)))

@@ -5,6 +5,12 @@
 import math
 from numbers import Real
 
+# V_P over V_P2 as designed: with PF high a C_X coupling steps VP by V_P/K
+# and a C_O coupling by V_P, so the counts give C_X/(K*C_O)
+K = 100
+
+MODES = {"ff": 1, "pf": K}
+
 
 def positive(value):
     """A finite real number above zero; bools and strings are no count."""
@@ -24,14 +30,23 @@ def check_estimates(forward, reverse):
         raise ValueError(f"estimates must be positive ({forward!r}, {reverse!r})")
 
 
+def mode_scale(mode):
+    """C_X/C_O per unit of the packet ratio: 1 femtofarad, K picofarad."""
+    try:
+        return MODES[mode]
+    except (KeyError, TypeError):
+        raise ValueError(f"mode must be one of {', '.join(MODES)}, not {mode!r}") from None
+
+
 # ----------------------------------------------------------------------
 # Harmonic mean
 # ----------------------------------------------------------------------
 
-def ratio_from_counts(d_set, n_fwd, n_rev):
-    """C_X/C_O from the harmonic mean of the two modes, 2*D/(N_f + N_r)."""
+def ratio_from_counts(d_set, n_fwd, n_rev, mode="ff"):
+    """C_X/C_O from the harmonic mean of the two modes, 2*D/(N_f + N_r),
+    times K in the picofarad mode."""
     check_counts(d_set, n_fwd, n_rev)
-    return 2.0 * d_set / (n_fwd + n_rev)
+    return mode_scale(mode) * 2.0 * d_set / (n_fwd + n_rev)
 
 
 def harmonic_mean(forward, reverse):
@@ -45,13 +60,15 @@ def harmonic_mean(forward, reverse):
 # ----------------------------------------------------------------------
 # A charge e common to every coupling gives N_f*(Q_X + e) = D*(Q_O - e)
 # forward and N_r*(Q_X - e) = D*(Q_O + e) reverse. Both together fix
-# C_X/C_O whatever e is, where the harmonic mean keeps -(e/Q_X)^2.
+# C_X/C_O whatever e is, where the harmonic mean keeps -(e/Q_X)^2. The
+# solution is one of Q_X/Q_O, so K scales it in the picofarad mode.
 
-def two_mode_from_counts(d_set, n_fwd, n_rev):
-    """C_X/C_O = (2 + a + b)/(a + b + 2*a*b), a = N_f/D and b = N_r/D."""
+def two_mode_from_counts(d_set, n_fwd, n_rev, mode="ff"):
+    """C_X/C_O = (2 + a + b)/(a + b + 2*a*b), a = N_f/D and b = N_r/D,
+    times K in the picofarad mode."""
     check_counts(d_set, n_fwd, n_rev)
     a, b = n_fwd / d_set, n_rev / d_set
-    return (2.0 + a + b) / (a + b + 2.0 * a * b)
+    return mode_scale(mode) * (2.0 + a + b) / (a + b + 2.0 * a * b)
 
 
 def two_mode(forward, reverse):

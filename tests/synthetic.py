@@ -329,3 +329,41 @@ def make_residue_record(rise=3e-18, fall=-2e-18, first=10e-18, c_x=0.0,
     record["c_int_v"] = np.full(times.shape, c_int)
     record["c_x"] = np.full(times.shape, c_x)
     return record
+
+
+# ----------------------------------------------------------------------
+# Slope run records
+# ----------------------------------------------------------------------
+
+SLOPE_OPENINGS = (0.5e-6, 3.0e-6, 5.5e-6, 8.0e-6, 11.0e-6, 13.5e-6, 16.0e-6)
+SLOPE_WINDOW = 1.5e-6
+
+
+def make_slope_record(slope=5e-15, residue=2e-18, packet=40e-15, c_x=20e-12, c_int=2e-12,
+                      kinds="xxxoxxx", sensor_edge=None, step=2e-9, stop=16.1e-6):
+    """A slope run's record: each cycle moves residue + slope*(VL - V_R)
+    into NF, and the C_O window its packet as well. sensor_edge puts a VP
+    edge into that sensor window."""
+    times = np.arange(0, stop + step / 2, step)
+    s3, s4 = np.ones(times.shape), np.ones(times.shape)
+    s4[times >= 0.4e-6] = 0.0
+    s1, s2 = np.ones(times.shape), np.zeros(times.shape)
+    vp_high = np.zeros(times.shape, dtype=bool)
+    charge = np.zeros(times.shape)
+    for index, (opening, kind) in enumerate(zip(SLOPE_OPENINGS, kinds)):
+        window = (times >= opening) & (times < opening + SLOPE_WINDOW)
+        s3[window], s4[window] = 0.0, 1.0
+        if kind == "o":
+            selected = (times >= SLOPE_OPENINGS[index - 1] + SLOPE_WINDOW + 125e-9) & (
+                times < opening + SLOPE_WINDOW + 625e-9)
+            s1[selected], s2[selected] = 0.0, 1.0
+            vp_high |= (times >= opening + 0.5e-6) & (times < opening + 2.0e-6)
+        if index == sensor_edge:
+            vp_high |= (times >= opening + 0.5e-6) & (times < opening + 2.0e-6)
+        vl = float(np.interp(opening - 3e-9, times, charge)) / c_int
+        into_nf = residue + slope * vl + (packet if kind == "o" else 0.0)
+        charge[times >= opening + 100e-9] -= into_nf
+    pins = {"s1": s1 * VDD, "s2": s2 * VDD, "s3": s3 * VDD, "s4": s4 * VDD,
+            "step": vp_high * VDD}
+    return {"time": times, "vl": 0.6 + charge / c_int, "nf": np.full(times.shape, 0.6), **pins,
+            "c_int_v": np.full(times.shape, c_int), "c_x": np.full(times.shape, c_x)}

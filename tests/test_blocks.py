@@ -58,3 +58,18 @@ def test_environment_needs_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(RunError):
         blocks.environment()
+
+
+def test_parameters_set_in_the_deck(tmp_path):
+    text = "t\n.param cx = 2f\n.param cxx = 1\nC1 a b {cx}\n"
+    changed = blocks.set_parameters(text, {"cx": 2e-11}, tmp_path)
+    assert changed == "t\n.param cx = 2e-11\n.param cxx = 1\nC1 a b {cx}\n"
+    deck = blocks.compose("chargenoise.sp", tmp_path / "h.spice", tmp_path / "n.spice", {"cx": 2e-13})
+    assert ".param cx = 2e-13\n" in deck and ".param cx = 2f" not in deck
+
+
+@pytest.mark.parametrize("text", ["t\nC1 a b 2f\n", "t\n.param cx = 2f\n.param cx = 3f\n",
+                                  "t\n* .param cx = 2f\n"])
+def test_parameter_the_deck_does_not_set_once_fails(text, tmp_path):
+    with pytest.raises(RunError):
+        blocks.set_parameters(text, {"cx": 2e-11}, tmp_path)

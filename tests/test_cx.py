@@ -54,14 +54,20 @@ def test_two_mode_with_modes_swapped():
     assert cx.c_x_two_mode(153, 98, 12, 200e-15) == pytest.approx(20e-15, rel=1e-12)
 
 
-def test_command_prints_both_solutions_harmonic_first():
-    result = run("--n-fwd", "98", "--n-rev", "153", "--d-set", "12", "--c-o", "200f")
+@pytest.mark.parametrize("mode, c_x, ratio, solved, c_x_solved", [
+    ("ff", "19.1235", "0.09561753", "0.1", "20"),
+    ("pf", "1.91235", "9.561753", "10", "2"),
+])
+def test_command_prints_both_solutions_harmonic_first(mode, c_x, ratio, solved, c_x_solved):
+    # the picofarad mode reads the same counts as 2 pF, in pF
+    result = run("--n-fwd", "98", "--n-rev", "153", "--d-set", "12", "--c-o", "200f", "--mode", mode)
     assert result.returncode == 0, result.stderr
     names = [line.split(" = ")[0] for line in result.stdout.splitlines()]
-    assert names == ["c_x_ff", "ratio", "ratio_two_mode", "c_x_two_mode_ff"]
-    assert "c_x_ff = 19.1235\n" in result.stdout
-    assert "ratio_two_mode = 0.1\n" in result.stdout
-    assert "c_x_two_mode_ff = 20\n" in result.stdout
+    assert names == [f"c_x_{mode}", "ratio", "ratio_two_mode", f"c_x_two_mode_{mode}"]
+    assert f"c_x_{mode} = {c_x}\n" in result.stdout
+    assert f"ratio = {ratio}\n" in result.stdout
+    assert f"ratio_two_mode = {solved}\n" in result.stdout
+    assert f"c_x_two_mode_{mode} = {c_x_solved}\n" in result.stdout
 
 
 def test_command_takes_c_o_in_farads():
@@ -93,3 +99,61 @@ def test_missing_argument_fails():
     result = run("--n-fwd", "19", "--d-set", "2")
     assert result.returncode != 0
     assert "--n-rev" in result.stderr
+
+
+# ----------------------------------------------------------------------
+# Picofarad mode
+# ----------------------------------------------------------------------
+
+def test_picofarad_known_answer():
+    # K*2*D*C_O/(N_f + N_r) = 100*4*200 fF/40 = 2 pF
+    assert cx.c_x(19, 21, 2, 200e-15, "pf") == pytest.approx(2e-12, rel=1e-12)
+    assert cx.c_x(21, 19, 2, 200e-15, "pf") == pytest.approx(2e-12, rel=1e-12)
+    assert cx.c_x(19, 21, 2, 200e-15, "pf") == pytest.approx(100 * cx.c_x(19, 21, 2, 200e-15))
+
+
+def test_picofarad_two_mode_applies_k_alike():
+    # the counts of test_two_mode_known_answer read as 2 pF; the harmonic
+    # mean stays 4.4 % low
+    assert cx.c_x_two_mode(98, 153, 12, 200e-15, "pf") == pytest.approx(2e-12, rel=1e-12)
+    assert cx.c_x_two_mode(153, 98, 12, 200e-15, "pf") == pytest.approx(2e-12, rel=1e-12)
+    assert cx.c_x(98, 153, 12, 200e-15, "pf") == pytest.approx(1.91235e-12, rel=1e-5)
+
+
+def test_command_at_20_pf():
+    # at 20 pF a C_X packet equals a C_O packet, so N equals D
+    result = run("--n-fwd", "30000", "--n-rev", "30000", "--d-set", "30000", "--mode", "pf")
+    assert result.returncode == 0, result.stderr
+    assert "c_x_pf = 20\n" in result.stdout
+
+
+def test_femtofarad_mode_named_is_the_default():
+    arguments = ("--n-fwd", "19", "--n-rev", "21", "--d-set", "2")
+    assert run(*arguments, "--mode", "ff").stdout == run(*arguments).stdout
+
+
+@pytest.mark.parametrize("mode", ["nf", "PF", "", "100"])
+def test_unknown_mode_fails(mode):
+    result = run("--n-fwd", "19", "--n-rev", "21", "--d-set", "2", "--mode", mode)
+    assert result.returncode != 0
+    assert "error" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("arguments", [
+    ("--n-fwd", "0", "--n-rev", "21", "--d-set", "2"),
+    ("--n-fwd", "19", "--n-rev", "x21", "--d-set", "2"),
+    ("--n-fwd", "19", "--n-rev", "21", "--d-set", "32768"),
+    ("--n-fwd", "19", "--n-rev", "21", "--d-set", "2", "--c-o", "1e-20"),
+])
+def test_bad_input_fails_in_picofarad_mode(arguments):
+    result = run(*arguments, "--mode", "pf")
+    assert result.returncode != 0
+    assert "error" in result.stderr
+    assert result.stdout == ""
+
+
+def test_missing_argument_fails_in_picofarad_mode():
+    result = run("--n-rev", "21", "--d-set", "2", "--mode", "pf")
+    assert result.returncode != 0
+    assert "--n-fwd" in result.stderr

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import re
 from types import SimpleNamespace
 
 import numpy as np
@@ -10,7 +11,7 @@ import pytest
 
 from dacite import blocks, fit
 from dacite.waves import RecordError
-from synthetic import make_history_record, write_record
+from synthetic import make_history_record, make_slope_record, write_record
 
 GAIN = {"gain_db": 80.0, "vout_dc": 0.6005, "vcm_dc": 0.6}
 TRIP = {"trip_fwd_mv": -10.0, "trip_rev_mv": 10.0}
@@ -243,3 +244,128 @@ def test_noise_run_without_a_trip_point_fails(tmp_path, monkeypatch, missing):
     monkeypatch.setattr(blocks.subprocess, "run", fake_ngspice([], log))
     with pytest.raises(blocks.RunError):
         fit.block_runs(block_environment(tmp_path, monkeypatch))
+
+
+# ----------------------------------------------------------------------
+# Picofarad fit
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("slope", [5e-15, -5e-15, 10e-15])
+def test_slope_run_known_answer(slope):
+    c_x, found = fit.slope_run(make_slope_record(slope=slope))
+    assert c_x == pytest.approx(20e-12)
+    assert found == pytest.approx(slope, rel=1e-3)
+
+
+def test_slope_run_on_the_other_side_of_v_r():
+    # a C_O packet of the other sign moves VL up instead of down
+    assert fit.slope_run(make_slope_record(packet=-40e-15))[1] == pytest.approx(5e-15, rel=1e-3)
+
+
+def test_slope_run_scales_to_the_capacitance_beside_c_int():
+    plain = fit.slope_run(make_slope_record())[1]
+    assert fit.slope_run(make_slope_record(), beside=20e-15)[1] == pytest.approx(plain * 1.01, rel=1e-6)
+
+
+@pytest.mark.parametrize("changes", [{"c_x": 0.0}, {"kinds": "xxxxoxx"}, {"kinds": "xxoxxxx"},
+                                     {"sensor_edge": 5}, {"packet": 0.0}, {"stop": 15e-6}])
+def test_bad_slope_run_fails(changes):
+    with pytest.raises(RecordError):
+        fit.slope_run(make_slope_record(**changes))
+
+
+def test_slope_run_with_both_plates_selected_fails():
+    record = make_slope_record()
+    record["s2"] = record["s1"]
+    with pytest.raises(RecordError):
+        fit.slope_run(record)
+
+
+def test_picofarad_window_noise_is_a_charge_over_the_stretched_window():
+    spectrum = dict(white_spectrum(20e-9), c_x=np.full(141, 20e-12))
+    charge = fit.pf_window_charge(spectrum, 2e-12, 20e-12)
+    assert charge == pytest.approx(2e-12 * fit.window_noise(spectrum, fit.PF_WINDOW), rel=1e-12)
+    assert charge == pytest.approx(2e-12 * 20e-9 * np.sqrt(10e9), rel=0.01)
+    assert fit.PF_WINDOW == pytest.approx(1.5e-6)
+    with pytest.raises(RecordError):
+        fit.pf_window_charge(spectrum, 2e-12, 2e-12)
+
+
+def test_picofarad_terms_become_parameters():
+    # a slope of 5 fF/V at 20 pF with the sensor at NF, and 1 % and 0.5 %
+    # of VP's step missing
+    base = fitted(slope=1e-15)
+    parameters = fit.picofarad(base, [(20e-12, 5e-15)], [(20e-12, 900e-18), (0.2e-12, 300e-18)],
+                               settle=(1.0, 0.5))
+    mean = (base.slope[True] + base.slope[False]) / 2
+    assert (parameters.total_slope(20e-12, True) + parameters.total_slope(20e-12, False)) / 2 == \
+        pytest.approx(5e-15, rel=1e-9)
+    assert parameters.slope_at(0.0, True) == base.slope[True]
+    assert parameters.slope_cx[0][1] == pytest.approx(5e-15 - (base.c_nf + 20e-12) / base.a0 - mean)
+    assert parameters.window_pf == ((0.2e-12, 300e-18), (20e-12, 900e-18))
+    assert parameters.vp_settle == {True: pytest.approx(0.01), False: pytest.approx(0.005)}
+    assert parameters.charge_noise(20e-12, "pf")[3] == pytest.approx(900e-18)
+
+
+def test_labels_of_picofarad_figures():
+    assert [fit.label(c_x) for c_x in (0.2e-12, 0.5e-12, 2e-12, 20e-12)] == ["0p2", "0p5", "2", "20"]
+
+
+def fake_picofarad_ngspice(made, decks, slope=5e-15, buffer_log="vp_settle_rise_pct = 0.02\n"
+                           "vp_settle_fall_pct = 0.01\n"):
+    """Stands in for ngspice in the picofarad runs, keeping each deck."""
+    def run(command, cwd, stdout, **_):
+        made.append(cwd.name)
+        text = (cwd / "run.sp").read_text()
+        decks[cwd.name] = text
+        value = float(re.search(r"^\.param cx = (\S+)$", text, re.M)[1]) if ".param cx" in text else 0
+        if cwd.name.startswith("slope"):
+            write_record(make_slope_record(slope=slope, c_x=value), cwd / "slope.dat")
+        elif cwd.name.startswith("chargenoise"):
+            spectrum = white_spectrum(20e-9 * value / 2e-12)
+            spectrum["c_x"] = np.full(141, value)
+            write_record(spectrum, cwd / "chargenoise.dat")
+        elif cwd.name == "xbuf":
+            stdout.write(buffer_log)
+        return SimpleNamespace(returncode=0)
+    return run
+
+
+def test_picofarad_runs_set_c_x_at_nf(tmp_path, monkeypatch):
+    made, decks = [], {}
+    monkeypatch.setattr(blocks.subprocess, "run", fake_picofarad_ngspice(made, decks))
+    parameters, figures = fit.picofarad_runs(fitted(), block_environment(tmp_path, monkeypatch))
+    assert made == ["slope_20", "chargenoise_0p2p", "chargenoise_2p", "chargenoise_20p"]
+    assert ".param cx = 2e-11\n" in decks["slope_20"]
+    assert ".param cx = 2e-13\n" in decks["chargenoise_0p2p"]
+    assert figures["slope_run_20_af"] == pytest.approx(5000, rel=1e-3)
+    assert figures["window_2_ac"] * 10 == pytest.approx(figures["window_20_ac"], rel=1e-9)
+    assert figures["buffer_run"] == 0
+    assert parameters.vp_settle == {True: 0.0, False: 0.0}
+    assert [c_x for c_x, _ in parameters.window_pf] == list(fit.NOISE_POINTS)
+
+
+def test_buffer_deck_gives_the_missing_shares(tmp_path, monkeypatch):
+    made = []
+    monkeypatch.setattr(fit, "BUFFER_DECK", "ota.sp")
+    monkeypatch.setattr(blocks.subprocess, "run", fake_picofarad_ngspice(made, {}))
+    parameters, figures = fit.picofarad_runs(fitted(), block_environment(tmp_path, monkeypatch))
+    assert made[-1] == "xbuf"
+    assert figures["buffer_run"] == 1
+    assert parameters.vp_settle == {True: pytest.approx(2e-4), False: pytest.approx(1e-4)}
+
+
+def test_buffer_deck_without_its_figures_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit, "BUFFER_DECK", "ota.sp")
+    monkeypatch.setattr(blocks.subprocess, "run",
+                        fake_picofarad_ngspice([], {}, buffer_log="vp_settle_rise_pct = 0.02\n"))
+    with pytest.raises(blocks.RunError):
+        fit.picofarad_runs(fitted(), block_environment(tmp_path, monkeypatch))
+
+
+def test_picofarad_run_without_its_record_fails(tmp_path, monkeypatch):
+    def run(command, cwd, stdout, **_):
+        return SimpleNamespace(returncode=0)
+    monkeypatch.setattr(blocks.subprocess, "run", run)
+    with pytest.raises(RecordError):
+        fit.picofarad_runs(fitted(), block_environment(tmp_path, monkeypatch))

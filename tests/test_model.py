@@ -275,3 +275,195 @@ def test_d_set_leaves_room_for_a_mode_moved_by_residue():
     _, d_set, n_fwd, n_rev, _ = model.ratio_error(parameters, 2e-15)
     assert d_set < ideal_d
     assert 31000 < max(n_fwd, n_rev) <= 32767
+
+
+# ----------------------------------------------------------------------
+# Picofarad mode
+# ----------------------------------------------------------------------
+
+def test_picofarad_packets():
+    # C_X*V_P/K against C_O*V_P: 20 pF gives 40 fC, as C_O does
+    parameters = model.ideal()
+    assert parameters.v_p2 == pytest.approx(2e-3)
+    plant = Integrator(parameters, 20e-12, mode="pf")
+    assert plant.packet("x", True) == pytest.approx(40e-15)
+    assert plant.packet("x", False) == pytest.approx(-40e-15)
+    assert plant.packet("o", False) == pytest.approx(-40e-15)
+    assert Integrator(parameters, 20e-12).packet("x", True) == pytest.approx(4e-12)
+
+
+@pytest.mark.parametrize("c_x, d_set", [(0.2e-12, 5), (2e-12, 50), (20e-12, 400)])
+def test_ideal_blocks_give_k_d_over_n(c_x, d_set):
+    parameters = model.ideal()
+    error, _, n_fwd, n_rev, solved = model.ratio_error(parameters, c_x, d_set, mode="pf")
+    ideal_n = 100 * d_set * parameters.c_o / c_x
+    assert abs(n_fwd - ideal_n) <= 1 and abs(n_rev - ideal_n) <= 1
+    assert abs(error) < 100 / n_fwd
+    assert abs(solved) < 100 / n_fwd
+
+
+def test_picofarad_full_scale_d_set():
+    assert model.full_scale_d_set(20e-12, 200e-15, mode="pf") == 32111
+    assert model.full_scale_d_set(0.2e-12, 200e-15, mode="pf") == 321
+    assert model.full_scale_d_set(20e-15, 200e-15) == 3211
+
+
+@pytest.mark.parametrize("k, expected", [(101.0, -0.990), (99.0, 1.010), (102.0, -1.961)])
+def test_measured_k_shows_as_error(k, expected):
+    # the counts are read with K = 100 while C_X couples V_P/k
+    parameters = model.with_changes(model.ideal(), k=k)
+    error = model.ratio_error(parameters, 2e-12, d_set=1000, mode="pf")[0]
+    assert error == pytest.approx(expected, abs=0.02)
+
+
+def test_finite_gain_follows_c_x_at_nf():
+    # 20 pF at NF: C_NF/A0 = 21.2 pF/5000 = 4.24 fF/V, and the modes' dwells
+    # one C_X step apart leave -k*(1 + Q_X/Q_O)/(2*C_INT); at 19.3 pF the
+    # dwell walks over the whole step
+    parameters = model.ideal(a0=5000.0)
+    c_x = 19.3e-12
+    ratio = c_x / (100 * parameters.c_o)
+    slope = (parameters.c_nf + c_x) / parameters.a0
+    expected = -slope * (1 + ratio) / (2 * parameters.c_int) * 100
+    assert expected == pytest.approx(-0.20, abs=0.01)
+    error = model.ratio_error(parameters, c_x, d_set=8000, mode="pf")[0]
+    assert error == pytest.approx(expected, rel=0.15)
+    halved = model.ratio_error(model.with_changes(parameters, a0=2500.0), c_x, d_set=8000, mode="pf")[0]
+    assert halved == pytest.approx(2 * error, rel=0.15)
+
+
+def test_slope_change_with_c_x_is_interpolated():
+    parameters = model.ideal(slope={True: 1e-15, False: 1.2e-15}, slope_cx=((20e-12, 3e-15),))
+    assert parameters.slope_at(0.0, True) == pytest.approx(1e-15)
+    assert parameters.slope_at(10e-12, True) == pytest.approx(2.5e-15)
+    assert parameters.slope_at(10e-12, False) == pytest.approx(2.7e-15)
+    assert parameters.slope_at(40e-12, True) == pytest.approx(4e-15)
+    assert parameters.total_slope(20e-12, True) == pytest.approx(4e-15 + (1.2e-12 + 20e-12) / 1e12)
+
+
+def test_slope_change_acts_like_finite_gain():
+    # a change of C_NF/A0 at 19.3 pF adds what halving A0 would
+    c_x = 19.3e-12
+    base = model.ideal(a0=10000.0)
+    change = ((c_x, (base.c_nf + c_x) / 10000.0),)
+    changed = model.ideal(a0=10000.0, slope_cx=change)
+    halved = model.ideal(a0=5000.0)
+    first = model.ratio_error(changed, c_x, d_set=8000, mode="pf")[0]
+    second = model.ratio_error(halved, c_x, d_set=8000, mode="pf")[0]
+    assert first == pytest.approx(second, rel=0.1)
+    assert first == pytest.approx(2 * model.ratio_error(base, c_x, d_set=8000, mode="pf")[0], rel=0.15)
+
+
+def test_picofarad_window_noise_follows_c_x():
+    # power linear in C_X between the fitted points, held beyond them
+    parameters = model.ideal(kt=4.14e-21, nf_noise=100e-6,
+                             window_pf=((0.2e-12, 300e-18), (20e-12, 1000e-18)))
+    total, s3, s4, window = parameters.charge_noise(20e-12, "pf")
+    assert window == pytest.approx(1000e-18)
+    assert s3 == pytest.approx(np.sqrt(4.14e-21 * 21.2e-12), rel=1e-6)
+    assert s4 == pytest.approx(np.sqrt(4.14e-21 * 21.2e-12 * 2e-12 / 23.2e-12), rel=1e-6)
+    middle = parameters.charge_noise(10.1e-12, "pf")[3]
+    assert middle == pytest.approx(np.sqrt((300e-18 ** 2 + 1000e-18 ** 2) / 2), rel=1e-6)
+    assert parameters.charge_noise(0.1e-12, "pf")[3] == pytest.approx(300e-18)
+    # the femtofarad mode keeps its voltage at NF
+    assert parameters.charge_noise(2e-15)[3] == pytest.approx(1.202e-12 * 100e-6)
+
+
+def test_picofarad_noise_has_the_rms_it_was_set_to():
+    parameters = model.ideal(window_pf=((0.2e-12, 500e-18), (20e-12, 1000e-18)))
+    plant = Integrator(parameters, 20e-12, seed=5, mode="pf")
+    assert plant.q_noise == pytest.approx(1000e-18)
+
+
+def test_picofarad_noise_never_fitted_fails():
+    parameters = model.with_changes(model.ideal(), nf_noise=100e-6)
+    with pytest.raises(ModelError):
+        Integrator(parameters, 2e-12, mode="pf")
+    assert Integrator(model.ideal(), 2e-12, mode="pf").q_noise == 0.0
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_buffer_settling_lowers_the_c_x_packets_of_its_edge(rising):
+    # 1 % of the step missing on one edge: that mode reads 1 % low, the
+    # other not at all, and C_O keeps its packet
+    parameters = model.ideal(vp_settle={rising: 0.01, not rising: 0.0})
+    figures = model.packet_ratio(parameters, 2e-12, d_set=20, conversions=2, mode="pf")
+    low, other = ("err_fwd_pct", "err_rev_pct") if rising else ("err_rev_pct", "err_fwd_pct")
+    assert figures[low] == pytest.approx(-1.0, abs=0.01)
+    assert figures[other] == pytest.approx(0.0, abs=0.01)
+    plant = Integrator(parameters, 2e-12, mode="pf")
+    assert plant.packet("o", rising) == pytest.approx((1 if rising else -1) * 40e-15)
+    femto = model.packet_ratio(parameters, 10e-15, d_set=2, conversions=2)
+    assert abs(femto["err_pct"]) < 1e-9
+
+
+def test_picofarad_packet_ratio_of_ideal_blocks():
+    for c_x in (2e-12, 20e-12):
+        figures = model.packet_ratio(model.ideal(), c_x, d_set=2, mode="pf")
+        for name in ("err_pct", "two_mode_err_pct", "counted_ratio_err_pct"):
+            assert abs(figures[name]) < 1e-7, name
+
+
+def test_picofarad_packet_ratio_two_mode_removes_a_common_residue():
+    # 32 aC common to every coupling against packets of 4 fC (C_X at 2 pF)
+    # and 40 fC moves each mode by +/-(e/Q_X + e/Q_O) = +/-0.88 %
+    edges = {(kind, rising): Edge(offset=32e-18) for kind in "xo" for rising in (True, False)}
+    figures = model.packet_ratio(model.ideal(edges=edges), 2e-12, d_set=20, conversions=2, mode="pf")
+    assert figures["err_fwd_pct"] == pytest.approx(0.88, abs=0.01)
+    assert figures["err_rev_pct"] == pytest.approx(-0.88, abs=0.01)
+    assert abs(figures["two_mode_err_pct"]) < 1e-3
+
+
+@pytest.mark.parametrize("mode", ["nf", "PF", None])
+def test_unknown_mode_fails(mode):
+    with pytest.raises(ModelError):
+        Integrator(model.ideal(), 2e-12, mode=mode)
+    with pytest.raises(ModelError):
+        model.packet_ratio(model.ideal(), 2e-12, mode=mode)
+
+
+@pytest.mark.parametrize("changes", [{"k": 0.0}, {"k": float("nan")},
+                                     {"vp_settle": {True: 1.0, False: 0.0}},
+                                     {"vp_settle": {True: 0.0}},
+                                     {"window_pf": ((20e-12, 1e-15), (2e-12, 1e-15))},
+                                     {"window_pf": ((2e-12, -1e-15),)},
+                                     {"slope_cx": ((0.0, 1e-15),)},
+                                     {"slope_cx": ((2e-12,),)}])
+def test_bad_picofarad_parameter_fails(changes):
+    with pytest.raises(ModelError):
+        model.with_changes(model.ideal(), **changes).check()
+
+
+@pytest.mark.parametrize("errors", [(-0.3, 0.1, 0.05), (0.05, 0.1, -0.3)])
+def test_picofarad_worst_error_in_both_orders(monkeypatch, errors):
+    from dacite import model_bench
+    capacitances = (0.2e-12, 2e-12, 20e-12)
+    results = [(c_x, error, 10, 1000, 1000, error / 10) for c_x, error in zip(capacitances, errors)]
+    calls = []
+
+    def fake_sweep(parameters, values, seed=1, mode="ff"):
+        calls.append(mode)
+        return results
+    monkeypatch.setattr(model_bench, "sweep", fake_sweep)
+    figures = model_bench.pf_sweep_figures(model.ideal(), 1)
+    assert calls == ["pf"]
+    assert figures["pf_ratio_err_pct"] == pytest.approx(0.3)
+    assert figures["pf_two_mode_err_pct"] == pytest.approx(0.03)
+    assert figures["pf_err_0p2_pct"] == errors[0]
+    assert figures["pf_err_2_pct"] == errors[1]
+    assert figures["pf_err_20_pct"] == errors[2]
+    assert figures["pf_err2_20_pct"] == pytest.approx(errors[2] / 10)
+
+
+def test_picofarad_slope_term_at_20_pf():
+    # 5 fF/V with Q_X = Q_O gives k/C_INT = 0.25 %
+    total = 5e-15 - (1.2e-12 + 20e-12) / 5000.0
+    parameters = model.ideal(a0=5000.0, slope={True: total, False: total},
+                             window_pf=((0.2e-12, 300e-18), (20e-12, 1000e-18)))
+    from dacite import model_bench
+    figures = model_bench.pf_parameter_figures(parameters)
+    assert figures["pf_slope_rise_20_af"] == pytest.approx(5000)
+    assert figures["pf_gain_slope_20_af"] == pytest.approx(21.2e-12 / 5000 * 1e18)
+    assert figures["pf_slope_term_20_pct"] == pytest.approx(0.25)
+    assert figures["pf_q_noise_window_20_ac"] == pytest.approx(1000)
+    assert figures["pf_q_noise_window_0p2_ac"] == pytest.approx(300)

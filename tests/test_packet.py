@@ -247,3 +247,25 @@ def test_memory_shrinking_step_keeps_its_sign():
 def test_memory_needs_steady_steps():
     with pytest.raises(RecordError):
         packet_figures(make_record(pattern=["probe", "o", "x", "x", "o", "x"]))
+
+
+# ----------------------------------------------------------------------
+# Picofarad mode
+# ----------------------------------------------------------------------
+
+def test_picofarad_packets_are_read_with_k():
+    # packets of 2 pF at V_P/100 look like 20 fF packets at V_P
+    record = make_record(c_x=20e-15)
+    record["c_x"] = record["c_x"] * 100
+    figures = packet_figures(record, "pf")
+    assert abs(figures["ratio_err_pct"]) < 1e-6
+    assert figures["ratio_ideal"] == pytest.approx(0.1, rel=1e-3)
+    assert packet_figures(record)["ratio_err_pct"] == pytest.approx(99.0, rel=1e-6)
+
+
+def test_packet_bench_with_an_unknown_mode_fails(monkeypatch):
+    from dacite import packet
+    from dacite.model import ModelError
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ModelError):
+        packet.figures("packet.sp", "nf")

@@ -4,7 +4,7 @@
 
 import pytest
 
-from dacite.ratio import harmonic_mean, ratio_from_counts, two_mode, two_mode_from_counts
+from dacite.ratio import K, harmonic_mean, mode_scale, ratio_from_counts, two_mode, two_mode_from_counts
 
 Q_O = 200e-15 * 0.2
 
@@ -89,3 +89,24 @@ def test_bad_estimates_fail(forward, reverse):
         two_mode(forward, reverse)
     with pytest.raises(ValueError):
         harmonic_mean(forward, reverse)
+
+
+# ----------------------------------------------------------------------
+# Modes
+# ----------------------------------------------------------------------
+
+def test_picofarad_mode_scales_both_solutions_by_k():
+    assert mode_scale("ff") == 1 and mode_scale("pf") == K == 100
+    assert ratio_from_counts(12, 98, 153, "pf") == pytest.approx(100 * 24 / 251, rel=1e-12)
+    assert two_mode_from_counts(12, 98, 153, "pf") == pytest.approx(10, rel=1e-12)
+    assert two_mode_from_counts(12, 153, 98, "pf") == pytest.approx(10, rel=1e-12)
+
+
+@pytest.mark.parametrize("mode", ["nf", "PF", None, 100])
+def test_unknown_mode_fails(mode):
+    with pytest.raises(ValueError):
+        mode_scale(mode)
+    with pytest.raises(ValueError):
+        ratio_from_counts(2, 20, 20, mode)
+    with pytest.raises(ValueError):
+        two_mode_from_counts(2, 20, 20, mode)
