@@ -5,11 +5,11 @@ slope: charge against VL with the sensor held at NF, picofarad timing
 * The sensor sits on NF with its drive plate held still by the bench, so
 * it carries no packet, and no tap of the pulse string holds 20 pF. After
 * a first cycle that the reset's end still disturbs, two sensor cycles at
-* V_R, one C_O coupling that moves VL by a C_O packet, and three sensor
+* V_R, one C_O coupling that moves VL by a C_O packet, and two sensor
 * cycles one packet away give the charge per coupling against VL with the
 * whole of C_NF in place. Windows follow the controller's timing
 * stretched by M = 8 (S3 open for 1.5 us, the VP edge 0.5 us after S3
-* opens, STRB 0.5 us before S4 opens). The gaps are cut to 1 us, in which
+* opens, STRB 0.5 us before S4 opens). Most gaps are cut to 1 us, in which
 * the unity-gain OTA settles 21 pF at NF, to save simulated time.
 *
 * benches/macro.sp instantiates the kit buffers and the macro in the
@@ -25,7 +25,7 @@ slope: charge against VL with the sensor held at NF, picofarad timing
 * ----------------------------------------------------------------------
 * Supply and logic inputs
 * ----------------------------------------------------------------------
-* Windows open at 0.5, 3.0, 5.5, 8.0 (C_O), 11.0, 13.5 and 16.0 us. The
+* Windows open at 0.5, 3.0, 5.5, 8.0 (C_O), 11.0 and 13.5 us. The
 * selection changes 125 ns after S3 closes, and back after VP's falling
 * edge, which lands while S3 holds NF.
 
@@ -41,8 +41,7 @@ VS3   s3_s 0 pwl(0 {vdd}
 +                5500n {vdd} 5500.3n 0 7000n 0 7000.3n {vdd}
 +                8000n {vdd} 8000.3n 0 9500n 0 9500.3n {vdd}
 +                11000n {vdd} 11000.3n 0 12500n 0 12500.3n {vdd}
-+                13500n {vdd} 13500.3n 0 15000n 0 15000.3n {vdd}
-+                16000n {vdd} 16000.3n 0)
++                13500n {vdd} 13500.3n 0)
 
 VS4   s4_s 0 pwl(0 {vdd} 400n {vdd} 400.3n 0
 +                500n 0 500.3n {vdd} 2000n {vdd} 2000.3n 0
@@ -50,8 +49,7 @@ VS4   s4_s 0 pwl(0 {vdd} 400n {vdd} 400.3n 0
 +                5500n 0 5500.3n {vdd} 7000n {vdd} 7000.3n 0
 +                8000n 0 8000.3n {vdd} 9500n {vdd} 9500.3n 0
 +                11000n 0 11000.3n {vdd} 12500n {vdd} 12500.3n 0
-+                13500n 0 13500.3n {vdd} 15000n {vdd} 15000.3n 0
-+                16000n 0 16000.3n {vdd})
++                13500n 0 13500.3n {vdd})
 
 VSTEP step_s 0 pwl(0 0 8500n 0 8500.3n {vdd} 10000n {vdd} 10000.3n 0)
 
@@ -60,8 +58,7 @@ VSTRB strb_s 0 pwl(0 0
 +                  4000n 0 4000.3n {vdd} 4500n {vdd} 4500.3n 0
 +                  6500n 0 6500.3n {vdd} 7000n {vdd} 7000.3n 0
 +                  9000n 0 9000.3n {vdd} 9500n {vdd} 9500.3n 0
-+                  12000n 0 12000.3n {vdd} 12500n {vdd} 12500.3n 0
-+                  14500n 0 14500.3n {vdd} 15000n {vdd} 15000.3n 0)
++                  12000n 0 12000.3n {vdd} 12500n {vdd} 12500.3n 0)
 
 VREV  rev_s  0 0
 
@@ -92,7 +89,7 @@ set numdgt=15
 set wr_singlescale
 set wr_vecnames
 
-tran 1n 16.1u 0 10n
+tran 1n 13.6u 0 10n
 let vl      = v(x1.vl)
 let c_int_v = vl*0 + c_int
 let c_x     = vl*0 + c_x_value

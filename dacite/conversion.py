@@ -98,15 +98,17 @@ def packet_figures(record, mode="ff"):
     }
 
 
-def count_figures(record):
-    """Counts of both modes against D*C_O/C_X, and the macro's power."""
+def count_figures(record, mode="ff"):
+    """Counts of both modes against D*C_O/C_X (K*D*C_O/C_X in the
+    picofarad mode), and the macro's power."""
     c_x = constant(record, "c_x")
     d_set = int(round(constant(record, "d_set")))
     n_fwd = int(round(record["n_fwd"][-1]))
     n_rev = int(round(record["n_rev"][-1]))
     edges = held_edges(record)
     c_o = measured_capacitance(edges, "o")
-    forward, reverse, worse = count_errors(d_set, n_fwd, n_rev, c_x / c_o)
+    scale = mode_scale(mode)
+    forward, reverse, worse = count_errors(d_set, n_fwd, n_rev, c_x / (scale * c_o))
 
     windows = find_windows(record)
     start, stop = windows[0].start, windows[-1].stop
@@ -114,7 +116,7 @@ def count_figures(record):
     return {
         "n_fwd": n_fwd,
         "n_rev": n_rev,
-        "cx_over_co": ratio_from_counts(d_set, n_fwd, n_rev),
+        "cx_over_co": ratio_from_counts(d_set, n_fwd, n_rev, mode),
         "ratio_ideal": c_x / c_o,
         "c_o_ff": c_o * 1e15,
         "count_err_fwd": forward,

@@ -42,11 +42,11 @@ SLOPE_POINTS = (20e-12,)
 
 SLOPE_COLUMNS = ("vl", "nf", "s1", "s2", "s3", "s4", "step", "c_int_v", "c_x")
 
-# windows of the slope run: three sensor cycles, C_O, three sensor cycles;
-# the first is left out, and VL is read one packet apart in the second
-# and the sixth
-SLOPE_KINDS = ("x", "x", "x", "o", "x", "x", "x")
-NEAR, FAR = 1, 5
+# windows of the slope run: three sensor cycles, C_O, two sensor cycles;
+# the first is left out, and the cycles one packet apart are the second
+# and the fifth
+SLOPE_KINDS = ("x", "x", "x", "o", "x", "x")
+NEAR, FAR = 1, 4
 
 # figures of the buffer's deck, once it exists: VP's step still missing
 # when S4 opens, in %
@@ -348,11 +348,13 @@ def slope_windows(record):
 
 
 def slope_run(record, beside=0.0):
-    """C_X of the run and the charge per coupling into NF against VL - V_R,
-    in C/V, from two sensor cycles one C_O packet apart.
+    """C_X of the run, the charge per coupling into NF against VL - V_R in
+    C/V, from two sensor cycles one C_O packet apart, and the charge of a
+    sensor cycle at V_R.
 
     Each cycle runs from one window's opening to the next, and both are
-    read where the selection stays put, the far one two cycles after C_O.
+    read where the selection stays put, the far one right after the
+    selection has returned to the sensor.
     The charge is scaled to the capacitance beside C_INT, as in the
     history run.
     """
@@ -374,7 +376,8 @@ def slope_run(record, beside=0.0):
     near_vl, far_vl = opening[NEAR] / c_int, opening[FAR] / c_int
     if abs(far_vl - near_vl) < 1e-3:
         raise RecordError("the C_O coupling of the slope run moved VL by under 1 mV")
-    return c_x, (cycle(FAR) - cycle(NEAR)) / (far_vl - near_vl)
+    slope = (cycle(FAR) - cycle(NEAR)) / (far_vl - near_vl)
+    return c_x, slope, cycle(NEAR) - slope * near_vl
 
 
 def pf_window_charge(spectrum, c_int, c_x):
@@ -387,13 +390,18 @@ def pf_window_charge(spectrum, c_int, c_x):
 
 
 def picofarad(parameters, slopes, windows, settle=(0.0, 0.0)):
-    """The femtofarad fit with the picofarad terms: the slope's change
-    with C_X held at NF beyond finite gain and the C_X-removed slope, the
-    window noise at each C_X, and the buffer's missing shares in %."""
-    mean = (parameters.slope[True] + parameters.slope[False]) / 2
-    changes = tuple((c_x, total - parameters.gain_slope(c_x) - mean) for c_x, total in sorted(slopes))
+    """The femtofarad fit with the picofarad terms: from each slope run
+    (C_X, slope, residue), the slope's change beyond finite gain and the
+    C_X-removed slope, and the residue beyond the C_X-removed sensor
+    offsets; the window noise at each C_X; the buffer's missing shares
+    in %."""
+    slope_mean = (parameters.slope[True] + parameters.slope[False]) / 2
+    offset_mean = (parameters.edge("x", True).offset + parameters.edge("x", False).offset) / 2
+    runs = sorted(slopes)
+    changes = tuple((c_x, total - parameters.gain_slope(c_x) - slope_mean) for c_x, total, _ in runs)
+    residues = tuple((c_x, residue - offset_mean) for c_x, _, residue in runs)
     rise, fall = (float(share) / 100 for share in settle)
-    return replace(parameters, slope_cx=changes, window_pf=tuple(sorted(windows)),
+    return replace(parameters, slope_cx=changes, residue_pf=residues, window_pf=tuple(sorted(windows)),
                    vp_settle={True: rise, False: fall}).check()
 
 
@@ -414,11 +422,12 @@ def picofarad_runs(parameters, env=None):
     for c_x in SLOPE_POINTS:
         folder, _ = blocks.run(f"slope_{label(c_x)}", "slope.sp", env=env, values={"cx": c_x})
         record = read_record(folder / "slope.dat", required=SLOPE_COLUMNS)
-        found, total = slope_run(record, beside)
+        found, total, residue = slope_run(record, beside)
         if abs(found - c_x) > 1e-6 * c_x:
             raise RecordError(f"the slope run holds C_X = {found:g} F, not {c_x:g} F")
-        slopes.append((c_x, total))
+        slopes.append((c_x, total, residue))
         figures[f"slope_run_{label(c_x)}_af"] = total * 1e18
+        figures[f"residue_run_{label(c_x)}_ac"] = residue * 1e18
 
     windows = []
     for c_x in NOISE_POINTS:

@@ -77,6 +77,7 @@ class Parameters:
     # picofarad mode
     k: float = K                # V_P/V_P2, as designed unless measured
     slope_cx: tuple = ()        # (C_X in F, C/V) change of slope with C_X held at NF
+    residue_pf: tuple = ()      # (C_X in F, C) charge a stretched cycle adds to the offsets
     window_pf: tuple = ()       # (C_X in F, C rms) window noise of a stretched coupling
     vp_settle: dict = field(default_factory=lambda: {True: 0.0, False: 0.0})
 
@@ -97,7 +98,7 @@ class Parameters:
             value = getattr(self, name)
             if not np.isfinite(value) or value < 0:
                 raise ModelError(f"{name} must not be negative, not {value!r}")
-        for name in ("slope_cx", "window_pf"):
+        for name in ("slope_cx", "window_pf", "residue_pf"):
             points = getattr(self, name)
             if not all(len(point) == 2 and np.all(np.isfinite(point)) for point in points):
                 raise ModelError(f"{name} must hold (C_X, value) pairs, not {points!r}")
@@ -128,6 +129,15 @@ class Parameters:
         capacitances = [0.0] + [c for c, _ in self.slope_cx]
         changes = [0.0] + [change for _, change in self.slope_cx]
         return self.slope[rising] + float(np.interp(c_x, capacitances, changes))
+
+    def residue_at(self, c_x):
+        """Charge that every coupling of the picofarad mode adds to the
+        femtofarad fit's offsets, since its cycle is stretched: linear in
+        C_X between the slope runs' points and held beyond them."""
+        if not self.residue_pf:
+            return 0.0
+        capacitances, charges = zip(*self.residue_pf)
+        return float(np.interp(c_x, capacitances, charges))
 
     def gain_slope(self, c_x):
         """Finite gain's charge per volt of VL - V_R, C_NF*(VL - V_R)/A0."""
@@ -203,6 +213,7 @@ class Integrator:
         self.charge_random = np.random.default_rng((seed, 1))
         self.q_noise = self.p.charge_noise(c_x, mode)[0]
         self.slope = {rising: self.p.slope_at(c_x, rising) for rising in (True, False)}
+        self.stretched = self.p.residue_at(c_x) if mode == "pf" else 0.0
         self.reset()
 
     def reset(self):
@@ -239,7 +250,7 @@ class Integrator:
         # packet, its edge charge, injection against VL, charge noise,
         # earlier packets
         vl_start = p.v_r + self.charge / p.c_int
-        q = q_packet + edge.offset + self.slope[rising] * (vl_start - p.v_r)
+        q = q_packet + edge.offset + self.stretched + self.slope[rising] * (vl_start - p.v_r)
         if self.q_noise > 0:
             q += self.charge_random.normal(0.0, self.q_noise)
         for age, (earlier_packet, earlier_edge) in enumerate(reversed(self.history[-LATER:])):

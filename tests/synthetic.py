@@ -335,12 +335,12 @@ def make_residue_record(rise=3e-18, fall=-2e-18, first=10e-18, c_x=0.0,
 # Slope run records
 # ----------------------------------------------------------------------
 
-SLOPE_OPENINGS = (0.5e-6, 3.0e-6, 5.5e-6, 8.0e-6, 11.0e-6, 13.5e-6, 16.0e-6)
+SLOPE_OPENINGS = (0.5e-6, 3.0e-6, 5.5e-6, 8.0e-6, 11.0e-6, 13.5e-6)
 SLOPE_WINDOW = 1.5e-6
 
 
 def make_slope_record(slope=5e-15, residue=2e-18, packet=40e-15, c_x=20e-12, c_int=2e-12,
-                      kinds="xxxoxxx", sensor_edge=None, step=2e-9, stop=16.1e-6):
+                      kinds="xxxoxx", sensor_edge=None, step=2e-9, stop=13.6e-6):
     """A slope run's record: each cycle moves residue + slope*(VL - V_R)
     into NF, and the C_O window its packet as well. sensor_edge puts a VP
     edge into that sensor window."""

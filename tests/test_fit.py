@@ -250,11 +250,12 @@ def test_noise_run_without_a_trip_point_fails(tmp_path, monkeypatch, missing):
 # Picofarad fit
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("slope", [5e-15, -5e-15, 10e-15])
-def test_slope_run_known_answer(slope):
-    c_x, found = fit.slope_run(make_slope_record(slope=slope))
+@pytest.mark.parametrize("slope, residue", [(5e-15, 2e-18), (-5e-15, 2e-18), (10e-15, -40e-18)])
+def test_slope_run_known_answer(slope, residue):
+    c_x, found, at_v_r = fit.slope_run(make_slope_record(slope=slope, residue=residue))
     assert c_x == pytest.approx(20e-12)
     assert found == pytest.approx(slope, rel=1e-3)
+    assert at_v_r == pytest.approx(residue, abs=0.01e-18)
 
 
 def test_slope_run_on_the_other_side_of_v_r():
@@ -267,8 +268,8 @@ def test_slope_run_scales_to_the_capacitance_beside_c_int():
     assert fit.slope_run(make_slope_record(), beside=20e-15)[1] == pytest.approx(plain * 1.01, rel=1e-6)
 
 
-@pytest.mark.parametrize("changes", [{"c_x": 0.0}, {"kinds": "xxxxoxx"}, {"kinds": "xxoxxxx"},
-                                     {"sensor_edge": 5}, {"packet": 0.0}, {"stop": 15e-6}])
+@pytest.mark.parametrize("changes", [{"c_x": 0.0}, {"kinds": "xxxxox"}, {"kinds": "xxoxxx"},
+                                     {"sensor_edge": 4}, {"packet": 0.0}, {"stop": 12e-6}])
 def test_bad_slope_run_fails(changes):
     with pytest.raises(RecordError):
         fit.slope_run(make_slope_record(**changes))
@@ -294,9 +295,13 @@ def test_picofarad_window_noise_is_a_charge_over_the_stretched_window():
 def test_picofarad_terms_become_parameters():
     # a slope of 5 fF/V at 20 pF with the sensor at NF, and 1 % and 0.5 %
     # of VP's step missing
-    base = fitted(slope=1e-15)
-    parameters = fit.picofarad(base, [(20e-12, 5e-15)], [(20e-12, 900e-18), (0.2e-12, 300e-18)],
+    base = fitted(slope=1e-15, residue_window=2e-18, residue_gap=1e-18)
+    parameters = fit.picofarad(base, [(20e-12, 5e-15, -40e-18)], [(20e-12, 900e-18), (0.2e-12, 300e-18)],
                                settle=(1.0, 0.5))
+    offset = base.edge("x", True).offset
+    assert offset == pytest.approx(-3e-18, abs=0.05e-18)
+    assert parameters.residue_pf == ((20e-12, pytest.approx(-40e-18 - offset)),)
+    assert parameters.edge("x", True).offset + parameters.residue_at(0.2e-12) == pytest.approx(-40e-18)
     mean = (base.slope[True] + base.slope[False]) / 2
     assert (parameters.total_slope(20e-12, True) + parameters.total_slope(20e-12, False)) / 2 == \
         pytest.approx(5e-15, rel=1e-9)
@@ -339,6 +344,7 @@ def test_picofarad_runs_set_c_x_at_nf(tmp_path, monkeypatch):
     assert ".param cx = 2e-11\n" in decks["slope_20"]
     assert ".param cx = 2e-13\n" in decks["chargenoise_0p2p"]
     assert figures["slope_run_20_af"] == pytest.approx(5000, rel=1e-3)
+    assert figures["residue_run_20_ac"] == pytest.approx(2, rel=1e-3)
     assert figures["window_2_ac"] * 10 == pytest.approx(figures["window_20_ac"], rel=1e-9)
     assert figures["buffer_run"] == 0
     assert parameters.vp_settle == {True: 0.0, False: 0.0}

@@ -354,6 +354,28 @@ def test_slope_change_acts_like_finite_gain():
     assert first == pytest.approx(2 * model.ratio_error(base, c_x, d_set=8000, mode="pf")[0], rel=0.15)
 
 
+@pytest.mark.parametrize("residue", [40e-18, -40e-18])
+def test_stretched_residue_leaves_its_square_in_the_picofarad_mode(residue):
+    # 40 aC on every coupling against a 0.4 fC packet at 0.2 pF: -(e/Q_X)^2
+    # = -1 % after the harmonic mean, removed by the two-mode solution; the
+    # femtofarad mode never sees it
+    parameters = model.ideal(residue_pf=((20e-12, residue),))
+    assert parameters.residue_at(0.2e-12) == residue
+    error, _, n_fwd, n_rev, solved = model.ratio_error(parameters, 0.2e-12, d_set=200, mode="pf")
+    assert error == pytest.approx(-1.0, abs=0.03)
+    assert abs(solved) < 0.02
+    assert (n_fwd < n_rev) == (residue > 0)
+    femto = model.ratio_error(parameters, 2e-15, d_set=300)[0]
+    assert abs(femto) < 0.02
+
+
+def test_stretched_residue_is_interpolated():
+    parameters = model.ideal(residue_pf=((0.2e-12, -10e-18), (20e-12, -30e-18)))
+    assert parameters.residue_at(10.1e-12) == pytest.approx(-20e-18)
+    assert parameters.residue_at(0.1e-12) == pytest.approx(-10e-18)
+    assert model.ideal().residue_at(2e-12) == 0.0
+
+
 def test_picofarad_window_noise_follows_c_x():
     # power linear in C_X between the fitted points, held beyond them
     parameters = model.ideal(kt=4.14e-21, nf_noise=100e-6,
@@ -428,6 +450,7 @@ def test_unknown_mode_fails(mode):
                                      {"window_pf": ((20e-12, 1e-15), (2e-12, 1e-15))},
                                      {"window_pf": ((2e-12, -1e-15),)},
                                      {"slope_cx": ((0.0, 1e-15),)},
+                                     {"residue_pf": ((20e-12, 1e-18), (2e-12, 1e-18))},
                                      {"slope_cx": ((2e-12,),)}])
 def test_bad_picofarad_parameter_fails(changes):
     with pytest.raises(ModelError):

@@ -269,3 +269,17 @@ def test_packet_bench_with_an_unknown_mode_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ModelError):
         packet.figures("packet.sp", "nf")
+
+
+@pytest.mark.parametrize("n_fwd, n_rev, forward, reverse", [(42, 40, 2, 0), (40, 42, 0, 2)])
+def test_picofarad_counts_are_read_with_k(n_fwd, n_rev, forward, reverse):
+    # 1 pF in the picofarad mode counts as 10 fF does in the femtofarad
+    # mode: 100*2*200 fF/1 pF = 40 with D = 2
+    record = make_record(c_x=10e-15, n_fwd=n_fwd, n_rev=n_rev)
+    record["c_x"] = record["c_x"] * 100
+    figures = count_figures(record, "pf")
+    assert figures["count_err_fwd"] == pytest.approx(forward, abs=1e-3)
+    assert figures["count_err_rev"] == pytest.approx(reverse, abs=1e-3)
+    assert figures["cx_over_co"] == pytest.approx(100 * 4 / (n_fwd + n_rev))
+    with pytest.raises(ValueError):
+        count_figures(record, "nf")
