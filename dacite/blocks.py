@@ -137,6 +137,24 @@ def run(name, bench, expect=(), env=None, values=None):
     return folder, printed
 
 
+def post(module, folder, expect=()):
+    """Run a deck bench's post script on a block run's folder, as sign-off
+    would with SIGNOFF_DIR; returns its printed figures."""
+    log = folder / "post.log"
+    with open(log, "w") as output:
+        result = subprocess.run([sys.executable, "-m", module], cwd=ROOT, stdout=output,
+                                stderr=subprocess.STDOUT, check=False,
+                                env={**os.environ, "SIGNOFF_DIR": str(folder)})
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise RunError(f"{log}: {module} exited with {result.returncode}")
+    printed = figures(text)
+    missing = [figure for figure in expect if figure not in printed]
+    if missing:
+        raise RunError(f"{log}: no figure {', '.join(missing)}")
+    return printed
+
+
 def report(compute):
     """A command bench's end: print each figure, or the reason it failed."""
     try:

@@ -27,12 +27,8 @@ WINDOW = 187.5e-9           # s
 HISTORY_COLUMNS = ("vl", "nf", "vcm", "s1", "s2", "s3", "s4", "step", "rev", "c_int_v", "c_x",
                    "odrv", "xdrv_v", "s1_v", "s2_v", "s3_v", "s4_v", "step_v", "q_out")
 
-# ----------------------------------------------------------------------
-# Picofarad mode
-# ----------------------------------------------------------------------
-# Each phase of a picofarad coupling lasts M clock periods, and the
-# benches use M = 8.
-
+# each phase of a picofarad coupling lasts M clock periods, and the
+# benches use M = 8
 STRETCH = 8
 PF_WINDOW = WINDOW * STRETCH
 
@@ -48,9 +44,10 @@ SLOPE_COLUMNS = ("vl", "nf", "s1", "s2", "s3", "s4", "step", "c_int_v", "c_x")
 SLOPE_KINDS = ("x", "x", "x", "o", "x", "x")
 NEAR, FAR = 1, 4
 
-# figures of the buffer's deck, once it exists: VP's step still missing
-# when S4 opens, in %
+# the buffer's deck and its post script, once they exist, and their
+# figures: VP's step still missing when S4 opens, in %
 BUFFER_DECK = "xbuf.sp"
+BUFFER_POST = "dacite.xbuf"
 BUFFER_FIGURES = ("vp_settle_rise_pct", "vp_settle_fall_pct")
 
 
@@ -354,9 +351,8 @@ def slope_run(record, beside=0.0):
 
     Each cycle runs from one window's opening to the next, and both are
     read where the selection stays put, the far one right after the
-    selection has returned to the sensor.
-    The charge is scaled to the capacitance beside C_INT, as in the
-    history run.
+    selection has returned to the sensor. The charge is scaled to the
+    capacitance beside C_INT, as in the history run.
     """
     c_int = constant(record, "c_int_v")
     c_x = constant(record, "c_x")
@@ -397,9 +393,9 @@ def picofarad(parameters, slopes, windows, settle=(0.0, 0.0)):
     in %."""
     slope_mean = (parameters.slope[True] + parameters.slope[False]) / 2
     offset_mean = (parameters.edge("x", True).offset + parameters.edge("x", False).offset) / 2
-    runs = sorted(slopes)
-    changes = tuple((c_x, total - parameters.gain_slope(c_x) - slope_mean) for c_x, total, _ in runs)
-    residues = tuple((c_x, residue - offset_mean) for c_x, _, residue in runs)
+    ordered = sorted(slopes)
+    changes = tuple((c_x, total - parameters.gain_slope(c_x) - slope_mean) for c_x, total, _ in ordered)
+    residues = tuple((c_x, residue - offset_mean) for c_x, _, residue in ordered)
     rise, fall = (float(share) / 100 for share in settle)
     return replace(parameters, slope_cx=changes, residue_pf=residues, window_pf=tuple(sorted(windows)),
                    vp_settle={True: rise, False: fall}).check()
@@ -444,7 +440,8 @@ def picofarad_runs(parameters, env=None):
     deck = blocks.ROOT / "benches" / BUFFER_DECK
     settle = (0.0, 0.0)
     if deck.is_file():
-        _, printed = blocks.run("xbuf", BUFFER_DECK, expect=BUFFER_FIGURES, env=env)
+        folder, _ = blocks.run("xbuf", BUFFER_DECK, env=env)
+        printed = blocks.post(BUFFER_POST, folder, expect=BUFFER_FIGURES)
         settle = tuple(printed[name] for name in BUFFER_FIGURES)
     figures["buffer_run"] = float(deck.is_file())
     return picofarad(parameters, slopes, windows, settle), figures

@@ -79,6 +79,8 @@ class Parameters:
     slope_cx: tuple = ()        # (C_X in F, C/V) change of slope with C_X held at NF
     residue_pf: tuple = ()      # (C_X in F, C) charge a stretched cycle adds to the offsets
     window_pf: tuple = ()       # (C_X in F, C rms) window noise of a stretched coupling
+
+    # share of VP's step that the buffer leaves unsettled when S4 opens, by edge
     vp_settle: dict = field(default_factory=lambda: {True: 0.0, False: 0.0})
 
     @property

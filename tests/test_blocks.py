@@ -73,3 +73,18 @@ def test_parameters_set_in_the_deck(tmp_path):
 def test_parameter_the_deck_does_not_set_once_fails(text, tmp_path):
     with pytest.raises(RunError):
         blocks.set_parameters(text, {"cx": 2e-11}, tmp_path)
+
+
+def test_post_script_figures_and_failure(tmp_path, monkeypatch):
+    def run(command, cwd, stdout, env, **_):
+        assert env["SIGNOFF_DIR"] == str(tmp_path)
+        stdout.write("vp_settle_rise_pct = 0.002\n")
+        return __import__("types").SimpleNamespace(returncode=status)
+    monkeypatch.setattr(blocks.subprocess, "run", run)
+    status = 0
+    assert blocks.post("dacite.xbuf", tmp_path, expect=("vp_settle_rise_pct",)) == {"vp_settle_rise_pct": 0.002}
+    with pytest.raises(RunError):
+        blocks.post("dacite.xbuf", tmp_path, expect=("vp_settle_fall_pct",))
+    status = 1
+    with pytest.raises(RunError):
+        blocks.post("dacite.xbuf", tmp_path)

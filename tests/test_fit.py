@@ -4,6 +4,7 @@
 
 import math
 import re
+from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
@@ -319,7 +320,13 @@ def test_labels_of_picofarad_figures():
 def fake_picofarad_ngspice(made, decks, slope=5e-15, buffer_log="vp_settle_rise_pct = 0.02\n"
                            "vp_settle_fall_pct = 0.01\n"):
     """Stands in for ngspice in the picofarad runs, keeping each deck."""
-    def run(command, cwd, stdout, **_):
+    def run(command, cwd, stdout, **keywords):
+        if command[0] != "ngspice":
+            made.append(command[-1])
+            folder = Path(keywords["env"]["SIGNOFF_DIR"])
+            if folder.name == "xbuf" and command[-1] == fit.BUFFER_POST:
+                stdout.write(buffer_log)
+            return SimpleNamespace(returncode=0)
         made.append(cwd.name)
         text = (cwd / "run.sp").read_text()
         decks[cwd.name] = text
@@ -330,8 +337,6 @@ def fake_picofarad_ngspice(made, decks, slope=5e-15, buffer_log="vp_settle_rise_
             spectrum = white_spectrum(20e-9 * value / 2e-12)
             spectrum["c_x"] = np.full(141, value)
             write_record(spectrum, cwd / "chargenoise.dat")
-        elif cwd.name == "xbuf":
-            stdout.write(buffer_log)
         return SimpleNamespace(returncode=0)
     return run
 
@@ -356,7 +361,7 @@ def test_buffer_deck_gives_the_missing_shares(tmp_path, monkeypatch):
     monkeypatch.setattr(fit, "BUFFER_DECK", "ota.sp")
     monkeypatch.setattr(blocks.subprocess, "run", fake_picofarad_ngspice(made, {}))
     parameters, figures = fit.picofarad_runs(fitted(), block_environment(tmp_path, monkeypatch))
-    assert made[-1] == "xbuf"
+    assert made[-2:] == ["xbuf", "dacite.xbuf"]
     assert figures["buffer_run"] == 1
     assert parameters.vp_settle == {True: pytest.approx(2e-4), False: pytest.approx(1e-4)}
 
