@@ -11,8 +11,14 @@ chargenoise: integrator noise across a window for the model
 * NF has no DC path while S3 is open, so RDC (1 Gohm, noiseless, OUTS to
 * NF) sets the operating point. With C_INT it adds a pole near 80 Hz,
 * far below the 5 MHz that a 187.5 ns window resolves.
+*
+* The picofarad runs put the sensor on CXH, whose plate the bench holds
+* still, and leave CX at zero. Through S1 and the string's V_LO tap a
+* 20 pF plate sits behind about 10 kohm, which cuts the OTA's noise gain
+* above 1 MHz and gave a third less charge noise at 20 pF (tt).
 
-.param cx = 2f
+.param cx  = 2f
+.param cxh = 0
 
 .include $ROOT/cells/dacite.sp
 
@@ -38,6 +44,7 @@ VRVS   rev_s  0 0
 
 VAM    out outs 0
 CX     xdrv nf {cx}
+CXH    nf   0  {cxh}
 CPAR   nf   0  1p
 RDC    outs nf 1g noisy=0
 
@@ -53,7 +60,7 @@ RNREF  nref 0 1k noisy=0
 
 .options sparse
 
-.csparam c_x_value = {cx}
+.csparam c_x_value = {cx + cxh}
 
 .control
 set wr_singlescale

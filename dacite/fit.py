@@ -428,7 +428,7 @@ def picofarad_runs(parameters, env=None):
     windows = []
     for c_x in NOISE_POINTS:
         folder, _ = blocks.run(f"chargenoise_{label(c_x)}p", "chargenoise.sp", env=env,
-                               values={"cx": c_x})
+                               values={"cx": 0.0, "cxh": c_x})
         spectrum = read_record(folder / "chargenoise.dat", required=("onoise_spectrum", "c_x"),
                                scale="frequency")
         charge = pf_window_charge(spectrum, parameters.c_int, c_x)

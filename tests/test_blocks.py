@@ -65,7 +65,8 @@ def test_parameters_set_in_the_deck(tmp_path):
     changed = blocks.set_parameters(text, {"cx": 2e-11}, tmp_path)
     assert changed == "t\n.param cx = 2e-11\n.param cxx = 1\nC1 a b {cx}\n"
     deck = blocks.compose("chargenoise.sp", tmp_path / "h.spice", tmp_path / "n.spice", {"cx": 2e-13})
-    assert ".param cx = 2e-13\n" in deck and ".param cx = 2f" not in deck
+    assert ".param cx  = 2e-13\n" in deck and ".param cx  = 2f" not in deck
+    assert ".param cxh = 0\n" in deck
 
 
 @pytest.mark.parametrize("text", ["t\nC1 a b 2f\n", "t\n.param cx = 2f\n.param cx = 3f\n",

@@ -330,7 +330,8 @@ def fake_picofarad_ngspice(made, decks, slope=5e-15, buffer_log="vp_settle_rise_
         made.append(cwd.name)
         text = (cwd / "run.sp").read_text()
         decks[cwd.name] = text
-        value = float(re.search(r"^\.param cx = (\S+)$", text, re.M)[1]) if ".param cx" in text else 0
+        values = dict(re.findall(r"^\.param (\w+) *= (\S+)$", text, re.M))
+        value = sum(float(values.get(name, 0)) for name in ("cx", "cxh"))
         if cwd.name.startswith("slope"):
             write_record(make_slope_record(slope=slope, c_x=value), cwd / "slope.dat")
         elif cwd.name.startswith("chargenoise"):
@@ -347,7 +348,8 @@ def test_picofarad_runs_set_c_x_at_nf(tmp_path, monkeypatch):
     parameters, figures = fit.picofarad_runs(fitted(), block_environment(tmp_path, monkeypatch))
     assert made == ["slope_20", "chargenoise_0p2p", "chargenoise_2p", "chargenoise_20p"]
     assert ".param cx = 2e-11\n" in decks["slope_20"]
-    assert ".param cx = 2e-13\n" in decks["chargenoise_0p2p"]
+    assert ".param cx  = 0\n" in decks["chargenoise_0p2p"]
+    assert ".param cxh = 2e-13\n" in decks["chargenoise_0p2p"]
     assert figures["slope_run_20_af"] == pytest.approx(5000, rel=1e-3)
     assert figures["residue_run_20_ac"] == pytest.approx(2, rel=1e-3)
     assert figures["window_2_ac"] * 10 == pytest.approx(figures["window_20_ac"], rel=1e-9)
