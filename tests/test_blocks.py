@@ -58,3 +58,34 @@ def test_environment_needs_signoff(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(RunError):
         blocks.environment()
+
+
+def test_parameters_set_in_the_deck(tmp_path):
+    text = "t\n.param cx = 2f\n.param cxx = 1\nC1 a b {cx}\n"
+    changed = blocks.set_parameters(text, {"cx": 2e-11}, tmp_path)
+    assert changed == "t\n.param cx = 2e-11\n.param cxx = 1\nC1 a b {cx}\n"
+    deck = blocks.compose("chargenoise.sp", tmp_path / "h.spice", tmp_path / "n.spice", {"cx": 2e-13})
+    assert ".param cx  = 2e-13\n" in deck and ".param cx  = 2f" not in deck
+    assert ".param cxh = 0\n" in deck
+
+
+@pytest.mark.parametrize("text", ["t\nC1 a b 2f\n", "t\n.param cx = 2f\n.param cx = 3f\n",
+                                  "t\n* .param cx = 2f\n"])
+def test_parameter_the_deck_does_not_set_once_fails(text, tmp_path):
+    with pytest.raises(RunError):
+        blocks.set_parameters(text, {"cx": 2e-11}, tmp_path)
+
+
+def test_post_script_figures_and_failure(tmp_path, monkeypatch):
+    def run(command, cwd, stdout, env, **_):
+        assert env["SIGNOFF_DIR"] == str(tmp_path)
+        stdout.write("vp_settle_rise_pct = 0.002\n")
+        return __import__("types").SimpleNamespace(returncode=status)
+    monkeypatch.setattr(blocks.subprocess, "run", run)
+    status = 0
+    assert blocks.post("dacite.xbuf", tmp_path, expect=("vp_settle_rise_pct",)) == {"vp_settle_rise_pct": 0.002}
+    with pytest.raises(RunError):
+        blocks.post("dacite.xbuf", tmp_path, expect=("vp_settle_fall_pct",))
+    status = 1
+    with pytest.raises(RunError):
+        blocks.post("dacite.xbuf", tmp_path)

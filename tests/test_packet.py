@@ -262,3 +262,37 @@ def test_full_scale_figure_of_a_sample(residue):
     assert figures["full_2f_pct"] == pytest.approx(0.64, abs=0.02)
     assert abs(figures["full_2f_two_mode_pct"]) < 0.01
     assert 250 < figures["full_2f_d_set"] < 330
+# ----------------------------------------------------------------------
+# Picofarad mode
+# ----------------------------------------------------------------------
+
+def test_picofarad_packets_are_read_with_k():
+    # packets of 2 pF at V_P/100 look like 20 fF packets at V_P
+    record = make_record(c_x=20e-15)
+    record["c_x"] = record["c_x"] * 100
+    figures = packet_figures(record, "pf")
+    assert abs(figures["ratio_err_pct"]) < 1e-6
+    assert figures["ratio_ideal"] == pytest.approx(0.1, rel=1e-3)
+    assert packet_figures(record)["ratio_err_pct"] == pytest.approx(99.0, rel=1e-6)
+
+
+def test_packet_bench_with_an_unknown_mode_fails(monkeypatch):
+    from dacite import packet
+    from dacite.model import ModelError
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(ModelError):
+        packet.figures("packet.sp", "nf")
+
+
+@pytest.mark.parametrize("n_fwd, n_rev, forward, reverse", [(42, 40, 2, 0), (40, 42, 0, 2)])
+def test_picofarad_counts_are_read_with_k(n_fwd, n_rev, forward, reverse):
+    # 1 pF in the picofarad mode counts as 10 fF does in the femtofarad
+    # mode: 100*2*200 fF/1 pF = 40 with D = 2
+    record = make_record(c_x=10e-15, n_fwd=n_fwd, n_rev=n_rev)
+    record["c_x"] = record["c_x"] * 100
+    figures = count_figures(record, "pf")
+    assert figures["count_err_fwd"] == pytest.approx(forward, abs=1e-3)
+    assert figures["count_err_rev"] == pytest.approx(reverse, abs=1e-3)
+    assert figures["cx_over_co"] == pytest.approx(100 * 4 / (n_fwd + n_rev))
+    with pytest.raises(ValueError):
+        count_figures(record, "nf")
