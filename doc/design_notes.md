@@ -724,3 +724,43 @@ Both misses are at ss_cold. V_CM misses after the falling C_O coupling, where th
 ### 7.6 Design kept
 
 The first cut's drivers are kept, with 15.5 aC sigma against the 6 aC target, and residue_sigma is listed in signoff/pending. With them convert at tt gives n_fwd = 21 and n_rev = 20 (count_err 0.97 count) and 0.534 mW (`signoff sim convert tt`, extracted core). A fast opening leaves each main finger's share on the floating node, 0.17 aC/mV to 0.20 aC/mV, or 5.3 aC to 6.2 aC sigma from S3's or S4's pair alone, so the target needs both switches to open slowly, and a slow S3 alone does not cut the spread (7.4). Slow openings of both switches cut it to 5.1 aC (7.3) and 5.7 aC (7.5), and a plate stepped by a fixed fraction of VDD brings their nominal residue within 5 aC at every corner (7.5). The timing is what remains. At ss_cold S3 closes 42 ns to 43 ns after S4's select, and opens 10 ns after its own select for the next window, so about 92 ns pass between S3's closing and its next opening when a rising coupling follows a falling one. The selection must change at least 50 ns after S3's closing and, for V_CM, about 70 ns before its opening, which that interval cannot hold. A hand-over that closes S3 sooner at ss_cold, or more time in the controller between S4's opening and a selection change after a falling coupling, would be needed.
+
+## 8. Picofarad mode
+
+### 8.1 Selection after a rising-edge coupling
+
+The first plan moved the selection one clock period after S3 closes in every picofarad cycle (DR-23). After a rising-edge coupling VP is still high at that point, for 62.5·M ns more, so the plates would be switched with VP high and AMP could not follow S1 without moving while STEP is high. In the reverse mode it would also step the 20 pF plate by V_P while S3 holds NF. A scratch copy of the controller built that way failed the logic bench with "S1 or S2 changed with VP high" and "AMP changed with VP high" in every picofarad case, 3996 times at 20 pF (`python3 -m dacite.logic` on the copy). The selection now moves one clock period after the later of S3 closing and VP falling, which is 2625 ns and 3625 ns into a rising and a falling cycle at M = 8. After a falling coupling this is exactly the rule of DR-23, and it leaves 875 ns before S3 next opens. With M = 1 the selection stays at the start of P1, because one clock period after a falling coupling's S3 closing is S3's next opening. In the picofarad mode cmp is read at the selection point, and the cycle's end acts on that same decision.
+
+The following table gives the events of a picofarad cycle at M = 8 in ns from the start of P1 (logic bench, `signoff sim signoff/dacite.toml logic`).
+
+| Event | Rising-edge coupling | Falling-edge coupling |
+|---|---|---|
+| S3 opens, then S4 closes | 500 | 2000 |
+| Integrated VP edge | 1000 | 2500 |
+| STRB | 1500 | 3000 |
+| S4 opens, then S3 closes | 2000 | 3500 |
+| Next selection | 2625 | 3625 |
+
+With pf low the controller's outputs were compared with those of the previous controller over all six femtofarad case groups of the logic bench, with stretch at 3: the 1,467,909 lines of output changes were identical apart from the amp column, which stays low. The routed controller gives 32.34 ns of setup slack (slow Liberty) and 0.184 ns of hold slack (fast Liberty), no routing violation, 711 cells apart from taps and fill and 114 flip-flops (`make flow`, then the flow bench). The logic bench now takes about 28 s and the flow bench 4.4 CPU-minutes, on a machine shared with other runs.
+
+### 8.2 Charge at NF with the sensor in place
+
+The model's finite-gain term left C_X out of the probe cycles, and the window noise was a voltage at NF scaled by C_NF + C_X, which would have given 4.6 fC rms a coupling at 20 pF (tt). The finite-gain term now takes C_X in every cycle, and the picofarad window noise comes from .noise runs of benches/chargenoise.sp at 0.2 pF, 2 pF and 20 pF, over the stretched window of 1.5 µs. benches/slope.sp runs the macro at M = 8 with the sensor's capacitance on NF and its plate held by the bench, three sensor cycles, one C_O coupling and two sensor cycles, and gives the slope and residue with the sensor in place. The following table gives the figures at 20 pF (model bench, `signoff sim signoff/dacite.toml model --corner CORNER --samples 0`, extracted core, on the branch before the circuit's merge).
+
+| Figure at 20 pF | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Charge noise a coupling, total (S3, S4, window) | 1054 aC (297, 87, 1007) | 896 aC (262, 82, 853) | 1261 aC (342, 94, 1210) |
+| Slope, rising and falling | 4.594 fF/V, 4.610 fF/V | 4.697 fF/V, 4.716 fF/V | 5.675 fF/V, 5.709 fF/V |
+| Finite-gain part of the slope | 3.295 fF/V | 3.358 fF/V | 4.229 fF/V |
+| k·(1 + Q_X/Q_O)/(2·C_INT) (DR-22) | 0.229 % | 0.192 % | 0.352 % |
+| Residue per stretched cycle | −1.9 aC | −0.57 aC | −41.1 aC |
+
+The first slope deck held the sensor's plate on the string's V_LO tap through S1 and S1H. The C_O coupling's VP step through the string's own switches moved V_LO, and 20 pF turned that into 1.4 % of the C_O packet arriving one and two windows late, which read as −843 aF/V at tt. The first window after the reset also carried −110 aC to −157 aC, because S4 opened only 100 ns before S3. The plate is now held by the bench and the first cycle is discarded. With the plate on the string the noise was a third lower (657 aC against 1008 aC at 20 pF, tt), because about 10 kΩ behind the plate cuts the OTA's noise gain above 1 MHz. The noise runs keep the bench-held plate, which gives the larger figure. A slope run at reltol 1e-6 moved the slope by 0.16 % and the residue by 0.03 aC at tt.
+
+The DR-22 term misses its 0.15 % at every corner. Finite gain is 72 % to 74 % of the slope, so the term needs about 81 dB of OTA gain or a smaller remaining part. At ff_hot C_O is 173.5 fF, so a 20 pF packet at V_P/100 is 1.15 times a C_O packet, against architecture section 13's "never more than a C_O packet", and D is capped at 32767 with N of 28464 to 28576.
+
+### 8.3 Picofarad sweep at 0.2 pF and ff_hot
+
+The model's picofarad sweep with full-scale counts gives a worst error of 0.209 % at tt, 0.189 % at ss_cold and 0.744 % at ff_hot, the last at 0.2 pF (model bench as in 8.2). At 2 pF it gives −0.059 %, −0.044 % and −0.075 %, and at 20 pF −0.209 %, −0.189 % and −0.326 %. Over 20 noise seeds the 0.2 pF error at ff_hot has a mean of −0.83 % and σ of 0.29 %. Each stretched cycle at ff_hot carries about −41 aC, nearly the same at 0.2 pF (−42.4 aC) and at 20 pF (−40.7 aC), which matches the 32 pA of leakage that the settle deck finds at NF, integrated over the 1.5 µs window. Against Q_X = 0.44 fC at 0.2 pF the harmonic mean leaves −(e/Q_X)². Copies of slope.sp with the timing scaled down gave −23.1 aC at M = 4 and −13.3 aC at M = 2 (0.2 pF, ff_hot), which would leave about 0.28 % and 0.09 %. A sensor of 0.2 pF puts only 1.2 pF at NF and does not need M = 8, so the stretch chosen by C_X is the likely fix, but the model's block runs are at M = 8 alone and that has not been run. The two-mode solution gives 0.183 % at 0.2 pF, ff_hot. The row pf_ratio_err_model is listed in signoff/pending.
+
+Over 20 seeds the 0.2 pF error spreads by σ = 0.25 % at tt (largest 0.56 %) and 0.23 % at ss_cold (largest 0.49 %), so at those corners the 0.2 pF point meets 0.5 % on the bench's seed and not by margin. At 20 pF the spread is 0.010 % to 0.013 %.
