@@ -29,6 +29,8 @@ VS4S   s4_s   0 {vdd}
 VSTS   step_s 0 0
 VSBS   strb_s 0 0
 VRVS   rev_s  0 0
+VPFS   pf_s   0 0
+VAMS   amp_s  0 0
 
 .include $ROOT/benches/macro.sp
 

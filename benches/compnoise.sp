@@ -33,6 +33,8 @@ VS4S   s4_s   0 0
 VSTS   step_s 0 0
 VSBS   strb_s 0 DC {vdd} PULSE(0 {vdd} 2n 100p 100p 60n 120n)
 VRVS   rev_s  0 0
+VPFS   pf_s   0 0
+VAMS   amp_s  0 0
 
 .include $ROOT/benches/macro.sp
 

@@ -65,6 +65,12 @@ XBS4   s4_l   0 0 vddd vddd s4   sky130_fd_sc_hd__buf_2
 XBSTEP step_l 0 0 vddd vddd step sky130_fd_sc_hd__buf_2
 XBSTRB strb_l 0 0 vddd vddd strb sky130_fd_sc_hd__buf_2
 XBREV  rev_l  0 0 vddd vddd rev  sky130_fd_sc_hd__buf_2
+XBPF   pf_l   0 0 vddd vddd pf   sky130_fd_sc_hd__buf_2
+XBAMP  amp_l  0 0 vddd vddd amp  sky130_fd_sc_hd__buf_2
+
+* The femtofarad controller has no pf or amp output, so both are tied low.
+VPFL   pf_l   0 0
+VAMPL  amp_l  0 0
 
 * ----------------------------------------------------------------------
 * Macro and sensor
@@ -72,7 +78,7 @@ XBREV  rev_l  0 0 vddd vddd rev  sky130_fd_sc_hd__buf_2
 * The top level joins OUT and OUTS; the 0 V source there reads the charge
 * that the OTA returns through S3 on a coupling's held edge.
 
-X1    vdda 0 pd_n s1 s2 s3 s4 step strb rev cmp xdrv nf out outs dacite
+X1    vdda 0 pd_n s1 s2 s3 s4 step strb rev pf amp cmp xdrv nf out outs dacite
 VAM   out outs 0
 
 CX    xdrv nf {cx}

@@ -41,7 +41,7 @@ XBRV  rev_s  0 0 vdda vdda rev  sky130_fd_sc_hd__buf_2
 * Macro, probe and sensor
 * ----------------------------------------------------------------------
 
-X1    vdda 0 pd_n s1 s2 s3 s4 step strb rev cmp xdrv nf out outs dacite
+X1    vdda 0 pd_n s1 s2 s3 s4 step strb rev 0 0 cmp xdrv nf out outs dacite
 XLOAD cmp 0 0 vdda vdda cmp_buf sky130_fd_sc_hd__buf_2
 
 VINJ  out  outs DC 0 AC 1

@@ -36,7 +36,7 @@ XBRV  lo_s   0 0 vdda vdda rev  sky130_fd_sc_hd__buf_2
 * Macro in reset, and its sensor
 * ----------------------------------------------------------------------
 
-X1    vdda 0 pd_n s1 s2 s3 s4 step lo_s rev cmp xdrv nf out out dacite
+X1    vdda 0 pd_n s1 s2 s3 s4 step lo_s rev 0 0 cmp xdrv nf out out dacite
 XLOAD cmp 0 0 vdda vdda cmp_buf sky130_fd_sc_hd__buf_2
 CX    xdrv nf 10f
 CPAR  nf   0  1p
@@ -47,8 +47,8 @@ CPAR  nf   0  1p
 * The ramp starts 20 mV below the nominal V_TF tap and rises 2 mV a
 * microsecond, through 10 kohm as a driven VL would.
 
-XB2   vdda 0 pd_n iota2 icmp2 dac_bias
-XP2   vdda 0 pd_n step vp2 vlo2 vcm2 vtf2 vtr2 dac_pulse
+XB2   vdda 0 pd_n iota2 icmp2 ixb2 dac_bias
+XP2   vdda 0 pd_n 0 step 0 vp2 vlo2 vcm2 vtf2 vtr2 vsel2 dac_pulse
 XC2   vdda 0 pd_n icmp2 inp2 vtf2 vtr2 rev strb cmp2 dac_cmp
 XL2   cmp2 0 0 vdda vdda cmp2_buf sky130_fd_sc_hd__buf_2
 VRAMP ramp 0 PWL(0 {vdd*59/180 - 0.02} 1u {vdd*59/180 - 0.02} 21u {vdd*59/180 + 0.02})

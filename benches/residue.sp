@@ -70,6 +70,10 @@ VSTRB strb_s 0 pwl(0 0
 
 VREV  rev_s  0 pwl(0 0 2062.5n 0 2062.8n {vdd})
 
+* femtofarad mode
+VPFS  pf_s   0 0
+VAMS  amp_s  0 0
+
 * ----------------------------------------------------------------------
 * Kit buffers, macro and sensor
 * ----------------------------------------------------------------------

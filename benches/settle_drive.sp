@@ -128,6 +128,10 @@ VSTRB strb_s 0 pwl(0 0
 VREV  rev_s 0 pwl(0 0
 +                 6000n 0 6000.3n {vdd})
 
+* femtofarad mode
+VPFS  pf_s  0 0
+VAMS  amp_s 0 0
+
 * ----------------------------------------------------------------------
 * Macro and sensor
 * ----------------------------------------------------------------------

@@ -19,7 +19,7 @@ XBPD  pd_s 0 0 vdd vdd pd_n sky130_fd_sc_hd__buf_2
 * Bias and its loads
 * ----------------------------------------------------------------------
 
-XB    vddb 0 pd_n iota icmp dac_bias
+XB    vddb 0 pd_n iota icmp ixb dac_bias
 
 * OTA input diode, 4 fingers
 VMO   ldo  iota 0
@@ -32,6 +32,12 @@ XLO4  ldo  ldo  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 VMC   ldc  icmp 0
 XLC1  ldc  ldc  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLC2  ldc  ldc  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* picofarad buffer input diode, 4 fingers
+XLX1  ixb  ixb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLX2  ixb  ixb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLX3  ixb  ixb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLX4  ixb  ixb  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------
 * Analysis

@@ -2,7 +2,7 @@
 * bias.sp   constant-gm bias with start-up
 * ----------------------------------------------------------------------
 
-.subckt dac_bias VDD VSS PD_N IOTA ICMP
+.subckt dac_bias VDD VSS PD_N IOTA ICMP IXB
 
 * ----------------------------------------------------------------------
 * Beta multiplier
@@ -33,6 +33,10 @@ XMO1A IOTA VNG  VSS VSS sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58 as=0.5
 XMO1B IOTA VNG  VSS VSS sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMO2A ICMP VNG  VSS VSS sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMO2B ICMP VNG  VSS VSS sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* 10 uA sink of the picofarad buffer, which cuts its own side off when idle
+XMO3A IXB  VNG  VSS VSS sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMO3B IXB  VNG  VSS VSS sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------
 * Start-up

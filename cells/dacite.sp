@@ -2,14 +2,16 @@
 * dacite.sp   dacite-ratio analog macro
 * ----------------------------------------------------------------------
 
-.subckt dacite VDD VSS PD_N S1 S2 S3 S4 STEP STRB REV CMP XDRV NF OUT OUTS
+.subckt dacite VDD VSS PD_N S1 S2 S3 S4 STEP STRB REV PF AMP CMP XDRV NF OUT
++ OUTS
 
-XBIAS  VDD VSS PD_N IOTA ICMP dac_bias
-XPULSE VDD VSS PD_N STEP VP VLO VCM VTF VTR dac_pulse
+XBIAS  VDD VSS PD_N IOTA ICMP IXB dac_bias
+XPULSE VDD VSS PD_N PF STEP AMP VP VLO VCM VTF VTR VSEL dac_pulse
 XSWDRV VDD VSS S1 S2 S3 S4 G1 G1D G1H G2 G2D G2H G3 G3D G4 G4D dac_swdrv
 XCORE  VDD VSS PD_N IOTA VCM VP VLO G1 G1D G1H G2 G2D G2H G3 G3D G4 G4D XDRV
 + NF OUT OUTS VL ODRV dac_core
 XCMP   VDD VSS PD_N ICMP VL VTF VTR REV STRB CMP dac_cmp
+XBUF   VDD VSS PD_N PF IXB VSEL VP dac_xbuf
 
 * ----------------------------------------------------------------------
 * Wiring
@@ -18,6 +20,10 @@ XCMP   VDD VSS PD_N ICMP VL VTF VTR REV STRB CMP dac_cmp
 
 CWVP   VP   VSS 15f
 CWVL   VL   VSS 5f
+
+* buffer input and bias lines, about 30 um each
+CWVSEL VSEL VSS 5f
+CWIXB  IXB  VSS 5f
 
 * gate lines from the drivers to the core's edge, about 20 um each
 CWG1   G1   VSS 3f

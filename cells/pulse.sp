@@ -2,7 +2,7 @@
 * pulse.sp   pulse driver and reference divider
 * ----------------------------------------------------------------------
 
-.subckt dac_pulse VDD VSS PD_N STEP VP VLO VCM VTF VTR
+.subckt dac_pulse VDD VSS PD_N PF STEP AMP VP VLO VCM VTF VTR VSEL
 
 * ----------------------------------------------------------------------
 * Power-down
@@ -15,6 +15,12 @@
 * inverter, minimum size
 XMPDN  PDB  PD_N VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPDP  PDB  PD_N VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* buffer enable, PF and PD_N both high; ENB low opens both step switches
+XMENA  ENB  PF   ENM  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMENB  ENM  PD_N VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMENC  ENB  PF   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMEND  ENB  PD_N VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * V_CM top switch, 16 x 2 um for a 5 mV drop at 30 uA
 XMCT1  CTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -108,8 +114,17 @@ XRB6   RB5  VSS  VSS  sky130_fd_pr__res_high_po w=2.76 l=94.8
 * ----------------------------------------------------------------------
 * Pulse string
 * ----------------------------------------------------------------------
-* Eighteen equal units (w=0.69 l=3): 11 above VHI, 2 between VHI and VLO,
-* 5 below VLO. No decoupling is added, so a tap recovers in nanoseconds.
+* Eighteen parts of one unit (w=0.69 l=3) each: 11 above VHI, the V_P span
+* of two between VHI and VLO, and 5 below VLO. No decoupling is added, so
+* a tap recovers in nanoseconds.
+*
+* The V_P span is 20 equal span units (dac_pulse_unit): 11 in series from
+* VHI to VHI2 and 9 in parallel from VHI2 to VLO, so VHI2 - VLO is V_P/100
+* by count. The 20 units are placed as one common-centroid array with
+* dummies at both ends. Each holds 20 wide resistors, which keeps K within
+* about 0.06 % sigma by the kit's area terms. The resistor length makes the
+* span two string units within 2e-5, with the same head share of its
+* resistance, so VLO and VHI keep their ratios at every temperature.
 
 XRP1   PTOP RP1  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
 XRP2   RP1  RP2  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
@@ -122,8 +137,31 @@ XRP8   RP7  RP8  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
 XRP9   RP8  RP9  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
 XRP10  RP9  RP10 VSS  sky130_fd_pr__res_high_po w=0.69 l=3
 XRP11  RP10 VHI  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP12  VHI  RP12 VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP13  RP12 VLO  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
+
+* V_P span above VHI2
+XSH1   VHI  RS1  VSS  dac_pulse_unit
+XSH2   RS1  RS2  VSS  dac_pulse_unit
+XSH3   RS2  RS3  VSS  dac_pulse_unit
+XSH4   RS3  RS4  VSS  dac_pulse_unit
+XSH5   RS4  RS5  VSS  dac_pulse_unit
+XSH6   RS5  RS6  VSS  dac_pulse_unit
+XSH7   RS6  RS7  VSS  dac_pulse_unit
+XSH8   RS7  RS8  VSS  dac_pulse_unit
+XSH9   RS8  RS9  VSS  dac_pulse_unit
+XSH10  RS9  RS10 VSS  dac_pulse_unit
+XSH11  RS10 VHI2 VSS  dac_pulse_unit
+
+* V_P2 span
+XSL1   VHI2 VLO  VSS  dac_pulse_unit
+XSL2   VHI2 VLO  VSS  dac_pulse_unit
+XSL3   VHI2 VLO  VSS  dac_pulse_unit
+XSL4   VHI2 VLO  VSS  dac_pulse_unit
+XSL5   VHI2 VLO  VSS  dac_pulse_unit
+XSL6   VHI2 VLO  VSS  dac_pulse_unit
+XSL7   VHI2 VLO  VSS  dac_pulse_unit
+XSL8   VHI2 VLO  VSS  dac_pulse_unit
+XSL9   VHI2 VLO  VSS  dac_pulse_unit
+
 XRP14  VLO  RP14 VSS  sky130_fd_pr__res_high_po w=0.69 l=3
 XRP15  RP14 RP15 VSS  sky130_fd_pr__res_high_po w=0.69 l=3
 XRP16  RP15 RP16 VSS  sky130_fd_pr__res_high_po w=0.69 l=3
@@ -148,10 +186,15 @@ XMHD2N HD2  HD1  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12
 XMHD2P HD2  HD1  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * high gate nand and driver, fast edges
+* The third input ENB holds the gate low while the buffer drives VP; its
+* series device is wide so that the edge of the femtofarad mode keeps its
+* timing.
 XMHNA  HN   STEP HNM  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMHNB  HNM  HD2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMHNB  HNM  HD2  HNE  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMHNC  HNE  ENB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHPA  HN   STEP VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMHPB  HN   HD2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMHPC  HN   ENB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMHGN  GHI  HN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMHGP  GHI  HN   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.2  ad=0.49 as=0.49 pd=3.94 ps=3.94
 
@@ -163,9 +206,11 @@ XMLD2P LD2  LD1  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.12 as=0.12
 
 * low gate nand and driver, as high
 XMLNA  LN   STEPB LNM VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMLNB  LNM  LD2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMLNB  LNM  LD2  LNE  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMLNC  LNE  ENB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLPA  LN   STEPB VDD VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMLPB  LN   LD2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMLPC  LN   ENB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMLGN  GLO  LN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMLGP  GLO  LN   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.2  ad=0.49 as=0.49 pd=3.94 ps=3.94
 
@@ -181,4 +226,78 @@ XMSH2  VP   GHI  VHI  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.2
 XMSL1  VP   GLO  VLO  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSL2  VP   GLO  VLO  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* ----------------------------------------------------------------------
+* Buffer input select
+* ----------------------------------------------------------------------
+* With the buffer enabled VSEL takes VLO while STEP is low, and VHI or,
+* with AMP high, VHI2 while STEP is high. Otherwise every select is open
+* and VSEL rests at VSS. Standard-threshold switches leak about a hundred
+* times less than low-threshold ones at ff and 125 C, and a leak from one
+* tap into another moves the plates held at VLO. VSEL only loads the
+* buffer's input gates, so a few kilohms at ss_cold are enough.
+
+* AMP inverter, minimum size
+XMAMN  AMPB AMP  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMAMP  AMPB AMP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* low select, nor of STEP and ENB
+XMSLN1 SLO  STEP  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSLN2 SLO  ENB   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSLP1 SLOM STEP  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMSLP2 SLO  ENB   SLOM VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* high select, nor of STEPB, AMP and ENB
+XMSHN1 SHI  STEPB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSHN2 SHI  AMP   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSHN3 SHI  ENB   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSHP1 SHM1 STEPB VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMSHP2 SHM2 AMP   SHM1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMSHP3 SHI  ENB   SHM2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* second high select, nor of STEPB, AMPB and ENB
+XMS2N1 SH2  STEPB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS2N2 SH2  AMPB  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS2N3 SH2  ENB   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS2P1 S2M1 STEPB VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMS2P2 S2M2 AMPB  S2M1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMS2P3 SH2  ENB   S2M2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* select switches, one 1 um finger each
+XMXLO  VSEL SLO  VLO  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXHI  VSEL SHI  VHI  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXH2  VSEL SH2  VHI2 VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VSEL to VSS while the buffer is off, minimum size
+XMXOFF VSEL ENB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 .ends dac_pulse
+
+* ----------------------------------------------------------------------
+* Span unit
+* ----------------------------------------------------------------------
+* Five series rows of four wide resistors, 1.25 times one resistor.
+
+.subckt dac_pulse_unit A B VSS
+
+XR1A   A    U1   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR1B   A    U1   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR1C   A    U1   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR1D   A    U1   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR2A   U1   U2   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR2B   U1   U2   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR2C   U1   U2   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR2D   U1   U2   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR3A   U2   U3   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR3B   U2   U3   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR3C   U2   U3   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR3D   U2   U3   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR4A   U3   U4   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR4B   U3   U4   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR4C   U3   U4   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR4D   U3   U4   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR5A   U4   B    VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR5B   U4   B    VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR5C   U4   B    VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR5D   U4   B    VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+
+.ends dac_pulse_unit
