@@ -42,8 +42,10 @@ CPAR  nf   0  1p
 * Analysis
 * ----------------------------------------------------------------------
 * The sweep visits STEP low and high with AMP low, then again with AMP
-* high. Each level is printed in millivolts to nine digits, and VLO's tap
-* as well, whose movement with VP shows the leakage of the open switches.
+* high. Each level is printed in millivolts to nine digits. VSEL carries
+* no current, so it is the selected tap, and VP - VSEL is the buffer's
+* offset at that level. VLO's tap is printed as well, whose movement with
+* VP shows the leakage of the open switches.
 
 .dc vsts 0 {vdd} {vdd} vams 0 {vdd} {vdd}
 
@@ -51,6 +53,7 @@ CPAR  nf   0  1p
 set numdgt=9
 run
 let vp  = v(x1.vp)
+let sel = v(x1.vsel)
 let tap = v(x1.vlo)
 if length(vp) ne 4
   echo "error: the sweep gave $&length(vp) points, 4 expected"
@@ -60,9 +63,15 @@ end
 let vp_lo_mv         = 1e3*vp[0]
 let vp_step_mv       = 1e3*(vp[1] - vp[0])
 let vp2_step_mv      = 1e3*(vp[3] - vp[0])
+let tap_step_mv      = 1e3*(sel[1] - sel[0])
+let tap2_step_mv     = 1e3*(sel[3] - sel[0])
+let offset_lo_uv     = 1e6*(vp[0] - sel[0])
+let offset_hi_uv     = 1e6*(vp[1] - sel[1])
+let offset_hi2_uv    = 1e6*(vp[3] - sel[3])
 let amp_low_shift_uv = 1e6*(vp[2] - vp[0])
 let vlo_tap_shift_uv = 1e6*(tap[1] - tap[0])
-print vp_lo_mv vp_step_mv vp2_step_mv amp_low_shift_uv vlo_tap_shift_uv
+print vp_lo_mv vp_step_mv vp2_step_mv tap_step_mv tap2_step_mv
+print offset_lo_uv offset_hi_uv offset_hi2_uv amp_low_shift_uv vlo_tap_shift_uv
 .endc
 
 .end

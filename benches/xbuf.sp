@@ -7,16 +7,16 @@ xbuf: VP settling through the picofarad buffer with 21 pF on XDRV
 * the controller. Every phase of the controller's coupling is stretched
 * from 125 ns to 1 us. A rising-edge window (REV low) integrates VP's rise
 * and a falling-edge window (REV high) its fall, and each S4 opening comes
-* 1 us after its VP edge. VP then holds for 2.5 us or more before anything
-* else moves, so that its final value is read long after the window. PF
-* falls at 11 us, and the supply current with the buffer on and off is
-* read from the quiet end of each state.
+* 1 us after its VP edge. VP then holds for 1.5 us before anything else
+* moves, so that its final value is read long after the window. PF falls
+* at 7 us, and the supply current with the buffer on and off is read from
+* the quiet end of each state.
 *
 *   event                     rising window   falling window
-*   S3 opens, S4 closes       2.5 us          6.5 us
-*   VP edge                   3.0 us          7.0 us
-*   STRB                      3.5 us          7.5 us
-*   S4 opens, S3 closes       4.0 us          8.0 us
+*   S3 opens, S4 closes       1.0 us          4.0 us
+*   VP edge                   1.5 us          4.5 us
+*   STRB                      2.0 us          5.0 us
+*   S4 opens, S3 closes       2.5 us          5.5 us
 
 .include $ROOT/cells/dacite.sp
 
@@ -32,15 +32,15 @@ VDDA  vdda   0 {vdd}
 VPDS  pd_s   0 {vdd}
 VS1S  s1_s   0 {vdd}
 VS2S  s2_s   0 0
-VS3S  s3_s   0 pwl(0 {vdd} 2.5u {vdd} 2.5003u 0 4u 0 4.0003u {vdd}
-+                  6.5u {vdd} 6.5003u 0 8u 0 8.0003u {vdd})
-VS4S  s4_s   0 pwl(0 {vdd} 1u {vdd} 1.0003u 0 2.5u 0 2.5003u {vdd} 4u {vdd} 4.0003u 0
-+                  6.5u 0 6.5003u {vdd} 8u {vdd} 8.0003u 0)
-VSTS  step_s 0 pwl(0 0 3u 0 3.0003u {vdd} 7u {vdd} 7.0003u 0)
-VSBS  strb_s 0 pwl(0 0 3.5u 0 3.5003u {vdd} 4u {vdd} 4.0003u 0
-+                  7.5u 0 7.5003u {vdd} 8u {vdd} 8.0003u 0)
-VRVS  rev_s  0 pwl(0 0 5u 0 5.0003u {vdd})
-VPFS  pf_s   0 pwl(0 {vdd} 11u {vdd} 11.0003u 0)
+VS3S  s3_s   0 pwl(0 {vdd} 1u {vdd} 1.0003u 0 2.5u 0 2.5003u {vdd}
++                  4u {vdd} 4.0003u 0 5.5u 0 5.5003u {vdd})
+VS4S  s4_s   0 pwl(0 {vdd} 0.5u {vdd} 0.5003u 0 1u 0 1.0003u {vdd} 2.5u {vdd} 2.5003u 0
++                  4u 0 4.0003u {vdd} 5.5u {vdd} 5.5003u 0)
+VSTS  step_s 0 pwl(0 0 1.5u 0 1.5003u {vdd} 4.5u {vdd} 4.5003u 0)
+VSBS  strb_s 0 pwl(0 0 2u 0 2.0003u {vdd} 2.5u {vdd} 2.5003u 0
++                  5u 0 5.0003u {vdd} 5.5u {vdd} 5.5003u 0)
+VRVS  rev_s  0 pwl(0 0 3u 0 3.0003u {vdd})
+VPFS  pf_s   0 pwl(0 {vdd} 7u {vdd} 7.0003u 0)
 VAMS  amp_s  0 {vdd}
 
 * ----------------------------------------------------------------------
@@ -62,7 +62,7 @@ CPAR  nf   0  1p
 .save v(x1.vp) v(xdrv) v(step) v(s4) v(pf) v(vdda) i(vdda)
 
 .control
-tran 0.5n 13u 0 5n
+tran 0.5n 8.2u 0 5n
 let vp     = v(x1.vp)
 let xdrv_v = v(xdrv)
 let step_v = v(step)

@@ -114,59 +114,140 @@ XRB6   RB5  VSS  VSS  sky130_fd_pr__res_high_po w=2.76 l=94.8
 * ----------------------------------------------------------------------
 * Pulse string
 * ----------------------------------------------------------------------
-* Eighteen parts of one unit (w=0.69 l=3) each: 11 above VHI, the V_P span
-* of two between VHI and VLO, and 5 below VLO. No decoupling is added, so
-* a tap recovers in nanoseconds.
+* Every resistor of the string is the same wide unit (w=5.73 l=5.56), so
+* the levels are ratios of counts at every corner and temperature. The
+* string holds 90 unit values: 55 above VHI, the V_P span of 10 between
+* VHI and VLO, and 25 below VLO, which puts VLO and VHI at 5/18 and 7/18
+* of the switched supply. At 388 ohm a unit the string draws about 51 uA
+* at 1.8 V, and no tap is above 8.4 kohm. No decoupling is added, so a tap
+* recovers in nanoseconds.
 *
-* The V_P span is 20 equal span units (dac_pulse_unit): 11 in series from
-* VHI to VHI2 and 9 in parallel from VHI2 to VLO, so VHI2 - VLO is V_P/100
-* by count. The 20 units are placed as one common-centroid array with
-* dummies at both ends. Each holds 20 wide resistors, which keeps K within
-* about 0.06 % sigma by the kit's area terms. The resistor length makes the
-* span two string units within 2e-5, with the same head share of its
-* resistance, so VLO and VHI keep their ratios at every temperature.
+* The V_P span is built from 29 span cells (dac_pulse_unit), each a 3 by 3
+* array of the unit with the unit's own value: 9 in series below VHI, one
+* in parallel with 9 more in series (0.9 of a cell), and 10 in parallel
+* from VHI2 to VLO (0.1 of a cell). VHI2 - VLO is therefore V_P/100 by
+* count. The 29 cells are placed as one common-centroid array with dummies
+* at both ends; their area keeps K within about 0.075 % sigma by the kit's
+* mismatch terms.
 
-XRP1   PTOP RP1  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP2   RP1  RP2  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP3   RP2  RP3  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP4   RP3  RP4  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP5   RP4  RP5  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP6   RP5  RP6  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP7   RP6  RP7  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP8   RP7  RP8  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP9   RP8  RP9  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP10  RP9  RP10 VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP11  RP10 VHI  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
+* above VHI, 55 units
+XRH1    PTOP RH1  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH2    RH1  RH2  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH3    RH2  RH3  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH4    RH3  RH4  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH5    RH4  RH5  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH6    RH5  RH6  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH7    RH6  RH7  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH8    RH7  RH8  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH9    RH8  RH9  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH10   RH9  RH10 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH11   RH10 RH11 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH12   RH11 RH12 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH13   RH12 RH13 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH14   RH13 RH14 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH15   RH14 RH15 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH16   RH15 RH16 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH17   RH16 RH17 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH18   RH17 RH18 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH19   RH18 RH19 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH20   RH19 RH20 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH21   RH20 RH21 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH22   RH21 RH22 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH23   RH22 RH23 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH24   RH23 RH24 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH25   RH24 RH25 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH26   RH25 RH26 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH27   RH26 RH27 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH28   RH27 RH28 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH29   RH28 RH29 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH30   RH29 RH30 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH31   RH30 RH31 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH32   RH31 RH32 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH33   RH32 RH33 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH34   RH33 RH34 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH35   RH34 RH35 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH36   RH35 RH36 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH37   RH36 RH37 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH38   RH37 RH38 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH39   RH38 RH39 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH40   RH39 RH40 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH41   RH40 RH41 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH42   RH41 RH42 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH43   RH42 RH43 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH44   RH43 RH44 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH45   RH44 RH45 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH46   RH45 RH46 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH47   RH46 RH47 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH48   RH47 RH48 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH49   RH48 RH49 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH50   RH49 RH50 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH51   RH50 RH51 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH52   RH51 RH52 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH53   RH52 RH53 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH54   RH53 RH54 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH55   RH54 VHI  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
 
-* V_P span above VHI2
-XSH1   VHI  RS1  VSS  dac_pulse_unit
-XSH2   RS1  RS2  VSS  dac_pulse_unit
-XSH3   RS2  RS3  VSS  dac_pulse_unit
-XSH4   RS3  RS4  VSS  dac_pulse_unit
-XSH5   RS4  RS5  VSS  dac_pulse_unit
-XSH6   RS5  RS6  VSS  dac_pulse_unit
-XSH7   RS6  RS7  VSS  dac_pulse_unit
-XSH8   RS7  RS8  VSS  dac_pulse_unit
-XSH9   RS8  RS9  VSS  dac_pulse_unit
-XSH10  RS9  RS10 VSS  dac_pulse_unit
-XSH11  RS10 VHI2 VSS  dac_pulse_unit
+* V_P span, 9 cells in series below VHI
+XSA1    VHI  RS1  VSS  dac_pulse_unit
+XSA2    RS1  RS2  VSS  dac_pulse_unit
+XSA3    RS2  RS3  VSS  dac_pulse_unit
+XSA4    RS3  RS4  VSS  dac_pulse_unit
+XSA5    RS4  RS5  VSS  dac_pulse_unit
+XSA6    RS5  RS6  VSS  dac_pulse_unit
+XSA7    RS6  RS7  VSS  dac_pulse_unit
+XSA8    RS7  RS8  VSS  dac_pulse_unit
+XSA9    RS8  RS9  VSS  dac_pulse_unit
 
-* V_P2 span
-XSL1   VHI2 VLO  VSS  dac_pulse_unit
-XSL2   VHI2 VLO  VSS  dac_pulse_unit
-XSL3   VHI2 VLO  VSS  dac_pulse_unit
-XSL4   VHI2 VLO  VSS  dac_pulse_unit
-XSL5   VHI2 VLO  VSS  dac_pulse_unit
-XSL6   VHI2 VLO  VSS  dac_pulse_unit
-XSL7   VHI2 VLO  VSS  dac_pulse_unit
-XSL8   VHI2 VLO  VSS  dac_pulse_unit
-XSL9   VHI2 VLO  VSS  dac_pulse_unit
+* 0.9 of a cell: one cell across 9 more in series
+XSB     RS9  VHI2 VSS  dac_pulse_unit
+XSC1    RS9  RT1  VSS  dac_pulse_unit
+XSC2    RT1  RT2  VSS  dac_pulse_unit
+XSC3    RT2  RT3  VSS  dac_pulse_unit
+XSC4    RT3  RT4  VSS  dac_pulse_unit
+XSC5    RT4  RT5  VSS  dac_pulse_unit
+XSC6    RT5  RT6  VSS  dac_pulse_unit
+XSC7    RT6  RT7  VSS  dac_pulse_unit
+XSC8    RT7  RT8  VSS  dac_pulse_unit
+XSC9    RT8  VHI2 VSS  dac_pulse_unit
 
-XRP14  VLO  RP14 VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP15  RP14 RP15 VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP16  RP15 RP16 VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP17  RP16 RP17 VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP18  RP17 VSS  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
+* V_P2 span, 10 cells in parallel
+XSD1    VHI2 VLO  VSS  dac_pulse_unit
+XSD2    VHI2 VLO  VSS  dac_pulse_unit
+XSD3    VHI2 VLO  VSS  dac_pulse_unit
+XSD4    VHI2 VLO  VSS  dac_pulse_unit
+XSD5    VHI2 VLO  VSS  dac_pulse_unit
+XSD6    VHI2 VLO  VSS  dac_pulse_unit
+XSD7    VHI2 VLO  VSS  dac_pulse_unit
+XSD8    VHI2 VLO  VSS  dac_pulse_unit
+XSD9    VHI2 VLO  VSS  dac_pulse_unit
+XSD10   VHI2 VLO  VSS  dac_pulse_unit
+
+* below VLO, 25 units
+XRL1    VLO  RL1  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL2    RL1  RL2  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL3    RL2  RL3  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL4    RL3  RL4  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL5    RL4  RL5  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL6    RL5  RL6  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL7    RL6  RL7  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL8    RL7  RL8  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL9    RL8  RL9  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL10   RL9  RL10 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL11   RL10 RL11 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL12   RL11 RL12 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL13   RL12 RL13 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL14   RL13 RL14 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL15   RL14 RL15 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL16   RL15 RL16 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL17   RL16 RL17 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL18   RL17 RL18 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL19   RL18 RL19 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL20   RL19 RL20 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL21   RL20 RL21 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL22   RL21 RL22 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL23   RL22 RL23 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL24   RL23 RL24 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL25   RL24 VSS  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
 
 * ----------------------------------------------------------------------
 * Step drivers
@@ -273,31 +354,21 @@ XMXOFF VSEL ENB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 .ends dac_pulse
 
 * ----------------------------------------------------------------------
-* Span unit
+* Span cell
 * ----------------------------------------------------------------------
-* Five series rows of four wide resistors, 1.25 times one resistor.
+* Three series rows of three units, the value of one unit on nine times
+* its area.
 
 .subckt dac_pulse_unit A B VSS
 
-XR1A   A    U1   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR1B   A    U1   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR1C   A    U1   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR1D   A    U1   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR2A   U1   U2   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR2B   U1   U2   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR2C   U1   U2   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR2D   U1   U2   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR3A   U2   U3   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR3B   U2   U3   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR3C   U2   U3   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR3D   U2   U3   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR4A   U3   U4   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR4B   U3   U4   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR4C   U3   U4   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR4D   U3   U4   VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR5A   U4   B    VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR5B   U4   B    VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR5C   U4   B    VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
-XR5D   U4   B    VSS  sky130_fd_pr__res_high_po w=5.73 l=3.644
+XR1A   A    U1   VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XR1B   A    U1   VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XR1C   A    U1   VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XR2A   U1   U2   VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XR2B   U1   U2   VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XR2C   U1   U2   VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XR3A   U2   B    VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XR3B   U2   B    VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XR3C   U2   B    VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
 
 .ends dac_pulse_unit
