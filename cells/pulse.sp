@@ -2,7 +2,7 @@
 * pulse.sp   pulse driver and reference divider
 * ----------------------------------------------------------------------
 
-.subckt dac_pulse VDD VSS PD_N STEP VP VLO VCM VTF VTR
+.subckt dac_pulse VDD VSS PD_N PF STEP AMP VP VLO VCM VTF VTR VSEL
 
 * ----------------------------------------------------------------------
 * Power-down
@@ -15,6 +15,12 @@
 * inverter, minimum size
 XMPDN  PDB  PD_N VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPDP  PDB  PD_N VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* buffer enable, PF and PD_N both high; ENB low opens both step switches
+XMENA  ENB  PF   ENM  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMENB  ENM  PD_N VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMENC  ENB  PF   VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMEND  ENB  PD_N VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * V_CM top switch, 16 x 2 um for a 5 mV drop at 30 uA
 XMCT1  CTOP PDB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=2    l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -108,27 +114,140 @@ XRB6   RB5  VSS  VSS  sky130_fd_pr__res_high_po w=2.76 l=94.8
 * ----------------------------------------------------------------------
 * Pulse string
 * ----------------------------------------------------------------------
-* Eighteen equal units (w=0.69 l=3): 11 above VHI, 2 between VHI and VLO,
-* 5 below VLO. No decoupling is added, so a tap recovers in nanoseconds.
+* Every resistor of the string is the same wide unit (w=5.73 l=5.56), so
+* the levels are ratios of counts at every corner and temperature. The
+* string holds 90 unit values: 55 above VHI, the V_P span of 10 between
+* VHI and VLO, and 25 below VLO, which puts VLO and VHI at 5/18 and 7/18
+* of the switched supply. At 388 ohm a unit the string draws about 51 uA
+* at 1.8 V, and no tap is above 8.4 kohm. No decoupling is added, so a tap
+* recovers in nanoseconds.
+*
+* The V_P span is built from 29 span cells (dac_pulse_unit), each a 3 by 3
+* array of the unit with the unit's own value: 9 in series below VHI, one
+* in parallel with 9 more in series (0.9 of a cell), and 10 in parallel
+* from VHI2 to VLO (0.1 of a cell). VHI2 - VLO is therefore V_P/100 by
+* count. The 29 cells are placed as one common-centroid array with dummies
+* at both ends; their area keeps K within about 0.075 % sigma by the kit's
+* mismatch terms.
 
-XRP1   PTOP RP1  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP2   RP1  RP2  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP3   RP2  RP3  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP4   RP3  RP4  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP5   RP4  RP5  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP6   RP5  RP6  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP7   RP6  RP7  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP8   RP7  RP8  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP9   RP8  RP9  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP10  RP9  RP10 VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP11  RP10 VHI  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP12  VHI  RP12 VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP13  RP12 VLO  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP14  VLO  RP14 VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP15  RP14 RP15 VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP16  RP15 RP16 VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP17  RP16 RP17 VSS  sky130_fd_pr__res_high_po w=0.69 l=3
-XRP18  RP17 VSS  VSS  sky130_fd_pr__res_high_po w=0.69 l=3
+* above VHI, 55 units
+XRH1    PTOP RH1  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH2    RH1  RH2  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH3    RH2  RH3  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH4    RH3  RH4  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH5    RH4  RH5  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH6    RH5  RH6  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH7    RH6  RH7  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH8    RH7  RH8  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH9    RH8  RH9  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH10   RH9  RH10 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH11   RH10 RH11 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH12   RH11 RH12 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH13   RH12 RH13 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH14   RH13 RH14 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH15   RH14 RH15 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH16   RH15 RH16 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH17   RH16 RH17 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH18   RH17 RH18 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH19   RH18 RH19 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH20   RH19 RH20 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH21   RH20 RH21 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH22   RH21 RH22 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH23   RH22 RH23 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH24   RH23 RH24 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH25   RH24 RH25 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH26   RH25 RH26 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH27   RH26 RH27 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH28   RH27 RH28 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH29   RH28 RH29 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH30   RH29 RH30 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH31   RH30 RH31 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH32   RH31 RH32 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH33   RH32 RH33 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH34   RH33 RH34 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH35   RH34 RH35 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH36   RH35 RH36 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH37   RH36 RH37 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH38   RH37 RH38 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH39   RH38 RH39 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH40   RH39 RH40 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH41   RH40 RH41 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH42   RH41 RH42 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH43   RH42 RH43 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH44   RH43 RH44 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH45   RH44 RH45 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH46   RH45 RH46 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH47   RH46 RH47 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH48   RH47 RH48 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH49   RH48 RH49 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH50   RH49 RH50 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH51   RH50 RH51 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH52   RH51 RH52 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH53   RH52 RH53 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH54   RH53 RH54 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRH55   RH54 VHI  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+
+* V_P span, 9 cells in series below VHI
+XSA1    VHI  RS1  VSS  dac_pulse_unit
+XSA2    RS1  RS2  VSS  dac_pulse_unit
+XSA3    RS2  RS3  VSS  dac_pulse_unit
+XSA4    RS3  RS4  VSS  dac_pulse_unit
+XSA5    RS4  RS5  VSS  dac_pulse_unit
+XSA6    RS5  RS6  VSS  dac_pulse_unit
+XSA7    RS6  RS7  VSS  dac_pulse_unit
+XSA8    RS7  RS8  VSS  dac_pulse_unit
+XSA9    RS8  RS9  VSS  dac_pulse_unit
+
+* 0.9 of a cell: one cell across 9 more in series
+XSB     RS9  VHI2 VSS  dac_pulse_unit
+XSC1    RS9  RT1  VSS  dac_pulse_unit
+XSC2    RT1  RT2  VSS  dac_pulse_unit
+XSC3    RT2  RT3  VSS  dac_pulse_unit
+XSC4    RT3  RT4  VSS  dac_pulse_unit
+XSC5    RT4  RT5  VSS  dac_pulse_unit
+XSC6    RT5  RT6  VSS  dac_pulse_unit
+XSC7    RT6  RT7  VSS  dac_pulse_unit
+XSC8    RT7  RT8  VSS  dac_pulse_unit
+XSC9    RT8  VHI2 VSS  dac_pulse_unit
+
+* V_P2 span, 10 cells in parallel
+XSD1    VHI2 VLO  VSS  dac_pulse_unit
+XSD2    VHI2 VLO  VSS  dac_pulse_unit
+XSD3    VHI2 VLO  VSS  dac_pulse_unit
+XSD4    VHI2 VLO  VSS  dac_pulse_unit
+XSD5    VHI2 VLO  VSS  dac_pulse_unit
+XSD6    VHI2 VLO  VSS  dac_pulse_unit
+XSD7    VHI2 VLO  VSS  dac_pulse_unit
+XSD8    VHI2 VLO  VSS  dac_pulse_unit
+XSD9    VHI2 VLO  VSS  dac_pulse_unit
+XSD10   VHI2 VLO  VSS  dac_pulse_unit
+
+* below VLO, 25 units
+XRL1    VLO  RL1  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL2    RL1  RL2  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL3    RL2  RL3  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL4    RL3  RL4  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL5    RL4  RL5  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL6    RL5  RL6  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL7    RL6  RL7  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL8    RL7  RL8  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL9    RL8  RL9  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL10   RL9  RL10 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL11   RL10 RL11 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL12   RL11 RL12 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL13   RL12 RL13 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL14   RL13 RL14 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL15   RL14 RL15 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL16   RL15 RL16 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL17   RL16 RL17 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL18   RL17 RL18 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL19   RL18 RL19 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL20   RL19 RL20 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL21   RL20 RL21 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL22   RL21 RL22 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL23   RL22 RL23 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL24   RL23 RL24 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XRL25   RL24 VSS  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
 
 * ----------------------------------------------------------------------
 * Step drivers
@@ -148,10 +267,15 @@ XMHD2N HD2  HD1  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=2    ad=0.12 as=0.12
 XMHD2P HD2  HD1  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * high gate nand and driver, fast edges
+* The third input ENB holds the gate low while the buffer drives VP; its
+* series device is wide so that the edge of the femtofarad mode keeps its
+* timing.
 XMHNA  HN   STEP HNM  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMHNB  HNM  HD2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMHNB  HNM  HD2  HNE  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMHNC  HNE  ENB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHPA  HN   STEP VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMHPB  HN   HD2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMHPC  HN   ENB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMHGN  GHI  HN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMHGP  GHI  HN   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.2  ad=0.49 as=0.49 pd=3.94 ps=3.94
 
@@ -163,9 +287,11 @@ XMLD2P LD2  LD1  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=2    ad=0.12 as=0.12
 
 * low gate nand and driver, as high
 XMLNA  LN   STEPB LNM VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMLNB  LNM  LD2  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMLNB  LNM  LD2  LNE  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMLNC  LNE  ENB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMLPA  LN   STEPB VDD VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMLPB  LN   LD2  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMLPC  LN   ENB  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMLGN  GLO  LN   VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMLGP  GLO  LN   VDD  VDD  sky130_fd_pr__pfet_01v8 w=1.68 l=0.2  ad=0.49 as=0.49 pd=3.94 ps=3.94
 
@@ -181,4 +307,68 @@ XMSH2  VP   GHI  VHI  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.2
 XMSL1  VP   GLO  VLO  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSL2  VP   GLO  VLO  VSS  sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* ----------------------------------------------------------------------
+* Buffer input select
+* ----------------------------------------------------------------------
+* With the buffer enabled VSEL takes VLO while STEP is low, and VHI or,
+* with AMP high, VHI2 while STEP is high. Otherwise every select is open
+* and VSEL rests at VSS. Standard-threshold switches leak about a hundred
+* times less than low-threshold ones at ff and 125 C, and a leak from one
+* tap into another moves the plates held at VLO. VSEL only loads the
+* buffer's input gates, so a few kilohms at ss_cold are enough.
+
+* AMP inverter, minimum size
+XMAMN  AMPB AMP  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMAMP  AMPB AMP  VDD  VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* low select, nor of STEP and ENB
+XMSLN1 SLO  STEP  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSLN2 SLO  ENB   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSLP1 SLOM STEP  VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMSLP2 SLO  ENB   SLOM VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* high select, nor of STEPB, AMP and ENB
+XMSHN1 SHI  STEPB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSHN2 SHI  AMP   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSHN3 SHI  ENB   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSHP1 SHM1 STEPB VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMSHP2 SHM2 AMP   SHM1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMSHP3 SHI  ENB   SHM2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* second high select, nor of STEPB, AMPB and ENB
+XMS2N1 SH2  STEPB VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS2N2 SH2  AMPB  VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS2N3 SH2  ENB   VSS  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS2P1 S2M1 STEPB VDD  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMS2P2 S2M2 AMPB  S2M1 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMS2P3 SH2  ENB   S2M2 VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.2  ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* select switches, one 1 um finger each
+XMXLO  VSEL SLO  VLO  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXHI  VSEL SHI  VHI  VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXH2  VSEL SH2  VHI2 VSS  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VSEL to VSS while the buffer is off, minimum size
+XMXOFF VSEL ENB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 .ends dac_pulse
+
+* ----------------------------------------------------------------------
+* Span cell
+* ----------------------------------------------------------------------
+* Three series rows of three units, the value of one unit on nine times
+* its area.
+
+.subckt dac_pulse_unit A B VSS
+
+XR1A   A    U1   VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XR1B   A    U1   VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XR1C   A    U1   VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XR2A   U1   U2   VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XR2B   U1   U2   VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XR2C   U1   U2   VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XR3A   U2   B    VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XR3B   U2   B    VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+XR3C   U2   B    VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+
+.ends dac_pulse_unit
