@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------
 * A mismatch sample draws each device in the order of instantiation, so
 * the block decks place the CMP buffer, the input buffers and the macro
-* exactly as harness.sp does, and every other device after them. The
+* exactly as system.sp does, and every other device after them. The
 * sample then holds the same chip as the packet deck. The including deck
 * supplies vdda and drives pd_s, s1_s to s4_s, step_s, strb_s, rev_s,
 * pf_s and amp_s.

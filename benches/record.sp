@@ -1,9 +1,9 @@
 * ----------------------------------------------------------------------
 * record.sp   run to done and write the waveforms of a conversion
 * ----------------------------------------------------------------------
-* Included after harness.sp. wave.dat holds the simulator's own time
-* points, because linearize would pad the record with zeros from the stop
-* at done to t_stop.
+* Included after harness.sp or harness_pf.sp. wave.dat holds the
+* simulator's own time points, because linearize would pad the record
+* with zeros from the stop at done to t_stop.
 
 .save v(vdda) i(vdda) i(vam) v(x1.vl) v(x1.vcm) v(x1.odrv) v(xdrv) v(nf)
 .save v(s1) v(s2) v(s3) v(s4) v(step) v(strb) v(rev) v(done) v(err)

@@ -11,7 +11,7 @@ residue: charge per coupling of the macro with C_X removed
 * hold VL 1.6 mV away from V_R, and the residue moves with VL.
 *
 * benches/macro.sp instantiates the kit buffers and the macro in the
-* order of harness.sp, so a mismatch sample is the same chip as in the
+* order of system.sp, so a mismatch sample is the same chip as in the
 * packet deck.
 
 .param cx = 0

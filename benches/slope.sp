@@ -13,7 +13,7 @@ slope: charge against VL with the sensor held at NF, picofarad timing
 * the unity-gain OTA settles 21 pF at NF, to save simulated time.
 *
 * benches/macro.sp instantiates the kit buffers and the macro in the
-* order of harness.sp, so a mismatch sample is the same chip as in the
+* order of system.sp, so a mismatch sample is the same chip as in the
 * packet deck.
 
 .param cx = 20p
@@ -61,6 +61,10 @@ VSTRB strb_s 0 pwl(0 0
 +                  12000n 0 12000.3n {vdd} 12500n {vdd} 12500.3n 0)
 
 VREV  rev_s  0 0
+
+* picofarad mode, C_O couplings at V_P through the buffer
+VPF   pf_s   0 {vdd}
+VAMP  amp_s  0 0
 
 * ----------------------------------------------------------------------
 * Kit buffers, macro and sensor

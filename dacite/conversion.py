@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .cycles import find_windows, held_edges, measured_capacitance, mode_estimate, vl_steps
+from .cycles import (HELD_AFTER, HELD_AFTER_PF, find_windows, held_edges, measured_capacitance,
+                     mode_estimate, vl_steps)
 from .ratio import count_errors, harmonic_mean, mode_scale, ratio_from_counts, two_mode
 from .waves import RecordError, check_run_log, constant, read_record, value_at
 
@@ -56,13 +57,17 @@ def memory_growth(windows, reverse):
     return float(np.mean(first)) / float(np.mean(steady)) - 1
 
 
-def packet_figures(record, mode="ff"):
+def packet_figures(record, mode="ff", c_o=None):
     """Packet ratio of each mode, their harmonic mean and its error, the
     two-mode solution, and the same over the couplings the counts see.
     The ratios are of the packets, Q_X/Q_O, which is C_X/(K*C_O) in the
-    picofarad mode."""
+    picofarad mode. C_O is read from the record's held edges unless the
+    caller gives it."""
     c_x = constant(record, "c_x")
-    c_o = measured_capacitance(held_edges(record), "o")
+    if c_o is None:
+        c_o = measured_capacitance(held_edges(record, held_after(mode)), "o")
+    elif not c_o > 0:
+        raise RecordError(f"C_O must be positive, not {c_o!r}")
     ideal = c_x / (mode_scale(mode) * c_o)
 
     windows = find_windows(record)
@@ -74,11 +79,9 @@ def packet_figures(record, mode="ff"):
     mean = harmonic_mean(forward, reverse)
     error_fwd = forward / ideal - 1
     error_rev = reverse / ideal - 1
-    growth_fwd = memory_growth(windows, False)
-    growth_rev = memory_growth(windows, True)
     vcm_moves = [abs(value_at(record, "vcm", window.stop) - value_at(record, "vcm", window.start))
                  for window in windows if window.kind != "probe"]
-    return {
+    figures = {
         "ratio_err_pct": abs(mean / ideal - 1) * 100,
         "err_fwd_pct": error_fwd * 100,
         "err_rev_pct": error_rev * 100,
@@ -87,15 +90,29 @@ def packet_figures(record, mode="ff"):
         "counted_err_fwd_pct": (counted_fwd / ideal - 1) * 100,
         "counted_err_rev_pct": (counted_rev / ideal - 1) * 100,
         "counted_ratio_err_pct": (harmonic_mean(counted_fwd, counted_rev) / ideal - 1) * 100,
-        "memory_fwd_pct": growth_fwd * 100,
-        "memory_rev_pct": growth_rev * 100,
-        "memory_pct": max(abs(growth_fwd), abs(growth_rev)) * 100,
         "vcm_move_uv": max(vcm_moves) * 1e6,
         "c_o_ff": c_o * 1e15,
         "ratio_ideal": ideal,
         "ratio_fwd": forward,
         "ratio_rev": reverse,
     }
+
+    # At 20 pF the picofarad couplings alternate, so no C_X step follows
+    # three sensor windows and the memory figures are left out of that mode.
+    if mode == "ff":
+        growth_fwd = memory_growth(windows, False)
+        growth_rev = memory_growth(windows, True)
+        figures.update({
+            "memory_fwd_pct": growth_fwd * 100,
+            "memory_rev_pct": growth_rev * 100,
+            "memory_pct": max(abs(growth_fwd), abs(growth_rev)) * 100,
+        })
+    return figures
+
+
+def held_after(mode):
+    """Time after a held edge at which its charge is read."""
+    return HELD_AFTER_PF if mode == "pf" else HELD_AFTER
 
 
 def count_figures(record, mode="ff"):
@@ -105,7 +122,7 @@ def count_figures(record, mode="ff"):
     d_set = int(round(constant(record, "d_set")))
     n_fwd = int(round(record["n_fwd"][-1]))
     n_rev = int(round(record["n_rev"][-1]))
-    edges = held_edges(record)
+    edges = held_edges(record, held_after(mode))
     c_o = measured_capacitance(edges, "o")
     scale = mode_scale(mode)
     forward, reverse, worse = count_errors(d_set, n_fwd, n_rev, c_x / (scale * c_o))

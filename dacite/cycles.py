@@ -19,6 +19,8 @@ RESET_MIN = 20e-9
 # A held edge's charge is read over this span around the edge
 HELD_BEFORE = 20e-9
 HELD_AFTER = 110e-9
+# the picofarad buffer and the OTA settle 21 pF at NF with about 85 ns
+HELD_AFTER_PF = 900e-9
 
 
 @dataclass
@@ -137,8 +139,10 @@ def mode_estimate(steps, reverse, only_counted=False):
     return -x_mean / o_mean
 
 
-def held_edges(record):
-    """Every VP edge taken while S3 holds NF with one plate selected."""
+def held_edges(record, after=HELD_AFTER):
+    """Every VP edge taken while S3 holds NF with one plate selected, the
+    charge read 'after' seconds past the edge."""
+    held_after = after
     times = record["time"]
     step = logic(record, "step_v")
     s1, s2 = logic(record, "s1_v"), logic(record, "s2_v")
@@ -147,9 +151,9 @@ def held_edges(record):
     edges = []
     for index in np.nonzero(np.diff(step.astype(np.int8)))[0] + 1:
         time = float(times[index])
-        if time - HELD_BEFORE < times[0] or time + HELD_AFTER > times[-1]:
+        if time - HELD_BEFORE < times[0] or time + held_after > times[-1]:
             continue
-        span = (times >= time - HELD_BEFORE) & (times <= time + HELD_AFTER)
+        span = (times >= time - HELD_BEFORE) & (times <= time + held_after)
         if not np.all(s3[span] & ~s4[span]):
             continue
         if np.all(s1[span]) and not np.any(s2[span]):
@@ -158,7 +162,7 @@ def held_edges(record):
             kind, plate = "o", "odrv"
         else:
             continue
-        before, after = time - HELD_BEFORE, time + HELD_AFTER
+        before, after = time - HELD_BEFORE, time + held_after
         edges.append(HeldEdge(
             time=time,
             kind=kind,

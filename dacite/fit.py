@@ -435,13 +435,9 @@ def picofarad_runs(parameters, env=None):
         windows.append((c_x, charge))
         figures[f"window_{label(c_x)}_ac"] = charge * 1e18
 
-    # until the buffer's deck exists its shares stay 0, and buffer_run = 0
-    # says so
-    deck = blocks.ROOT / "benches" / BUFFER_DECK
-    settle = (0.0, 0.0)
-    if deck.is_file():
-        folder, _ = blocks.run("xbuf", BUFFER_DECK, env=env)
-        printed = blocks.post(BUFFER_POST, folder, expect=BUFFER_FIGURES)
-        settle = tuple(printed[name] for name in BUFFER_FIGURES)
-    figures["buffer_run"] = float(deck.is_file())
+    # the buffer's settling, from its own deck on the same chip
+    folder, _ = blocks.run("xbuf", BUFFER_DECK, env=env)
+    printed = blocks.post(BUFFER_POST, folder, expect=BUFFER_FIGURES)
+    settle = tuple(printed[name] for name in BUFFER_FIGURES)
+    figures.update({f"buffer_{name}": printed[name] for name in BUFFER_FIGURES})
     return picofarad(parameters, slopes, windows, settle), figures

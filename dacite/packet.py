@@ -40,16 +40,20 @@ def figures(deck="packet.sp", mode="ff"):
     env = blocks.environment()
     folder, _ = blocks.run("packet", deck, env=env)
     record = load(folder)
-    found = packet_figures(record, mode)
+    parameters, measured = block_runs(env)
+    if mode == "pf":
+        parameters, pf_measured = picofarad_runs(parameters, env)
+        measured.update(pf_measured)
+
+    # With 20 pF at NF a held C_O edge is still settling when the selection
+    # moves (about 199 fF against 200.3 fF at 900 ns, tt), so the picofarad
+    # packet takes C_O from the history block run of the same chip.
+    found = packet_figures(record, mode, c_o=parameters.c_o if mode == "pf" else None)
     c_x = constant(record, "c_x")
     d_set = int(round(constant(record, "d_set")))
 
     # the transistors' transient is noiseless, so the model's charge
     # noise stays out of the comparison
-    parameters, measured = block_runs(env)
-    if mode == "pf":
-        parameters, pf_measured = picofarad_runs(parameters, env)
-        measured.update(pf_measured)
     quiet = with_changes(parameters, kt=0.0, nf_noise=0.0, window_pf=())
     model = packet_ratio(quiet, c_x, d_set, seed=seed(), mode=mode)
     mean = harmonic_mean(found["ratio_fwd"], found["ratio_rev"])

@@ -22,7 +22,8 @@ def cycle_slots(kind, reverse):
 def make_record(c_x=10e-15, c_o=200e-15, gain_fwd=1.0, gain_rev=1.0,
                 residue=0.0, pattern=None, vcm_moves=None, power=0.7e-3,
                 growth_fwd=0.0, growth_rev=0.0, search_gain=1.0,
-                n_fwd=40, n_rev=40, d_set=2, done=True, err=False, step=1e-9):
+                n_fwd=40, n_rev=40, d_set=2, done=True, err=False, step=1e-9,
+                half=HALF):
     """A two-mode record on a uniform grid.
 
     gain_fwd and gain_rev scale the C_X packet of each mode, so each mode's
@@ -31,6 +32,7 @@ def make_record(c_x=10e-15, c_o=200e-15, gain_fwd=1.0, gain_rev=1.0,
     growth_fwd and growth_rev scale the first C_X packet after each C_O
     coupling of a mode. search_gain scales the C_X packets of each mode's
     trip search, which ends at the first C_O coupling after a C_X coupling.
+    half is the half period, eight times longer for a stretch of eight.
     """
     pattern = pattern or ["probe", "o", "x", "x", "x", "x", "x", "o", "x", "x"]
     vcm_moves = vcm_moves or {}
@@ -41,8 +43,8 @@ def make_record(c_x=10e-15, c_o=200e-15, gain_fwd=1.0, gain_rev=1.0,
     cycles += [("reset", False)]
 
     slots = len(cycles) * 8
-    times = np.arange(0, slots * HALF + step / 2, step)
-    slot_of = np.minimum((times / HALF).astype(int), slots - 1)
+    times = np.arange(0, slots * half + step / 2, step)
+    slot_of = np.minimum((times / half).astype(int), slots - 1)
     columns = {name: np.zeros(times.shape) for name in (
         "vl", "vcm", "odrv", "xdrv_v", "s1_v", "s2_v", "s3_v", "s4_v",
         "step_v", "rev_v", "done_v", "err_v", "n_fwd", "n_rev", "q_out")}
@@ -81,7 +83,7 @@ def make_record(c_x=10e-15, c_o=200e-15, gain_fwd=1.0, gain_rev=1.0,
             columns["odrv"][high] = V_HI
 
         # integrated edge: VL moves over 5 ns after the edge
-        edge_time = (base + integrated) * HALF
+        edge_time = (base + integrated) * half
         if kind == "probe":
             delta = residue
         else:
@@ -98,9 +100,9 @@ def make_record(c_x=10e-15, c_o=200e-15, gain_fwd=1.0, gain_rev=1.0,
         vl += delta
 
         # held edge: charge returned through S3
-        columns["q_out"][times >= base * HALF] = charge
+        columns["q_out"][times >= base * half] = charge
         if kind in ("x", "o"):
-            held_time = (base + (5 if integrated == 2 else 2)) * HALF
+            held_time = (base + (5 if integrated == 2 else 2)) * half
             capacitance = c_x if kind == "x" else c_o
             sign = 1 if integrated == 2 else -1
             after = times > held_time
@@ -114,7 +116,7 @@ def make_record(c_x=10e-15, c_o=200e-15, gain_fwd=1.0, gain_rev=1.0,
             moving = in_cycle & (times >= start)
             columns["vcm"][moving] = 0.6 + vcm_moves[coupling] * np.minimum(
                 (times[moving] - start) / 50e-9, 1.0)
-            columns["vcm"][times >= (base + 8) * HALF] = 0.6
+            columns["vcm"][times >= (base + 8) * half] = 0.6
         coupling += 1
         previous = kind
 

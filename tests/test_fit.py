@@ -346,33 +346,37 @@ def test_picofarad_runs_set_c_x_at_nf(tmp_path, monkeypatch):
     made, decks = [], {}
     monkeypatch.setattr(blocks.subprocess, "run", fake_picofarad_ngspice(made, decks))
     parameters, figures = fit.picofarad_runs(fitted(), block_environment(tmp_path, monkeypatch))
-    assert made == ["slope_20", "chargenoise_0p2p", "chargenoise_2p", "chargenoise_20p"]
+    assert made == ["slope_20", "chargenoise_0p2p", "chargenoise_2p", "chargenoise_20p",
+                    "xbuf", "dacite.xbuf"]
     assert ".param cx = 2e-11\n" in decks["slope_20"]
     assert ".param cx  = 0\n" in decks["chargenoise_0p2p"]
     assert ".param cxh = 2e-13\n" in decks["chargenoise_0p2p"]
     assert figures["slope_run_20_af"] == pytest.approx(5000, rel=1e-3)
     assert figures["residue_run_20_ac"] == pytest.approx(2, rel=1e-3)
     assert figures["window_2_ac"] * 10 == pytest.approx(figures["window_20_ac"], rel=1e-9)
-    assert figures["buffer_run"] == 0
-    assert parameters.vp_settle == {True: 0.0, False: 0.0}
     assert [c_x for c_x, _ in parameters.window_pf] == list(fit.NOISE_POINTS)
 
 
 def test_buffer_deck_gives_the_missing_shares(tmp_path, monkeypatch):
     made = []
-    monkeypatch.setattr(fit, "BUFFER_DECK", "ota.sp")
     monkeypatch.setattr(blocks.subprocess, "run", fake_picofarad_ngspice(made, {}))
     parameters, figures = fit.picofarad_runs(fitted(), block_environment(tmp_path, monkeypatch))
     assert made[-2:] == ["xbuf", "dacite.xbuf"]
-    assert figures["buffer_run"] == 1
+    assert figures["buffer_vp_settle_rise_pct"] == pytest.approx(0.02)
     assert parameters.vp_settle == {True: pytest.approx(2e-4), False: pytest.approx(1e-4)}
 
 
 def test_buffer_deck_without_its_figures_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(fit, "BUFFER_DECK", "ota.sp")
     monkeypatch.setattr(blocks.subprocess, "run",
                         fake_picofarad_ngspice([], {}, buffer_log="vp_settle_rise_pct = 0.02\n"))
     with pytest.raises(blocks.RunError):
+        fit.picofarad_runs(fitted(), block_environment(tmp_path, monkeypatch))
+
+
+def test_missing_buffer_deck_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(fit, "BUFFER_DECK", "nodeck.sp")
+    monkeypatch.setattr(blocks.subprocess, "run", fake_picofarad_ngspice([], {}))
+    with pytest.raises((blocks.RunError, OSError)):
         fit.picofarad_runs(fitted(), block_environment(tmp_path, monkeypatch))
 
 

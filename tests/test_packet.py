@@ -268,7 +268,7 @@ def test_full_scale_figure_of_a_sample(residue):
 
 def test_picofarad_packets_are_read_with_k():
     # packets of 2 pF at V_P/100 look like 20 fF packets at V_P
-    record = make_record(c_x=20e-15)
+    record = make_record(c_x=20e-15, half=500e-9, step=5e-9)
     record["c_x"] = record["c_x"] * 100
     figures = packet_figures(record, "pf")
     assert abs(figures["ratio_err_pct"]) < 1e-6
@@ -288,7 +288,7 @@ def test_packet_bench_with_an_unknown_mode_fails(monkeypatch):
 def test_picofarad_counts_are_read_with_k(n_fwd, n_rev, forward, reverse):
     # 1 pF in the picofarad mode counts as 10 fF does in the femtofarad
     # mode: 100*2*200 fF/1 pF = 40 with D = 2
-    record = make_record(c_x=10e-15, n_fwd=n_fwd, n_rev=n_rev)
+    record = make_record(c_x=10e-15, n_fwd=n_fwd, n_rev=n_rev, half=500e-9, step=5e-9)
     record["c_x"] = record["c_x"] * 100
     figures = count_figures(record, "pf")
     assert figures["count_err_fwd"] == pytest.approx(forward, abs=1e-3)
@@ -296,3 +296,22 @@ def test_picofarad_counts_are_read_with_k(n_fwd, n_rev, forward, reverse):
     assert figures["cx_over_co"] == pytest.approx(100 * 4 / (n_fwd + n_rev))
     with pytest.raises(ValueError):
         count_figures(record, "nf")
+
+
+def test_given_c_o_sets_the_ideal_ratio():
+    # the picofarad packet takes C_O from the block runs; twice C_O halves
+    # the ideal ratio, and a C_O of zero fails
+    record = make_record(c_x=20e-15, half=500e-9, step=5e-9)
+    record["c_x"] = record["c_x"] * 100
+    figures = packet_figures(record, "pf", c_o=400e-15)
+    assert figures["ratio_ideal"] == pytest.approx(0.05, rel=1e-6)
+    assert figures["ratio_err_pct"] == pytest.approx(100.0, rel=1e-3)
+    with pytest.raises(RecordError):
+        packet_figures(record, "pf", c_o=0.0)
+
+
+def test_picofarad_held_edges_need_the_stretched_timing():
+    # at M = 1 no C_O edge stays held for 900 ns
+    record = make_record(c_x=20e-15)
+    with pytest.raises(RecordError):
+        count_figures(record, "pf")
