@@ -21,7 +21,7 @@ CTRL_TB    := $(BUILD)/ctrl_tb/dacite_ctrl_tb
 SHELL       := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all venv cosim layout picture test test-ctrl test-python lint logic convert \
+.PHONY: all venv cosim layout picture test test-ctrl test-python lint logic convert convert-pf \
         crossings mismatch count-sweep packet-2f packet-2f-d8 plots flow flow-picture clean
 
 all: venv cosim layout
@@ -129,6 +129,10 @@ logic: venv
 
 convert: venv $(COSIM)
 	$(SIGNOFF) sim $(CONFIG) convert --corner tt --at cx=$(CX)
+
+# 7.2 pF in the picofarad mode, M = 8
+convert-pf: venv $(COSIM_PF)
+	$(SIGNOFF) sim $(CONFIG) convert_pf --corner tt
 
 # ----------------------------------------------------------------------
 # Studies outside CI

@@ -114,78 +114,37 @@ XRB6   RB5  VSS  VSS  sky130_fd_pr__res_high_po w=2.76 l=94.8
 * ----------------------------------------------------------------------
 * Pulse string
 * ----------------------------------------------------------------------
-* Every resistor of the string is the same wide unit (w=5.73 l=5.56), so
-* the levels are ratios of counts at every corner and temperature. The
-* string holds 90 unit values: 55 above VHI, the V_P span of 10 between
-* VHI and VLO, and 25 below VLO, which puts VLO and VHI at 5/18 and 7/18
-* of the switched supply. At 388 ohm a unit the string draws about 51 uA
-* at 1.8 V, and no tap is above 8.4 kohm. No decoupling is added, so a tap
-* recovers in nanoseconds.
+* The string is counted in units of w=5.73 l=5.56 (388 ohm): 55 above VHI,
+* the V_P span of 10 between VHI and VLO, and 25 below VLO, which puts VLO
+* and VHI at 5/18 and 7/18 of the switched supply. Outside the span five
+* units are drawn as one device of five times the length, and each span
+* cell is one device of nine units' area. Fewer devices keep the settle
+* deck's reltol 1e-7 run within its time; 341 unit devices made it run
+* for over half an hour. Their end resistance puts a five-unit device
+* below five units, so the span cell is 3 % shorter than 3 units' length,
+* which keeps V_LO and V_P within 0.2 % of the all-unit string at every
+* corner. The string draws about 51 uA at 1.8 V, and no tap is above
+* 8.4 kohm. No decoupling is added, so a tap recovers in nanoseconds.
 *
-* The V_P span is built from 29 span cells (dac_pulse_unit), each a 3 by 3
-* array of the unit with the unit's own value: 9 in series below VHI, one
-* in parallel with 9 more in series (0.9 of a cell), and 10 in parallel
-* from VHI2 to VLO (0.1 of a cell). VHI2 - VLO is therefore V_P/100 by
-* count. The 29 cells are placed as one common-centroid array with dummies
-* at both ends; their area keeps K within about 0.075 % sigma by the kit's
-* mismatch terms.
+* The V_P span is built from 29 span cells (dac_pulse_unit), each with the
+* value of one unit: 9 in series below VHI, one in parallel with 9 more in
+* series (0.9 of a cell), and 10 in parallel from VHI2 to VLO (0.1 of a
+* cell). VHI2 - VLO is therefore V_P/100 by count. The 29 cells are placed
+* as one common-centroid array with dummies at both ends, and their area
+* sets K's mismatch.
 
-* above VHI, 55 units
-XRH1    PTOP RH1  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH2    RH1  RH2  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH3    RH2  RH3  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH4    RH3  RH4  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH5    RH4  RH5  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH6    RH5  RH6  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH7    RH6  RH7  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH8    RH7  RH8  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH9    RH8  RH9  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH10   RH9  RH10 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH11   RH10 RH11 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH12   RH11 RH12 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH13   RH12 RH13 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH14   RH13 RH14 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH15   RH14 RH15 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH16   RH15 RH16 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH17   RH16 RH17 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH18   RH17 RH18 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH19   RH18 RH19 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH20   RH19 RH20 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH21   RH20 RH21 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH22   RH21 RH22 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH23   RH22 RH23 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH24   RH23 RH24 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH25   RH24 RH25 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH26   RH25 RH26 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH27   RH26 RH27 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH28   RH27 RH28 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH29   RH28 RH29 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH30   RH29 RH30 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH31   RH30 RH31 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH32   RH31 RH32 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH33   RH32 RH33 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH34   RH33 RH34 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH35   RH34 RH35 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH36   RH35 RH36 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH37   RH36 RH37 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH38   RH37 RH38 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH39   RH38 RH39 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH40   RH39 RH40 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH41   RH40 RH41 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH42   RH41 RH42 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH43   RH42 RH43 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH44   RH43 RH44 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH45   RH44 RH45 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH46   RH45 RH46 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH47   RH46 RH47 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH48   RH47 RH48 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH49   RH48 RH49 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH50   RH49 RH50 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH51   RH50 RH51 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH52   RH51 RH52 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH53   RH52 RH53 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH54   RH53 RH54 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRH55   RH54 VHI  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+* above VHI, 55 units as 11 devices of five
+XRH1    PTOP RH1  VSS  sky130_fd_pr__res_high_po w=5.73 l=27.8
+XRH2    RH1  RH2  VSS  sky130_fd_pr__res_high_po w=5.73 l=27.8
+XRH3    RH2  RH3  VSS  sky130_fd_pr__res_high_po w=5.73 l=27.8
+XRH4    RH3  RH4  VSS  sky130_fd_pr__res_high_po w=5.73 l=27.8
+XRH5    RH4  RH5  VSS  sky130_fd_pr__res_high_po w=5.73 l=27.8
+XRH6    RH5  RH6  VSS  sky130_fd_pr__res_high_po w=5.73 l=27.8
+XRH7    RH6  RH7  VSS  sky130_fd_pr__res_high_po w=5.73 l=27.8
+XRH8    RH7  RH8  VSS  sky130_fd_pr__res_high_po w=5.73 l=27.8
+XRH9    RH8  RH9  VSS  sky130_fd_pr__res_high_po w=5.73 l=27.8
+XRH10   RH9  RH10 VSS  sky130_fd_pr__res_high_po w=5.73 l=27.8
+XRH11   RH10 VHI  VSS  sky130_fd_pr__res_high_po w=5.73 l=27.8
 
 * V_P span, 9 cells in series below VHI
 XSA1    VHI  RS1  VSS  dac_pulse_unit
@@ -222,32 +181,12 @@ XSD8    VHI2 VLO  VSS  dac_pulse_unit
 XSD9    VHI2 VLO  VSS  dac_pulse_unit
 XSD10   VHI2 VLO  VSS  dac_pulse_unit
 
-* below VLO, 25 units
-XRL1    VLO  RL1  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL2    RL1  RL2  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL3    RL2  RL3  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL4    RL3  RL4  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL5    RL4  RL5  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL6    RL5  RL6  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL7    RL6  RL7  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL8    RL7  RL8  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL9    RL8  RL9  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL10   RL9  RL10 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL11   RL10 RL11 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL12   RL11 RL12 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL13   RL12 RL13 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL14   RL13 RL14 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL15   RL14 RL15 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL16   RL15 RL16 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL17   RL16 RL17 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL18   RL17 RL18 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL19   RL18 RL19 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL20   RL19 RL20 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL21   RL20 RL21 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL22   RL21 RL22 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL23   RL22 RL23 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL24   RL23 RL24 VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XRL25   RL24 VSS  VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+* below VLO, 25 units as 5 devices of five
+XRL1    VLO  RL1  VSS  sky130_fd_pr__res_high_po w=5.73 l=27.8
+XRL2    RL1  RL2  VSS  sky130_fd_pr__res_high_po w=5.73 l=27.8
+XRL3    RL2  RL3  VSS  sky130_fd_pr__res_high_po w=5.73 l=27.8
+XRL4    RL3  RL4  VSS  sky130_fd_pr__res_high_po w=5.73 l=27.8
+XRL5    RL4  VSS  VSS  sky130_fd_pr__res_high_po w=5.73 l=27.8
 
 * ----------------------------------------------------------------------
 * Step drivers
@@ -361,14 +300,7 @@ XMXOFF VSEL ENB  VSS  VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 
 .subckt dac_pulse_unit A B VSS
 
-XR1A   A    U1   VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XR1B   A    U1   VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XR1C   A    U1   VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XR2A   U1   U2   VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XR2B   U1   U2   VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XR2C   U1   U2   VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XR3A   U2   B    VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XR3B   U2   B    VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
-XR3C   U2   B    VSS  sky130_fd_pr__res_high_po w=5.73 l=5.56
+* nine units' area in one device, for matching
+XR1    A    B    VSS  sky130_fd_pr__res_high_po w=17.19 l=16.19
 
 .ends dac_pulse_unit

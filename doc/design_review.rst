@@ -16,8 +16,8 @@ second review (DR-11 to DR-14) read the plan and the specification, and each
 of its cases was then run where a short simulation could show it. The third
 review (DR-15 to DR-20) read the first cut's netlists and waveforms. The
 fourth (DR-21 to DR-25) read the plan for the residue under mismatch, the
-picofarad mode and the drawn macro; only the first of those three stages is
-built, so the findings that belong to the later two are listed as not built
+picofarad mode and the drawn macro; the first two of those three stages are
+built, so the finding that belongs to the drawn macro is listed as not built
 yet. The table gives each failing case, its severity, the fix, and the test or run
 that covers it, or the stage that will. Figures marked extracted come from
 the whole ``signoff run signoff/dacite.toml`` with the drawn core extracted
@@ -231,7 +231,8 @@ and the other blocks from their schematics.
        three times the review's estimate and mostly the OTA's; over 30
        seeds at tt the 2 fF error spreads 0.256 % rms (model on the
        extracted core, doc/design_notes.md 6.11, signoff/pending). The K
-       deck of the picofarad mode is not built yet.
+       deck (kratio) holds K's spread over ten mismatch samples at tt
+       (pf_k_sigma) and K at every corner (pf_k_error).
    * - DR-22
      - The VL slope and the residue were taken with 1.3 pF at NF; with
        20 pF of sensor the slope is about 5 fF/V and leaves 0.26 % at 74 dB.
@@ -239,26 +240,32 @@ and the other blocks from their schematics.
      - The model takes every term that depends on the charge at NF with C_X
        included; the OTA's gain or the slope's other part brings the term
        within 0.15 % at 20 pF.
-     - The model's finite-gain and noise terms already take C_NF with C_X.
-       The picofarad packet and sweep are not built yet (signoff/pending,
-       picofarad_mode).
+     - The model's finite-gain and noise terms take C_NF with C_X, and the
+       slope and window noise come from block runs with the sensor at NF
+       (doc/design_notes.md 8.2). pf_packet_20p at every corner and
+       pf_packet_2p at tt, with the model beside them, and the model's
+       picofarad sweep (pf_ratio_err_model). The term itself misses 0.15 %
+       (signoff/pending, pf_slope_term).
    * - DR-23
      - With the picofarad buffer driving VP, each selection change steps
        20 pF by the buffer's offset, and 0.2 % to 0.3 % of that step is
        still on NF when S3 opens.
      - Breaks the picofarad rows under mismatch
      - The selection changes one clock period after S3 closes in the
-       picofarad mode.
-     - Not built yet (picofarad mode).
+       picofarad mode, or after VP falls where that is later
+       (doc/design_notes.md 8.1).
+     - logic bench (selection against s3 and step on every edge of the
+       picofarad cases). The picofarad packet over mismatch samples has
+       not been run (signoff/pending, pf_packet_mismatch).
    * - DR-24
      - Picofarad transistor runs at M = 8 and a calibration on transistors
        would pass CI's 100-minute sum.
      - Breaks the CI budget
      - No calibration on transistors; every picofarad deck gets a run-time
        target, and longer runs are make targets.
-     - Not built yet (picofarad mode). CI's times of this stage are in
-       doc/design_notes.md 6.16: 169 CPU-minutes already, over the budget
-       before any picofarad run (signoff/pending, ci_budget).
+     - CI's times are in doc/design_notes.md 6.16 and 8.5: 169
+       CPU-minutes before the picofarad runs, over the budget
+       (signoff/pending, ci_budget).
    * - DR-25
      - A flat extraction of the whole macro joins OUT and OUTS, so the loop
        bench could no longer break the loop, and the ota, loop and settle

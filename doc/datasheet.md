@@ -20,7 +20,7 @@ is exact for such a charge. dacite.cx prints it beside the harmonic mean as rati
 
 ## 2. Pins
 
-The analog macro (cell dacite) has the pins in the following table. Logic inputs come from sky130_fd_sc_hd__buf_2 buffers driven by the controller.
+The analog macro (cell dacite) has the pins in the following table. Logic inputs come from sky130_fd_sc_hd__buf_2 buffers driven by the controller. PF is driven by the level above, which sets the controller's pf alike.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -28,7 +28,9 @@ The analog macro (cell dacite) has the pins in the following table. Logic inputs
 | PD_N | in | Low powers down the bias, OTA, comparator and all three strings |
 | S1, S2 | in | High selects the sensor or the reference drive; low holds that drive at V_LO |
 | S3, S4 | in | High closes the integrator's reset switch or its output switch |
-| STEP | in | VP at V_HI when high, at V_LO when low |
+| STEP | in | VP at its high level when high, at V_LO when low |
+| PF | in | High selects the picofarad mode: the buffer drives VP and the string's step switches stay open |
+| AMP | in | High sets VP's high level to V_HI2 = V_LO + V_P/100 instead of V_HI |
 | STRB | in | Comparator strobe, rising edge |
 | REV | in | Reverse mode: reference V_TR when high, V_TF when low |
 | CMP | out | High when VL was above the reference at the last strobe |
@@ -45,8 +47,10 @@ The controller (rtl/dacite_ctrl.sv, module dacite_ctrl) has the pins in the foll
 | pd | in | High powers the macro down at the next rising clock edge |
 | start | in | High for one period starts a conversion when ready is high |
 | d_set[14:0] | in | D, the C_O couplings of each mode (1 to 32767) |
+| pf | in | Picofarad mode, sampled while idle |
+| stretch[1:0] | in | M = 1, 2, 4 or 8 clock periods a phase in the picofarad mode, sampled while idle |
 | cmp | in | From CMP |
-| pd_n, s1 to s4, step, strb, rev | out | To the macro's pins |
+| pd_n, s1 to s4, step, strb, rev, amp | out | To the macro's pins; amp is high through every C_X coupling of the picofarad mode |
 | n_fwd[14:0], n_rev[14:0] | out | N of each mode, held until the next start |
 | ready | out | The macro is awake and the integrator reset |
 | busy | out | A conversion is running |
@@ -151,11 +155,33 @@ One conversion at 20 fF with D = 2 and tt is shown below. VL is read against V_C
 
 ![VL during one conversion](conversion_vl.png)
 
-## 8. Power
+## 8. Picofarad mode
+
+With PF high the macro measures sensors of 0.2 pF to 20 pF, such as capacitive pressure sensors. Every C_X coupling then steps VP by V_P2 = V_P/K, with K = 100, while every C_O coupling keeps V_P, so a C_X packet is never much more than a C_O packet and the counts give C_X/C_O = K·D/N (harmonic mean of the two modes as in section 1). `python3 -m dacite.cx --mode pf` applies K. The sensor's parasitic at NF is taken as 1 pF, as in the femtofarad mode.
+
+V_P2 comes from a span of the pulse string, V_HI2 = V_LO + V_P/100. The V_P span is 29 equal cells, 9 in series, one across 9 more in series and 10 in parallel from V_HI2 to V_LO, so K is a ratio of counts, and the cells sit in one common-centroid array. With PF high a two-stage buffer (dac_xbuf) drives VP from the tap that STEP and AMP select, and the string's own step switches stay open. With PF or PD_N low the buffer is powered down and cut off from VP. The controller stretches each clock period of a coupling to M periods (stretch[1:0], M = 1, 2, 4 or 8), raises amp through every C_X coupling, and moves the selection one clock period after S3 closes, or after VP falls where that is later, so that the step of the buffer's offset on the newly selected plate settles before S3 opens (DR-23). The benches use M = 8, which makes a coupling 4 µs long. pf and stretch are read only while the controller is idle.
+
+The following table gives the picofarad mode's characteristics (extracted core, the other blocks from their schematics, `signoff sim signoff/dacite.toml BENCH --corner CORNER` on the commit of this section).
+
+| Characteristic | Target | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|
+| K against 100 (kratio) | within 0.1 % | −0.0001 % | +0.008 % | −0.001 % | schematic |
+| VP from its final value when S4 opens, 21 pF on XDRV, M = 8 (xbuf) | at most 0.01 % | 0.0001 % | 0.0011 % | 0.0007 % | schematic |
+| Buffer supply current (xbuf) | at most 200 µA | 117 µA | 75 µA | 190 µA | schematic |
+| Loop phase margin with 20 pF at NF, reset and integrate (loop_pf) | at least 60° | 100.3° | 97.7° | 98.9° | extracted core |
+| Active power at 1.8 V, 27 C, 7.2 pF, buffer on (convert_pf) | at most 1.5 mW | 0.741 mW | | | extracted core |
+| Powered-down current with PF high before power-down (wake_pf) | at most 1 µA | | | 0.034 µA | extracted core |
+| Model ratio error from 0.2 pF to 20 pF, full-scale counts (model) | at most 0.5 % | 0.211 % | 0.189 % | 0.744 %, missed | model |
+
+The K, buffer and loop figures at ss_cold and ff_hot, and the model's at ss_cold and ff_hot, come from runs before the pulse string was redrawn with fewer devices (doc/design_notes.md 8.4), which moved V_P and V_LO by at most 0.2 %. The model's error at ff_hot is set at 0.2 pF by about 41 aC of leakage at NF over each 1.5 µs window, which leaves −(e/Q_X)² against a packet of 0.44 fC. A sensor of 0.2 pF does not need M = 8, and a shorter stretch would cut that charge in proportion, but the model's block runs are made at M = 8 alone (doc/design_notes.md 8.3). The charge noise per coupling is 303 aC rms at 0.2 pF and 1053 aC rms at 20 pF at tt (model, from .noise), most of it the OTA's over the window.
+
+The transistor packet at 20 pF with D = 2 and M = 8 (pf_packet_20p, tt, before the string was redrawn) reads +0.81 % forward and +0.35 % reverse, 0.58 % after the harmonic mean, against the model's −0.21 %, and misses the 0.5 % target. Both modes read high, which a residue common to every coupling would not do, and the cause has not been traced. C_O for that figure is taken from the history block run of the same chip, because a held C_O edge with 20 pF at NF is still settling when the selection moves (about 199 fF against 200.3 fF at 900 ns). A conversion at 7.2 pF with D = 2 (convert_pf, tt) gives n_fwd = 5 and n_rev = 6 against K·D·C_O/C_X = 5.56.
+
+## 9. Power
 
 The analog macro draws 0.53 mW during a conversion at 1.8 V and 27 C (tt, extracted core). The targets of the design were 1.0 mW active and 0.3 µA powered down at ff_hot, and the specification allows 1.5 mW and 1 µA. The controller's power was not simulated.
 
-## 9. Layout
+## 10. Layout
 
 The integrator core (OTA, switches with their dummies, and the 7 by 7 array of 100 fF units with C_INT, C_O and a ring of dummies) is drawn by layout/core.py: 182.6 µm by 103.5 µm (18 888 µm²), passed through DRC and LVS, and extracted with capacitance for every macro bench. The bias, strings, gate drivers and comparator are not drawn. The controller, through the stock OpenROAD flow on sky130_fd_sc_hd, is 120.1 µm by 120.1 µm with 631 cells, routed without violations.
 
@@ -163,7 +189,7 @@ The integrator core (OTA, switches with their dummies, and the 7 by 7 array of 1
 
 ![Controller, routed](dacite_ctrl_layout.png)
 
-## 10. Limits of what was simulated
+## 11. Limits of what was simulated
 
 What was simulated, and what was not, is listed below.
 
@@ -171,8 +197,8 @@ What was simulated, and what was not, is listed below.
 - Three extracted coupling figures exceed the project's own budget: ODRV into NF (352 aF, the fringe inside the C_O units, in parallel with C_O and measured with it) and each S3 and S4 gate into NF and VL (12.65 aF, the switch's own fringe, equal within 0.01 aF between each switch and its dummy).
 - Comparator noise, and the integrator's charge noise that the model adds to every coupling, are estimates from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient. Every transistor conversion is noiseless.
 - The transistor conversions in CI use D = 2 at 10 fF and 20 fF. One transistor packet at 2 fF with D = 8 was run outside CI, at tt only (section 7). Full 15-bit conversions, and every C_X from 2 fF to 20 fF, are simulated only by the model, fitted at each corner.
-- Mismatch is simulated at tt only: five samples of the packet and the model, and ten of the residue bench, in CI, and ten packet and conversion samples on other seeds outside it (doc/design_notes.md 5.3). In a mismatch sample the model's block runs instantiate the macro as the packet deck does, so they hold the same chip. The residue's spread over mismatch, 15.5 aC sigma against the 6 aC aimed at, is not cut (doc/design_notes.md 7, signoff/pending).
+- Mismatch is simulated at tt only: five samples of the packet and the model, and ten of the residue bench and of K, in CI, and ten packet and conversion samples on other seeds outside it (doc/design_notes.md 5.3). In a mismatch sample the model's block runs instantiate the macro as the packet deck does, so they hold the same chip. The residue's spread over mismatch, 15.5 aC sigma against the 6 aC aimed at, is not cut (doc/design_notes.md 7, signoff/pending).
 - The crossings of the supply, temperature and process ranges were run outside CI. The settling target is missed at ff, 125 C, 1.98 V with resistors and capacitors high (0.027 % against 0.01 %), and no row of the specification is missed there.
 - The conversion decks run at reltol 1e-4, where the packet figure moves by 0.033 % against 1e-5.
 - The controller is simulated at the logic level in the conversions. Its gate-level netlist and the routed block are timed by OpenSTA only, and the controller's power is not simulated.
-- No pulse amplitude other than 200 mV (at 1.8 V) is built.
+- The picofarad mode is simulated on transistors in one packet at 20 pF at every corner, one at 2 pF at tt and one conversion at 7.2 pF at tt, all with D = 2 and M = 8 and without mismatch. The integrator's own settling with 20 pF at NF has no deck, and the buffer's noise through C_X is in no noise run. Full-scale conversions from 0.2 pF to 20 pF are simulated only by the model, whose block runs are made at M = 8.

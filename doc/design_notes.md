@@ -764,3 +764,11 @@ The DR-22 term misses its 0.15 % at every corner. Finite gain is 72 % to 74 % of
 The model's picofarad sweep with full-scale counts gives a worst error of 0.209 % at tt, 0.189 % at ss_cold and 0.744 % at ff_hot, the last at 0.2 pF (model bench as in 8.2). At 2 pF it gives −0.059 %, −0.044 % and −0.075 %, and at 20 pF −0.209 %, −0.189 % and −0.326 %. Over 20 noise seeds the 0.2 pF error at ff_hot has a mean of −0.83 % and σ of 0.29 %. Each stretched cycle at ff_hot carries about −41 aC, nearly the same at 0.2 pF (−42.4 aC) and at 20 pF (−40.7 aC), which matches the 32 pA of leakage that the settle deck finds at NF, integrated over the 1.5 µs window. Against Q_X = 0.44 fC at 0.2 pF the harmonic mean leaves −(e/Q_X)². Copies of slope.sp with the timing scaled down gave −23.1 aC at M = 4 and −13.3 aC at M = 2 (0.2 pF, ff_hot), which would leave about 0.28 % and 0.09 %. A sensor of 0.2 pF puts only 1.2 pF at NF and does not need M = 8, so the stretch chosen by C_X is the likely fix, but the model's block runs are at M = 8 alone and that has not been run. The two-mode solution gives 0.183 % at 0.2 pF, ff_hot. The row pf_ratio_err_model is listed in signoff/pending.
 
 Over 20 seeds the 0.2 pF error spreads by σ = 0.25 % at tt (largest 0.56 %) and 0.23 % at ss_cold (largest 0.49 %), so at those corners the 0.2 pF point meets 0.5 % on the bench's seed and not by margin. At 20 pF the spread is 0.010 % to 0.013 %.
+
+### 8.4 Second amplitude and buffer
+
+The first buffer was a single stage. VP was 0.198 % of its step from its final value when S4 opened at tt, because a follower's output resistance is near 1/gm (about 2.5 kΩ) and the integrator keeps drawing charge through C_X while it settles (τ about 175 ns). dac_xbuf is now a folded-cascode first stage with a common-source second stage and Miller compensation. A 6 pF Miller capacitor left 0.031 % at ss_cold, and 4 pF leaves 0.0011 %. An output stage of 80 µA made the buffer draw 201.8 µA at ff_hot, and seven fingers (70 µA) bring it to 189.6 µA. Reading VP where S4 crosses half its swing caught the S3 and S4 edges kicking XDRV through C_X and gave 0.21 % for a VP settled to 0.003 %, so the buffer deck reads VP 2 ns before the S4 pin moves. A K deck that moved between three operating points with alter lost the earlier points' vectors, and it now uses one .dc sweep of STEP and AMP.
+
+A span of wide resistors inside the narrow string of the femtofarad mode moved V_P by +1.19 % at ss_cold and −1.20 % at ff_hot against the narrow string, because the kit's width shift at those corners moves narrow and wide resistors differently. Every resistor of the string was then made the same wide unit (w=5.73 l=5.56), with the span cells as 3 by 3 arrays of it, which kept V_LO and V_P within 0.05 mV of the narrow string. That string held 341 resistors, and the settle deck at tt no longer finished within sign-off's 30 minutes (1801 s of user time; a run with the buffer removed had used 12.5 minutes of CPU without finishing when it was stopped, against about 10.7 minutes for the whole deck before), and the femtofarad packet's transistor run took 21 % longer. Outside the span five units are now one device of five times the length, and each span cell one device of nine units' area, 45 resistors in all. The span cell is drawn 3 % short, which brings V_P within 0.2 % of the all-unit string at every corner (198.58 mV at tt against 198.45 mV, `signoff sim signoff/dacite.toml kratio --corner CORNER`).
+
+With PF low the femtofarad figures at tt moved within the packet deck's known tolerance (ratio_err_pct 0.1402 % against 0.1474 %, residue −0.46 aC against −0.28 aC), on the all-unit string. Over ten mismatch samples at tt the buffer's offset spreads by 6.4 mV σ (−4.8 mV to +18.1 mV). It cancels in K and in each window, but it is the step that DR-23's selection delay must let settle, and it is larger than that review assumed. A 200 mV step on ODRV alone with PF high leaves 0.0099 % at ss_cold (scratch deck), which leaves no margin there.
