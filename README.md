@@ -1,6 +1,6 @@
 # dacite-ratio
 
-dacite-ratio is a power-gated, ratio-type capacitance-to-digital hard macro on SKY130 for an automotive capacitive-sensor chip. It measures a femtofarad sensor capacitor C_X against a 200 fF cap_mim_m3_1 reference C_O by charge balancing on a 2 pF auto-zeroed integrator. A 200 mV pulse couples one capacitor's packet into the integrator in every 500 ns cycle, and the comparator chooses which capacitor couples next. After D couplings of C_O against N of C_X the ratio is C_X/C_O = D/N. A forward mode integrates C_X on rising edges and C_O on falling edges, a reverse mode swaps the edges, and the result is the harmonic mean of the two, C_X/C_O = 2·D/(N_fwd + N_rev). The comparator's threshold moves by half a C_O packet with the mode, which centres the integrator's dwell on the same level in both modes, so the charge that depends on the integrator output cancels between them.
+dacite-ratio is a power-gated, ratio-type capacitance-to-digital hard macro on SKY130 for an automotive capacitive-sensor chip. It measures a femtofarad sensor capacitor C_X against a 200 fF cap_mim_m3_1 reference C_O by charge balancing on a 2 pF auto-zeroed integrator. A 200 mV pulse couples one capacitor's packet into the integrator in every 500 ns cycle, and the comparator chooses which capacitor couples next. After D couplings of C_O against N of C_X the ratio is C_X/C_O = D/N. In the picofarad mode (PF high, 0.2 pF to 20 pF) each C_X coupling steps by V_P/100 through a buffer and C_X/C_O = 100·D/N. A forward mode integrates C_X on rising edges and C_O on falling edges, a reverse mode swaps the edges, and the result is the harmonic mean of the two, C_X/C_O = 2·D/(N_fwd + N_rev). The comparator's threshold moves by half a C_O packet with the mode, which centres the integrator's dwell on the same level in both modes, so the charge that depends on the integrator output cancels between them.
 
 The macro is hand-written SPICE on the sky130A PDK, with a SystemVerilog controller that runs in ngspice through d_cosim and Verilator. doc/datasheet.md describes it as a user sees it.
 
@@ -11,9 +11,10 @@ The analog macro holds five blocks and a capacitor array, and the controller dri
 ```
  V_CM string        VDD - R - V_CM - R - VSS                         (filtered, OTA gate only)
  threshold string   VDD - R - V_TR - r - r - V_TF - R - VSS          (comparator only)
- pulse string       VDD - R - V_HI - R - V_LO - R - VSS              (no added decoupling)
+ pulse string       VDD - R - V_HI - R - V_HI2 - R - V_LO - R - VSS  (V_HI2 - V_LO = V_P/100)
 
- VP = STEP ? V_HI : V_LO
+ VP = STEP ? (AMP ? V_HI2 : V_HI) : V_LO     PF low: from the string's switches
+                                             PF high: through the buffer dac_xbuf
 
  VP ----S1---+-- XDRV ===== C_X (sensor) =====+
  V_LO --S1H--+                                |
@@ -23,7 +24,7 @@ The analog macro holds five blocks and a capacitor array, and the controller dri
  V_CM --(+) OTA (-)-- NF        |             +-- C_INT (2 pF) --+-- VL --(+) comparator -- CMP
             OUT ---- OUTS ------+------S4------------------------+        (-) REV ? V_TR : V_TF
 
- dacite_ctrl (8 MHz)  -->  PD_N S1 S2 S3 S4 STEP STRB REV   <--  CMP
+ dacite_ctrl (8 MHz)  -->  PD_N S1 S2 S3 S4 STEP STRB REV AMP   <--  CMP
 ```
 
 The blocks and their files are listed in the following table.
@@ -36,7 +37,8 @@ The blocks and their files are listed in the following table.
 | Switch gate drivers with break-before-make | cells/swdrv.sp | dac_swdrv |
 | C_INT and C_O unit array | cells/caps.sp | dac_caps |
 | Preamp, self-timed StrongARM latch, set-reset output | cells/cmp.sp | dac_cmp |
-| V_CM, threshold and pulse strings, VP step | cells/pulse.sp | dac_pulse |
+| V_CM, threshold and pulse strings, VP step, V_P/100 span | cells/pulse.sp | dac_pulse |
+| Picofarad buffer from the selected tap to VP | cells/xbuf.sp | dac_xbuf |
 | Integrator core: OTA, switches, array (drawn) | cells/core.sp, layout/core.py | dac_core |
 | Analog macro | cells/dacite.sp | dacite |
 | Controller | rtl/dacite_ctrl.sv | dacite_ctrl |
@@ -47,7 +49,7 @@ layout/core.py draws dac_core with klayout.db (182.6 µm by 103.5 µm, 18 888 µ
 
 ![dac_core](doc/dac_core_layout.png)
 
-The controller is synthesized, placed and routed by the stock OpenROAD flow on sky130hd (flow/config.mk, flow/dacite_ctrl.sdc). The block is 120.1 µm by 120.1 µm and holds 631 cells apart from taps and fill, 105 of them flip-flops. `make flow` runs the flow into build/flow and `make flow-picture` draws its routing metals into doc/dacite_ctrl_layout.png.
+The controller is synthesized, placed and routed by the stock OpenROAD flow on sky130hd (flow/config.mk, flow/dacite_ctrl.sdc). The block is 127.45 µm by 127.45 µm and holds 711 cells apart from taps and fill, 114 of them flip-flops. `make flow` runs the flow into build/flow and `make flow-picture` draws its routing metals into doc/dacite_ctrl_layout.png.
 
 ![dacite_ctrl](doc/dacite_ctrl_layout.png)
 

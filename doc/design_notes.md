@@ -772,3 +772,20 @@ The first buffer was a single stage. VP was 0.198 % of its step from its final v
 A span of wide resistors inside the narrow string of the femtofarad mode moved V_P by +1.19 % at ss_cold and −1.20 % at ff_hot against the narrow string, because the kit's width shift at those corners moves narrow and wide resistors differently. Every resistor of the string was then made the same wide unit (w=5.73 l=5.56), with the span cells as 3 by 3 arrays of it, which kept V_LO and V_P within 0.05 mV of the narrow string. That string held 341 resistors, and the settle deck at tt no longer finished within sign-off's 30 minutes (1801 s of user time; a run with the buffer removed had used 12.5 minutes of CPU without finishing when it was stopped, against about 10.7 minutes for the whole deck before), and the femtofarad packet's transistor run took 21 % longer. Outside the span five units are now one device of five times the length, and each span cell one device of nine units' area, 45 resistors in all. The span cell is drawn 3 % short, which brings V_P within 0.2 % of the all-unit string at every corner (198.58 mV at tt against 198.45 mV, `signoff sim signoff/dacite.toml kratio --corner CORNER`).
 
 With PF low the femtofarad figures at tt moved within the packet deck's known tolerance (ratio_err_pct 0.1402 % against 0.1474 %, residue −0.46 aC against −0.28 aC), on the all-unit string. Over ten mismatch samples at tt the buffer's offset spreads by 6.4 mV σ (−4.8 mV to +18.1 mV). It cancels in K and in each window, but it is the step that DR-23's selection delay must let settle, and it is larger than that review assumed. A 200 mV step on ODRV alone with PF high leaves 0.0099 % at ss_cold (scratch deck), which leaves no margin there.
+
+### 8.5 Picofarad packets and runs
+
+benches/harness_pf.sp runs the macro with the picofarad controller (rtl/dacite_cosim_pf.v, pf high, M = 8), PF held high and AMP from the controller, and includes the same benches/system.sp as the femtofarad harness, so a mismatch sample is the same chip in both. The packet bench reads the picofarad packets with K, and pf_packet_20p and pf_packet_2p fit the model beside them from the block runs of the same chip, the picofarad ones included. The following table gives the first runs at tt (extracted core, `signoff sim signoff/dacite.toml BENCH --corner tt`, on the string of 341 resistors of 8.4).
+
+| Figure at tt, D = 2, M = 8 | 2 pF | 20 pF |
+|---|---|---|
+| Forward mode | −0.012 % | +0.814 % |
+| Reverse mode | −0.170 % | +0.347 % |
+| Harmonic mean | −0.091 % | +0.580 % |
+| Two-mode solution | −0.091 % | +0.580 % |
+| Model beside it, harmonic mean | −0.090 % | −0.207 % |
+| Bench time, block runs included | 1110 s | 600 s |
+
+At 2 pF the model follows the transistors within 0.001 %. At 20 pF both modes read high, which a residue common to every coupling would not do, and the model does not show it. One suspect is the unselected 20 pF plate, which hangs on the unbuffered V_LO tap through S1H with about 170 ns of time constant (8.4 kΩ and 20 pF), so a kick on that tap during a window reaches NF. It has not been traced. The held C_O edges of the 20 pF record read 147 fF, 187 fF, 197 fF and 199 fF at 110 ns, 400 ns, 700 ns and 900 ns after the edge, against 200.3 fF from the history block run, because the OTA and S3 settle 21 pF at NF slowly. The selection moves 125 ns after VP's held fall, so no held edge can settle in this record, and the picofarad packet takes C_O from the block run. The first run, with C_O read from the record at 900 ns, gave +0.12 %.
+
+A conversion at 7.2 pF (convert_pf, tt) gives n_fwd = 5 and n_rev = 6 against K·D·C_O/C_X = 5.56, a count error of 0.56, and 0.741 mW with the buffer on. The held edge there reads C_O as 200.26 fF. wake_pf, with PF high until PD_N falls in the middle of a conversion at 7.2 pF, gives 0.034 µA at ff_hot. The loop with 20 pF at NF and PF high (loop_pf) keeps 100.3°, 97.7° and 98.9° of phase margin at tt, ss_cold and ff_hot, crossing at 11 MHz to 17 MHz. A margin above 90° points to a zero from the 21 pF behind the switches' resistance, which was not traced further. The loop decks now sweep from 1 Hz, because with 20 pF at NF the reset state's first pole falls below 1 kHz and the start-phase check failed there. The femtofarad loop still gives 69.30° at tt.
