@@ -786,6 +786,8 @@ benches/harness_pf.sp runs the macro with the picofarad controller (rtl/dacite_c
 | Model beside it, harmonic mean | −0.090 % | −0.207 % |
 | Bench time, block runs included | 1110 s | 600 s |
 
-At 2 pF the model follows the transistors within 0.001 %. At 20 pF both modes read high, which a residue common to every coupling would not do, and the model does not show it. One suspect is the unselected 20 pF plate, which hangs on the unbuffered V_LO tap through S1H with about 170 ns of time constant (8.4 kΩ and 20 pF), so a kick on that tap during a window reaches NF. It has not been traced. The held C_O edges of the 20 pF record read 147 fF, 187 fF, 197 fF and 199 fF at 110 ns, 400 ns, 700 ns and 900 ns after the edge, against 200.3 fF from the history block run, because the OTA and S3 settle 21 pF at NF slowly. The selection moves 125 ns after VP's held fall, so no held edge can settle in this record, and the picofarad packet takes C_O from the block run. The first run, with C_O read from the record at 900 ns, gave +0.12 %.
+At 2 pF the model follows the transistors within 0.001 %. At 20 pF both modes read high, which a residue common to every coupling would not do, and the model does not show it. The record shows the cause. The unselected sensor plate hangs on the unbuffered V_LO tap through S1H, and XDRV moves by +16.25 µV across each forward C_O window and by −5.04 µV across each reverse one (20 pF record at tt). With 20 pF that is 325 aC and −101 aC against a C_O packet of 39.7 fC, or 0.82 % and 0.25 %, which is the forward mode's +0.81 % and most of the reverse mode's +0.35 %. The tap is kicked when the buffer's input moves between taps at the integrated edge, and with 20 pF behind its 7 kΩ it recovers with about 150 ns, so some 6 time constants later, when S4 opens, part of the kick is still on the plate. The femtofarad mode has the same kicks, but its 10 fF sensor turns them into a few attocoulombs.
+
+A 100 kΩ resistor between the V_LO tap and the hold line of S1H and S2H was tried in a scratch copy, to filter the kick. The plate then settled with 2 µs each time the selection handed it from the buffer to the hold line, and it moved by −66 µV across each C_O window: the modes read −3.53 % and +2.56 %, 0.57 % after the harmonic mean, and the packet bench's same-chip check failed by 10 nV in the reset. It was not kept. A stiffer string, a hold line of its own or a buffer input that does not load the tap are the fixes left to try. The held C_O edges of the 20 pF record read 147 fF, 187 fF, 197 fF and 199 fF at 110 ns, 400 ns, 700 ns and 900 ns after the edge, against 200.3 fF from the history block run, because the OTA and S3 settle 21 pF at NF slowly. The selection moves 125 ns after VP's held fall, so no held edge can settle in this record, and the picofarad packet takes C_O from the block run. The first run, with C_O read from the record at 900 ns, gave +0.12 %.
 
 A conversion at 7.2 pF (convert_pf, tt) gives n_fwd = 5 and n_rev = 6 against K·D·C_O/C_X = 5.56, a count error of 0.56, and 0.741 mW with the buffer on. The held edge there reads C_O as 200.26 fF. wake_pf, with PF high until PD_N falls in the middle of a conversion at 7.2 pF, gives 0.034 µA at ff_hot. The loop with 20 pF at NF and PF high (loop_pf) keeps 100.3°, 97.7° and 98.9° of phase margin at tt, ss_cold and ff_hot, crossing at 11 MHz to 17 MHz. A margin above 90° points to a zero from the 21 pF behind the switches' resistance, which was not traced further. The loop decks now sweep from 1 Hz, because with 20 pF at NF the reset state's first pole falls below 1 kHz and the start-phase check failed there. The femtofarad loop still gives 69.30° at tt.
