@@ -62,38 +62,49 @@ The table gives the specification's rows as the whole `signoff run signoff/dacit
 | convert_tt, count error at 20 fF, D = 2 | at most 1 count | 0.97 count | tt | extracted core |
 | counts_20f_fwd, forward count error | at most 1 count | 0.97 count | tt | extracted core |
 | counts_20f_rev, reverse count error | at most 1 count | 0.93 count | ss_cold | extracted core |
-| ratio_err_10f, packet ratio error at 10 fF | at most 1.0 % | 0.147 % | tt | extracted core |
-| ratio_err_10f_tt, the same over 5 mismatch samples | at most 0.5 % | 0.160 % | tt sample 1 | extracted core |
+| ratio_err_10f, packet ratio error at 10 fF | at most 1.0 % | 0.142 % | tt | extracted core |
+| ratio_err_10f_tt, the same over 5 mismatch samples | at most 0.5 % | 0.142 % | tt sample 4 | extracted core |
 | ota_gain, OTA DC gain in the integrator | at least 66 dB | 74.0 dB | ff_hot | extracted core |
-| loop_pm, integrator loop phase margin | at least 60° | 62.7° | ss_cold | extracted core |
+| loop_pm, integrator loop phase margin | at least 60° | 61.4° | ss_cold | extracted core |
 | comp_noise, comparator input-referred noise (.noise estimate) | at most 200 µV | 150 µV | ff_hot | schematic |
 | bias_startup, bias current after ramp and release | at least 1 µA | 6.8 µA | ss_cold | schematic |
 | wake_time, PD_N release to ready | at most 5 µs | 3.0 µs | every corner | extracted core |
-| active_power at 1.8 V, 27 C | at most 1.5 mW | 0.53 mW | tt | extracted core |
-| pd_current at ff, 125 C (stretch) | at most 1 µA | 0.028 µA | ff_hot | extracted core |
-| ratio_err_model, model ratio error from 2 fF to 20 fF, full-scale counts | at most 0.5 % | 0.091 % | ss_cold | model fitted on the extracted core |
-| ratio_err_2f_model, the same at 2 fF (stretch) | at most 0.2 % | 0.078 % | ff_hot | model fitted on the extracted core |
-| model_agreement, model against transistors on the 10 fF packet | at most 0.3 % | 0.039 % | ff_hot | model and extracted core, one run |
+| active_power at 1.8 V, 27 C | at most 1.5 mW | 0.55 mW | tt | extracted core |
+| pd_current at ff, 125 C (stretch) | at most 1 µA | 0.034 µA | ff_hot | extracted core |
+| ratio_err_model, model ratio error from 2 fF to 20 fF, full-scale counts | at most 0.5 % | 0.067 % | tt | model fitted on the extracted core |
+| ratio_err_2f_model, the same at 2 fF (stretch) | at most 0.2 % | 0.067 % | tt | model fitted on the extracted core |
+| model_agreement, model against transistors on the 10 fF packet | at most 0.3 % | 0.048 % | tt | model and extracted core, one run |
 | logic_bench, failed checks of the controller around the model | 0 | 0 | no corner | logic simulation |
 | logic_reset, controller outputs unknown after reset | 0 | 0 | no corner | logic simulation (Icarus) |
-| flow_setup_slack, worst setup slack, 5 % derate | at least 0 ns | 34.93 ns | slow Liberty | routed controller |
-| flow_hold_slack, worst hold slack, 5 % derate | at least 0 ns | 0.116 ns | fast Liberty | routed controller |
+| flow_setup_slack, worst setup slack, 5 % derate | at least 0 ns | 32.34 ns | slow Liberty | routed controller |
+| flow_hold_slack, worst hold slack, 5 % derate | at least 0 ns | 0.184 ns | fast Liberty | routed controller |
 | flow_violations, routing violations and unrouted nets | 0 | 0 | final layout | routed controller |
 
-At 20 fF the counts are n_fwd = 21 and n_rev = 20 at tt, 23 and 22 at ss_cold, and 17 and 17 at ff_hot, where C_O is 200.3 fF, 229.3 fF and 173.5 fF as measured in the same run. The ideal counts are 20.03, 22.93 and 17.35, so each count is inside the ±1 that quantization leaves with D = 2. The model bench fits dacite/model.py at each corner from four short block runs of its own (the OTA's gain, the macro with C_X removed, the comparator's noise and trip points, and the integrator's noise while it integrates) and converts 2 fF to 20 fF with full 15-bit counts and a random charge on every coupling. Each block run instantiates the whole macro in the packet deck's order, so a mismatch sample of the model is the same chip as the transistor run of that sample. The packet bench makes the same block runs beside its transistor run and prints agree_pct. The flow rows time the routed controller with the slow (ss, −40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty one at a time. The run ends SIGNOFF OPEN, with only the three coupling rows and the two mismatch rows below missed, as listed in signoff/pending.
+At 20 fF the counts are n_fwd = 21 and n_rev = 20 at tt, 23 and 22 at ss_cold, and 17 and 17 at ff_hot, where C_O is 200.3 fF, 229.3 fF and 173.5 fF as measured in the same run. The ideal counts are 20.03, 22.93 and 17.35, so each count is inside the ±1 that quantization leaves with D = 2. The model bench fits dacite/model.py at each corner from four short block runs of its own (the OTA's gain, the macro with C_X removed, the comparator's noise and trip points, and the integrator's noise while it integrates) and converts 2 fF to 20 fF with full 15-bit counts and a random charge on every coupling. Each block run instantiates the whole macro in the packet deck's order, so a mismatch sample of the model is the same chip as the transistor run of that sample. The packet bench makes the same block runs beside its transistor run and prints agree_pct. The flow rows time the routed controller with the slow (ss, −40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty one at a time. The run ends SIGNOFF OPEN, with only the three coupling rows, residue_sigma and two rows of the picofarad mode below missed, as listed in signoff/pending.
 
 The project's own rows hold the design targets of the integrator on the same run. The following table gives them.
 
 | Row | Target | Worst | Corner |
 |---|---|---|---|
 | ota_gain_supply, OTA gain at 1.62 V and 1.98 V | at least 66 dB | 67.6 dB | ff_hot, 1.62 V |
-| settle_error, settling when S4 opens | at most 0.01 % | 0.0097 % | ss_cold |
-| settle_memory, share of a C_O packet in the next four windows | at most 0.01 % | 0.0014 % | ff_hot |
-| settle_vcm, V_CM from steady when the next window opens | at most 1.5 µV | 0.18 µV | ff_hot |
-| settle_residue, charge per coupling with C_X removed | at most 5 aC | 1.1 aC | ss_cold |
-| settle_tolerance, settle figures between reltol 1e-6 and 1e-7 | at most 0.3 µV | 0.016 µV | ss_cold |
-| residue_sigma, spread of the charge per coupling with C_X removed, 10 samples | at most 6 aC σ | 15.5 aC, missed | tt |
-| model_mismatch_2f, model ratio error at 2 fF, full-scale counts, each of 5 samples | at most 0.5 % | 0.511 %, missed | tt sample 1 |
+| settle_error, settling when S4 opens | at most 0.01 % | 0.0099 % | ss_cold |
+| settle_memory, share of a C_O packet in the next four windows | at most 0.01 % | 0.0025 % | ss_cold |
+| settle_vcm, V_CM from steady when the next window opens | at most 1.5 µV | 0.11 µV | ff_hot |
+| settle_residue, charge per coupling with C_X removed | at most 5 aC | 1.2 aC | ss_cold |
+| settle_tolerance, settle figures between reltol 1e-6 and 1e-7 | at most 0.3 µV | 0.19 µV | ss_cold |
+| residue_sigma, spread of the charge per coupling with C_X removed, 10 samples | at most 6 aC σ | 8.79 aC, missed | tt |
+| model_mismatch_2f, model ratio error at 2 fF, full-scale counts, each of 5 samples | at most 0.5 % | 0.389 % | tt sample 2 |
+| pf_ratio_err_model, picofarad model error from 0.2 pF to 20 pF, full-scale counts | at most 0.5 % | 0.762 %, missed | ff_hot |
+| pf_packet_20p_err, picofarad packet at 20 pF, D = 2, M = 8 | at most 0.5 % | 1.021 %, missed | ss_cold |
+| pf_packet_2p_err, picofarad packet at 2 pF, D = 2, M = 8 | at most 0.5 % | 0.091 % | tt |
+| pf_counts_7p2, picofarad conversion at 7.2 pF, count error | at most 1 count | 0.56 count | tt |
+| pf_active_power, 7.2 pF with the buffer on | at most 1.5 mW | 0.76 mW | tt |
+| pf_pd_current, PF high before power-down | at most 1 µA | 0.034 µA | ff_hot |
+| pf_loop_pm, loop phase margin with 20 pF at NF | at least 60° | 100.9° | ss_cold |
+| pf_k_error, K against 100 | at most 0.1 % | 0.008 % | ss_cold |
+| pf_k_sigma, K over 10 mismatch samples | at most 0.1 % σ | 0.059 % | tt |
+| pf_vp_settle, VP when S4 opens, 21 pF on XDRV, M = 8 | at most 0.01 % | 0.0010 % | ss_cold |
+| pf_xbuf_current, buffer supply current | at most 200 µA | 190 µA | ff_hot |
 | coupling from XDRV and VP into NF and VL | at most 1 aF | 0 aF | extraction |
 | coupling from ODRV into VL | at most 0.1 fF | 0 aF | extraction |
 | coupling from ODRV into NF, apart from C_O | at most 1 aF | 352 aF, missed | extraction |
@@ -101,7 +112,7 @@ The project's own rows hold the design targets of the integrator on the same run
 
 The ODRV figure is the fringe of the two C_O units onto their own bottom plates, in parallel with C_O and measured with it. Each gate figure is the transistor's own gate-to-contact fringe, equal within 0.01 aF between each switch and its dummy; the wiring's share extracts below 0.01 aF (doc/design_notes.md 4.8, 4.10, 4.11).
 
-A mismatch residue e common to every coupling moves the two modes apart and leaves −(e/Q_X)² after the harmonic mean. The residue bench reads it with C_X removed, and its spread over seeds 1 to 10 at tt (residue_sigma) is 15.5 aC against 6 aC, after three attempts at its source (doc/design_notes.md 7). It leaves the model's 2 fF error in samples 1 and 4 near −0.5 % (model_mismatch_2f, taken from the packet bench's block runs of each sample), where the two-mode solution of the same counts gives −0.037 % and +0.017 %. Both rows are listed in signoff/pending. CI's own time, 169 CPU-minutes on the run's machine against 100, is listed there too (doc/design_notes.md 6.16).
+A mismatch residue e common to every coupling moves the two modes apart and leaves −(e/Q_X)² after the harmonic mean. The residue bench reads it with C_X removed, and its spread over seeds 1 to 10 at tt (residue_sigma) is 8.79 aC against 6 aC, after three attempts at its source (doc/design_notes.md 7). The same seeds gave 15.5 aC before the picofarad blocks were added, since every sample then drew other devices. The model's 2 fF error over the packet bench's five samples (model_mismatch_2f) lies within 0.5 % on these chips, at 0.389 % at most, and on the earlier chips it reached 0.511 % (doc/design_notes.md 6.14, 6.16). The picofarad rows are described in doc/datasheet.md section 8. CI's own time is over its budget and listed in signoff/pending (doc/design_notes.md 6.16, 8.6).
 
 ## 4. Use
 

@@ -78,23 +78,23 @@ The following table gives the specification's limits and the worst figure at eac
 |---|---|---|---|---|---|
 | Count error at 20 fF, D = 2, forward | at most 1 count | 0.97 | 0.07 | 0.35 | extracted core |
 | Count error at 20 fF, D = 2, reverse | at most 1 count | 0.03 | 0.93 | 0.35 | extracted core |
-| Packet ratio error at 10 fF after the harmonic mean | at most 1.0 % (0.5 % at tt) | 0.147 % | 0.118 % | 0.123 % | extracted core |
-| The same over 5 mismatch samples at tt | at most 0.5 % | 0.105 % to 0.160 % | | | extracted core |
-| Ratio error from 2 fF to 20 fF, full 15-bit counts | at most 0.5 % | 0.063 % | 0.091 % | 0.078 % | model |
-| Ratio error at 2 fF, full 15-bit counts (stretch) | at most 0.2 % | 0.020 % | 0.050 % | 0.078 % | model |
-| The same over 5 mismatch samples at tt (design target) | at most 0.5 % | 0.202 % to 0.511 %, missed | | | model |
-| Model against transistors, 10 fF packet | at most 0.3 % | 0.034 % | 0.007 % | 0.039 % | model and extracted core |
-| Residue spread with C_X removed, 10 mismatch samples at tt (design target) | at most 6 aC σ | 15.5 aC, missed | | | extracted core |
+| Packet ratio error at 10 fF after the harmonic mean | at most 1.0 % (0.5 % at tt) | 0.142 % | 0.114 % | 0.124 % | extracted core |
+| The same over 5 mismatch samples at tt | at most 0.5 % | 0.098 % to 0.142 % | | | extracted core |
+| Ratio error from 2 fF to 20 fF, full 15-bit counts | at most 0.5 % | 0.067 % | 0.055 % | 0.048 % | model |
+| Ratio error at 2 fF, full 15-bit counts (stretch) | at most 0.2 % | 0.067 % | 0.012 % | 0.048 % | model |
+| The same over 5 mismatch samples at tt (design target) | at most 0.5 % | 0.025 % to 0.389 % | | | model |
+| Model against transistors, 10 fF packet | at most 0.3 % | 0.048 % | 0.016 % | 0.038 % | model and extracted core |
+| Residue spread with C_X removed, 10 mismatch samples at tt (design target) | at most 6 aC σ | 8.79 aC, missed | | | extracted core |
 | OTA DC gain in the integrator | at least 66 dB | 76.2 dB | 76.0 dB | 74.0 dB | extracted core |
 | OTA DC gain at 1.62 V and 1.98 V | at least 66 dB | 74.9 dB | 76.0 dB | 67.6 dB | extracted core |
-| Integrator loop phase margin | at least 60° | 70.2° | 62.7° | 70.1° | extracted core |
+| Integrator loop phase margin | at least 60° | 69.4° | 61.4° | 69.6° | extracted core |
 | Comparator input-referred noise (.noise estimate) | at most 200 µV rms | 107 µV | 85 µV | 150 µV | schematic |
 | Bias current after a ramp and after release, lesser | at least 1 µA | 10.2 µA | 6.8 µA | 16.0 µA | schematic |
 | PD_N release to ready, bias within 1 % and integrator reset | at most 5 µs | 3.0 µs | 3.0 µs | 3.0 µs | extracted core |
-| Active power at 1.8 V, 27 C | at most 1.5 mW | 0.53 mW | | | extracted core |
-| Powered-down current at 125 C (stretch) | at most 1 µA | | | 0.028 µA | extracted core |
+| Active power at 1.8 V, 27 C | at most 1.5 mW | 0.55 mW | | | extracted core |
+| Powered-down current at 125 C (stretch) | at most 1 µA | | | 0.034 µA | extracted core |
 
-The counts at 20 fF are 21 and 20 at tt, 23 and 22 at ss_cold, and 17 and 17 at ff_hot, against 20.03, 22.93 and 17.35, where C_O is 200.3 fF, 229.3 fF and 173.5 fF as the same runs measure it. With D = 2 quantization alone leaves up to one count. The model's error at each C_X is plotted in section 7. The two design targets under mismatch are missed: the residue's spread is 15.5 aC against 6 aC, which leaves two of the five mismatch samples near −0.5 % at 2 fF after the harmonic mean (section 7, doc/design_notes.md 7). The controller's bench around the model reports no failed check, the reset test in Icarus no unknown output, and the routed controller 34.93 ns of setup slack (slow Liberty) and 0.116 ns of hold slack (fast Liberty) with a 5 % derate and no routing violation.
+The counts at 20 fF are 21 and 20 at tt, 23 and 22 at ss_cold, and 17 and 17 at ff_hot, against 20.03, 22.93 and 17.35, where C_O is 200.3 fF, 229.3 fF and 173.5 fF as the same runs measure it. With D = 2 quantization alone leaves up to one count. The model's error at each C_X is plotted in section 7. The residue's spread under mismatch is 8.79 aC against the 6 aC aimed at (section 7, doc/design_notes.md 7). The controller's bench around the model reports no failed check, the reset test in Icarus no unknown output, and the routed controller 32.34 ns of setup slack (slow Liberty) and 0.184 ns of hold slack (fast Liberty) with a 5 % derate and no routing violation.
 
 ## 5. Timing
 
@@ -135,17 +135,17 @@ N counts C_X couplings, so the count resolution is 1/N of C_X/C_O and D sets it.
 
 A constant residue e per coupling leaves −(e/Q_X)² after the harmonic mean, where Q_X = C_X·V_P, so the error grows as 1/C_X² below 2 fF. The counts also give the two-mode solution C_X/C_O = (2 + a + b)/(a + b + 2·a·b), with a = N_fwd/D and b = N_rev/D, which removes a residue common to every coupling. `python3 -m dacite.cx` prints it beside the harmonic mean, which stays the specification's figure. Above 20 fF the C_O packet is less than ten C_X packets, and the specification does not cover that range.
 
-Under mismatch the residue spreads 15.5 aC σ at tt (residue bench, ten samples, extracted core), against 0.4 aC to 1.1 aC in the nominal corners. The following table gives the model's error at 2 fF with full-scale counts in each of the five mismatch samples of CI's run at tt, each fitted to the block runs of its own chip, with the residue that the fit found (model, fitted on the extracted core).
+Under mismatch the residue spreads 8.79 aC σ at tt (residue bench, ten samples, extracted core), against 0.4 aC to 1.2 aC in the nominal corners. The following table gives the model's error at 2 fF with full-scale counts in each of the five mismatch samples of CI's run at tt, each fitted to the block runs of its own chip in the packet bench (model, fitted on the extracted core).
 
-| Sample | Residue, rising and falling | Harmonic mean | Two-mode solution |
-|---|---|---|---|
-| 1 | −25.0 aC, −25.0 aC | −0.511 % | −0.037 % |
-| 2 | −19.6 aC, −19.6 aC | −0.386 % | −0.293 % |
-| 3 | +3.5 aC, +3.5 aC | +0.202 % | +0.216 % |
-| 4 | +31.2 aC, +31.4 aC | −0.485 % | +0.017 % |
-| 5 | −2.6 aC, −2.6 aC | −0.365 % | −0.361 % |
+| Sample | Harmonic mean | Two-mode solution |
+|---|---|---|
+| 1 | −0.025 % | −0.023 % |
+| 2 | −0.389 % | −0.384 % |
+| 3 | +0.228 % | +0.229 % |
+| 4 | −0.067 % | −0.035 % |
+| 5 | −0.385 % | −0.245 % |
 
-The harmonic means spread from −0.511 % to +0.202 % and the two-mode solutions from −0.361 % to +0.216 %. The two-mode solution takes away the residue's square, which dominates samples 1 and 4. What remains in each sample is mostly the charge noise of its seed. Transient runs are noiseless, so the model adds to every coupling a random charge estimated from .noise (kT/C of S3 and S4 and the integrator's noise over the window), 286 aC rms a coupling at 2 fF and tt. Over 30 noise seeds on the nominal fit at tt it spreads the 2 fF error with full-scale counts by 0.256 % rms, with the largest at 0.55 % (doc/design_notes.md 6.11), so a single conversion at 2 fF meets 0.5 % only in most cases, and an average of several conversions is needed for the stretch target of 0.2 %.
+What remains in each sample is mostly the charge noise of its seed. Before the picofarad blocks were added, the same seeds drew other chips, with residues up to 31 aC: the harmonic means then spread from −0.511 % to +0.202 % and the two-mode solutions from −0.361 % to +0.216 %, the two-mode solution taking away the residue's square where it dominated (doc/design_notes.md 6.14).
 
 The model's ratio error with full 15-bit counts is plotted below for each corner, from the model benches of CI's run. At 2 fF the transistor packet with D = 2 (`make packet-2f`, tt, extracted core) gave −0.944 % forward, −0.160 % reverse and −0.553 % after the harmonic mean, where the model fitted in the same run gave −0.500 %, −0.123 % and −0.312 %. Such a short conversion holds only two C_O couplings a mode, over which VL's dwell does not average out, and it is not how the macro is meant to be used at 2 fF. With D = 8 (`make packet-2f-d8`, about 800 C_X couplings a mode, tt, nominal, extracted core, 102 minutes on one thread and outside CI) the transistors give −0.685 % forward, +0.127 % reverse, −0.281 % after the harmonic mean and −0.279 % by the two-mode solution, and −0.174 % after the harmonic mean of the counted couplings alone. The model fitted at tt, without its charge noise, gives −0.214 % and −0.107 % on the same sequence. The harmonic means agree within 0.07 %, but each mode still differs by 0.3 % to 0.45 % of opposite sign, about 1.7 aC a C_X coupling that comes only with the sensor present and has not been traced (doc/design_notes.md 6.17).
 
@@ -161,21 +161,25 @@ With PF high the macro measures sensors of 0.2 pF to 20 pF, such as capacitive p
 
 V_P2 comes from a span of the pulse string, V_HI2 = V_LO + V_P/100. The V_P span is 29 equal cells, 9 in series, one across 9 more in series and 10 in parallel from V_HI2 to V_LO, so K is a ratio of counts, and the cells sit in one common-centroid array. With PF high a two-stage buffer (dac_xbuf) drives VP from the tap that STEP and AMP select, and the string's own step switches stay open. With PF or PD_N low the buffer is powered down and cut off from VP. The controller stretches each clock period of a coupling to M periods (stretch[1:0], M = 1, 2, 4 or 8), raises amp through every C_X coupling, and moves the selection one clock period after S3 closes, or after VP falls where that is later, so that the step of the buffer's offset on the newly selected plate settles before S3 opens (DR-23). The benches use M = 8, which makes a coupling 4 µs long. pf and stretch are read only while the controller is idle.
 
-The following table gives the picofarad mode's characteristics (extracted core, the other blocks from their schematics, `signoff sim signoff/dacite.toml BENCH --corner CORNER` on the commit of this section).
+The following table gives the picofarad mode's characteristics from the whole `signoff run signoff/dacite.toml` of CI (extracted core, the other blocks from their schematics).
 
 | Characteristic | Target | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
 | K against 100 (kratio) | within 0.1 % | −0.0001 % | +0.008 % | −0.001 % | schematic |
-| VP from its final value when S4 opens, 21 pF on XDRV, M = 8 (xbuf) | at most 0.01 % | 0.0001 % | 0.0011 % | 0.0007 % | schematic |
+| K over 10 mismatch samples (kratio) | at most 0.1 % σ | 0.059 % | | | schematic |
+| VP from its final value when S4 opens, 21 pF on XDRV, M = 8 (xbuf) | at most 0.01 % | 0.0001 % | 0.0010 % | 0.0009 % | schematic |
 | Buffer supply current (xbuf) | at most 200 µA | 117 µA | 75 µA | 190 µA | schematic |
-| Loop phase margin with 20 pF at NF, reset and integrate (loop_pf) | at least 60° | 100.3° | 97.7° | 98.9° | extracted core |
-| Active power at 1.8 V, 27 C, 7.2 pF, buffer on (convert_pf) | at most 1.5 mW | 0.741 mW | | | extracted core |
+| Loop phase margin with 20 pF at NF, reset and integrate (loop_pf) | at least 60° | 104.0° | 100.9° | 102.6° | extracted core |
+| Packet at 20 pF, D = 2, M = 8, harmonic mean (pf_packet_20p) | at most 0.5 % | 0.333 % | 1.021 %, missed | 0.172 % | extracted core |
+| Packet at 2 pF, D = 2, M = 8, harmonic mean (pf_packet_2p) | at most 0.5 % | 0.091 % | | | extracted core |
+| Conversion at 7.2 pF, D = 2, count error (convert_pf) | at most 1 count | 0.56 | | | extracted core |
+| Active power at 1.8 V, 27 C, 7.2 pF, buffer on (convert_pf) | at most 1.5 mW | 0.757 mW | | | extracted core |
 | Powered-down current with PF high before power-down (wake_pf) | at most 1 µA | | | 0.034 µA | extracted core |
-| Model ratio error from 0.2 pF to 20 pF, full-scale counts (model) | at most 0.5 % | 0.211 % | 0.189 % | 0.744 %, missed | model |
+| Model ratio error from 0.2 pF to 20 pF, full-scale counts (model) | at most 0.5 % | 0.208 % | 0.188 % | 0.762 %, missed | model |
 
-The K, buffer and loop figures at ss_cold and ff_hot, and the model's at ss_cold and ff_hot, come from runs before the pulse string was redrawn with fewer devices (doc/design_notes.md 8.4), which moved V_P and V_LO by at most 0.2 %. The model's error at ff_hot is set at 0.2 pF by about 41 aC of leakage at NF over each 1.5 µs window, which leaves −(e/Q_X)² against a packet of 0.44 fC. A sensor of 0.2 pF does not need M = 8, and a shorter stretch would cut that charge in proportion, but the model's block runs are made at M = 8 alone (doc/design_notes.md 8.3). The charge noise per coupling is 303 aC rms at 0.2 pF and 1053 aC rms at 20 pF at tt (model, from .noise), most of it the OTA's over the window.
+The model's error at ff_hot is set at 0.2 pF by about 41 aC of leakage at NF over each 1.5 µs window, which leaves −(e/Q_X)² against a packet of 0.44 fC. A sensor of 0.2 pF does not need M = 8, and a shorter stretch would cut that charge in proportion, but the model's block runs are made at M = 8 alone (doc/design_notes.md 8.3). The charge noise per coupling is 303 aC rms at 0.2 pF and 1053 aC rms at 20 pF at tt (model, from .noise), most of it the OTA's over the window.
 
-The transistor packet at 20 pF with D = 2 and M = 8 (pf_packet_20p, tt, before the string was redrawn) reads +0.81 % forward and +0.35 % reverse, 0.58 % after the harmonic mean, against the model's −0.21 %, and misses the 0.5 % target. Both modes read high, which a residue common to every coupling would not do, and the cause has not been traced. C_O for that figure is taken from the history block run of the same chip, because a held C_O edge with 20 pF at NF is still settling when the selection moves (about 199 fF against 200.3 fF at 900 ns). A conversion at 7.2 pF with D = 2 (convert_pf, tt) gives n_fwd = 5 and n_rev = 6 against K·D·C_O/C_X = 5.56.
+At 2 pF the transistor packet reads −0.012 % forward and −0.170 % reverse, and the model fitted beside it agrees within 0.005 %. At 20 pF both modes read high at tt and ss_cold (+0.49 % and +0.18 % at tt, +1.26 % and +0.78 % at ss_cold), where the model gives −0.21 % and −0.12 %. The unselected sensor plate hangs on the unbuffered V_LO tap through S1H, and the tap is kicked when the buffer's input changes taps at the integrated edge. With 20 pF behind the tap's 7 kΩ the plate has not settled when S4 opens, and in the first 20 pF record it moved by 16 µV across each forward C_O window, 0.8 % of a C_O packet (doc/design_notes.md 8.5). This is not fixed. C_O for the picofarad packets is taken from the history block run of the same chip, because a held C_O edge with 20 pF at NF is still settling when the selection moves. A conversion at 7.2 pF with D = 2 gives n_fwd = 5 and n_rev = 6 against K·D·C_O/C_X = 5.56.
 
 ## 9. Power
 

@@ -791,3 +791,22 @@ At 2 pF the model follows the transistors within 0.001 %. At 20 pF both modes re
 A 100 kΩ resistor between the V_LO tap and the hold line of S1H and S2H was tried in a scratch copy, to filter the kick. The plate then settled with 2 µs each time the selection handed it from the buffer to the hold line, and it moved by −66 µV across each C_O window: the modes read −3.53 % and +2.56 %, 0.57 % after the harmonic mean, and the packet bench's same-chip check failed by 10 nV in the reset. It was not kept. A stiffer string, a hold line of its own or a buffer input that does not load the tap are the fixes left to try. The held C_O edges of the 20 pF record read 147 fF, 187 fF, 197 fF and 199 fF at 110 ns, 400 ns, 700 ns and 900 ns after the edge, against 200.3 fF from the history block run, because the OTA and S3 settle 21 pF at NF slowly. The selection moves 125 ns after VP's held fall, so no held edge can settle in this record, and the picofarad packet takes C_O from the block run. The first run, with C_O read from the record at 900 ns, gave +0.12 %.
 
 A conversion at 7.2 pF (convert_pf, tt) gives n_fwd = 5 and n_rev = 6 against K·D·C_O/C_X = 5.56, a count error of 0.56, and 0.741 mW with the buffer on. The held edge there reads C_O as 200.26 fF. wake_pf, with PF high until PD_N falls in the middle of a conversion at 7.2 pF, gives 0.034 µA at ff_hot. The loop with 20 pF at NF and PF high (loop_pf) keeps 100.3°, 97.7° and 98.9° of phase margin at tt, ss_cold and ff_hot, crossing at 11 MHz to 17 MHz. A margin above 90° points to a zero from the 21 pF behind the switches' resistance, which was not traced further. The loop decks now sweep from 1 Hz, because with 20 pF at NF the reset state's first pole falls below 1 kHz and the start-phase check failed there. The femtofarad loop still gives 69.30° at tt.
+
+### 8.6 CI time with the picofarad mode
+
+The whole .ci/run, in a clean clone of commit dde77ad with an empty HOME, took 45.9 minutes and 265 CPU-minutes on eight cores. Two other simulations shared the machine for its first quarter hour. dac_core ended SIGNOFF PASS and dacite SIGNOFF FAIL, only because model_mismatch_2f, listed in signoff/pending, no longer failed: the picofarad blocks sit before and inside the macro, so every mismatch sample now draws other devices, and on the new chips the row's worst sample is 0.389 % and residue_sigma is 8.79 aC (15.5 aC before). The row was taken out of signoff/pending. The following table gives each bench's time from the same run, read from its run folder as in 6.16.
+
+| Bench | Runs | Each run | Sum |
+|---|---|---|---|
+| packet | 3 corners, 5 samples | 777 s to 1012 s | 119.0 min |
+| settle | 3 corners | 848 s to 893 s | 43.4 min |
+| pf_packet_20p | 3 corners | 433 s to 477 s | 23.1 min |
+| convert | 3 corners | 351 s to 460 s | 20.7 min |
+| model | 3 corners | 280 s to 299 s | 14.6 min |
+| pf_packet_2p | tt | 770 s | 12.8 min |
+| residue | 10 samples | 47 s to 67 s | 9.6 min |
+| convert_pf | tt | 228 s | 3.8 min |
+| compnoise, wake, flow, xbuf, kratio, wake_pf, logic, ota, loop_pf, loop, startup, coupling | 44 | 0 s to 162 s | 13.5 min |
+| faults, four | 8 | 2 s to 478 s | 8.3 min |
+
+The packet and conversion decks took 45 % and 60 % longer than in 6.16, part of it from the load and part from the new blocks: the packet's transistor run took 21 % longer on the all-unit string in a side-by-side run (8.4). The picofarad benches add about 42 CPU-minutes. The settle rows hold at every corner, settle_error at ss_cold at 0.0099 % against 0.01 %, and settle_tolerance at ss_cold rose from 0.016 µV to 0.19 µV against 0.3 µV. The loop's phase margin at ss_cold fell from 62.7° to 61.4°. Neither was traced. CI is over its budget, and ci_budget in signoff/pending holds it.
