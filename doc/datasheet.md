@@ -10,7 +10,7 @@ The forward mode integrates C_X on rising edges and C_O on falling edges, and th
 
 C_X = 2·D·C_O / (N_fwd + N_rev).
 
-`python3 -m dacite.cx --n-fwd N_FWD --n-rev N_REV --d-set D --c-o 200f` prints C_X in fF and the ratio. It fails on a count outside 1 to 32767, a missing argument or a capacitance it cannot read.
+`python3 -m dacite.cx --n-fwd N_FWD --n-rev N_REV --d-set D --c-o 200f` prints C_X in fF and the ratio. It fails on a count outside 1 to 32767, a missing argument or a capacitance it cannot read. With `--mode pf` it applies K = 100 for the picofarad mode (section 8), where C_X = 2·K·D·C_O/(N_fwd + N_rev).
 
 The harmonic mean leaves −(e/Q_X)² of a charge e common to every coupling, with Q_X = C_X·V_P. With a = N_fwd/D and b = N_rev/D, the forward mode gives N_fwd·(Q_X + e) = D·(Q_O − e) and the reverse mode N_rev·(Q_X − e) = D·(Q_O + e), whose solution
 
@@ -108,7 +108,17 @@ A coupling cycle follows the controller's clock as in the following table, in ns
 | STRB | 187.5 | 375 |
 | S4 opens, then S3 closes | 250 | 437.5 |
 
-A conversion runs, for each mode, two cycles of integrator reset, a trip search of a probe cycle and the couplings up to the first call for C_O after a C_X coupling (at most 256 cycles), and then N + D counted cycles. Its length is therefore (N_fwd + N_rev + 2·D + 4)·500 ns plus the two searches, each of which walks VL from the reset level to the trip point (about 10 mV) in C_X packets, a handful of cycles at 20 fF and about 50 at 2 fF. With full-scale counts (N near 32000) a conversion takes 32 ms to 35 ms, and with D = 2 at 20 fF about 27 µs.
+In the picofarad mode each period lasts M clock periods, and the selection moves one clock period after the later of S3 closing and VP falling. The following table gives the cycle at M = 8 in ns from the start of P1 (logic bench).
+
+| Event | Rising-edge coupling | Falling-edge coupling |
+|---|---|---|
+| S3 opens, then S4 closes | 500 | 2000 |
+| Integrated VP edge | 1000 | 2500 |
+| STRB | 1500 | 3000 |
+| S4 opens, then S3 closes | 2000 | 3500 |
+| Next selection | 2625 | 3625 |
+
+A conversion runs, for each mode, two cycles of integrator reset, a trip search of a probe cycle and the couplings up to the first call for C_O after a C_X coupling (at most 256 cycles), and then N + D counted cycles. Its length is therefore (N_fwd + N_rev + 2·D + 4)·500 ns plus the two searches, each of which walks VL from the reset level to the trip point (about 10 mV) in C_X packets, a handful of cycles at 20 fF and about 50 at 2 fF. With full-scale counts (N near 32000) a conversion takes 32 ms to 35 ms, and with D = 2 at 20 fF about 27 µs. The picofarad mode at M = 8 takes eight times as long.
 
 ## 6. Wake-up and power-down
 
@@ -183,7 +193,7 @@ At 2 pF the transistor packet reads −0.012 % forward and −0.170 % reverse, a
 
 ## 9. Power
 
-The analog macro draws 0.53 mW during a conversion at 1.8 V and 27 C (tt, extracted core). The targets of the design were 1.0 mW active and 0.3 µA powered down at ff_hot, and the specification allows 1.5 mW and 1 µA. The controller's power was not simulated.
+The analog macro draws 0.55 mW during a conversion at 1.8 V and 27 C (tt, extracted core), and 0.76 mW in the picofarad mode, where the buffer draws 117 µA. The powered-down current at ff_hot is 0.034 µA in both modes. The targets of the design were 1.0 mW active and 0.3 µA powered down at ff_hot, and the specification allows 1.5 mW and 1 µA. The controller's power was not simulated.
 
 ## 10. Layout
 
