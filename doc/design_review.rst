@@ -263,9 +263,10 @@ and the other blocks from their schematics.
      - Breaks the CI budget
      - No calibration on transistors; every picofarad deck gets a run-time
        target, and longer runs are make targets.
-     - CI's times are in doc/design_notes.md 6.16 and 8.5: 169
-       CPU-minutes before the picofarad runs, over the budget
-       (signoff/pending, ci_budget).
+     - Each picofarad deck's time against its target is in
+       doc/design_notes.md 8.6, and CI's times in 6.16 and 8.6: 169
+       CPU-minutes before the picofarad runs and 265 with them, over the
+       budget (signoff/pending, ci_budget).
    * - DR-25
      - A flat extraction of the whole macro joins OUT and OUTS, so the loop
        bench could no longer break the loop, and the ota, loop and settle

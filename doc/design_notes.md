@@ -810,3 +810,17 @@ The whole .ci/run, in a clean clone of commit dde77ad with an empty HOME, took 4
 | faults, four | 8 | 2 s to 478 s | 8.3 min |
 
 The packet and conversion decks took 45 % and 60 % longer than in 6.16, part of it from the load and part from the new blocks: the packet's transistor run took 21 % longer on the all-unit string in a side-by-side run (8.4). The picofarad benches add about 42 CPU-minutes. The settle rows hold at every corner, settle_error at ss_cold at 0.0099 % against 0.01 %, and settle_tolerance at ss_cold rose from 0.016 µV to 0.19 µV against 0.3 µV. The loop's phase margin at ss_cold fell from 62.7° to 61.4°. Neither was traced. CI is over its budget, and ci_budget in signoff/pending holds it.
+
+Each picofarad deck has a run-time target, set so that the picofarad runs together stay near a quarter of the 100 CPU-minutes. The following table gives them against the times of the same run.
+
+| Deck | Runs in CI | Target a run | Time a run |
+|---|---|---|---|
+| pf_packet_20p, block runs included | 3 | 8 min | 7.2 min to 7.9 min |
+| pf_packet_2p, block runs included | 1 | 15 min | 12.8 min |
+| convert_pf | 1 | 5 min | 3.8 min |
+| xbuf | 3 | 1 min | 27 s to 40 s |
+| wake_pf | 1 | 1 min | 38 s |
+| kratio | 13 | 10 s | 3 s to 8 s |
+| loop_pf | 3 | 10 s | 5 s to 6 s |
+
+Every target is met, and the picofarad runs take about 42 CPU-minutes in all, with the model bench's picofarad block runs. The packet at 2 pF and the conversion at 7.2 pF run at tt alone for that reason.
