@@ -811,7 +811,7 @@ The whole .ci/run, in a clean clone of commit dde77ad with an empty HOME, took 4
 
 The packet and conversion decks took 45 % and 60 % longer than in 6.16, part of it from the load and part from the new blocks: the packet's transistor run took 21 % longer on the all-unit string in a side-by-side run (8.4). The picofarad benches add about 42 CPU-minutes. The settle rows hold at every corner, settle_error at ss_cold at 0.0099 % against 0.01 %, and settle_tolerance at ss_cold rose from 0.016 µV to 0.19 µV against 0.3 µV. The loop's phase margin at ss_cold fell from 62.7° to 61.4°. Neither was traced. CI is over its budget, and ci_budget in signoff/pending holds it.
 
-Each picofarad deck has a run-time target, set so that the picofarad runs together stay near a quarter of the 100 CPU-minutes. The following table gives them against the times of the same run.
+Each picofarad deck has a run-time target, set from its first runs at tt with some margin. The following table gives them against the times of the same run.
 
 | Deck | Runs in CI | Target a run | Time a run |
 |---|---|---|---|
