@@ -265,7 +265,7 @@ and the other blocks from their schematics.
        target, and longer runs are make targets.
      - Each picofarad deck's time against its target is in
        doc/design_notes.md 8.6, and CI's times in 6.16 and 8.6: 169
-       CPU-minutes before the picofarad runs and 265 with them, over the
+       CPU-minutes before the picofarad runs and 247 with them, over the
        budget (signoff/pending, ci_budget).
    * - DR-25
      - A flat extraction of the whole macro joins OUT and OUTS, so the loop

@@ -112,7 +112,7 @@ The project's own rows hold the design targets of the integrator on the same run
 
 The ODRV figure is the fringe of the two C_O units onto their own bottom plates, in parallel with C_O and measured with it. Each gate figure is the transistor's own gate-to-contact fringe, equal within 0.01 aF between each switch and its dummy; the wiring's share extracts below 0.01 aF (doc/design_notes.md 4.8, 4.10, 4.11).
 
-A mismatch residue e common to every coupling moves the two modes apart and leaves −(e/Q_X)² after the harmonic mean. The residue bench reads it with C_X removed, and its spread over seeds 1 to 10 at tt (residue_sigma) is 8.79 aC against 6 aC, after three attempts at its source (doc/design_notes.md 7). The same seeds gave 15.5 aC before the picofarad blocks were added, since every sample then drew other devices. The model's 2 fF error over the packet bench's five samples (model_mismatch_2f) lies within 0.5 % on these chips, at 0.389 % at most, and on the earlier chips it reached 0.511 % (doc/design_notes.md 6.14, 6.16). The picofarad rows are described in doc/datasheet.md section 8. CI's own time is over its budget and listed in signoff/pending (doc/design_notes.md 6.16, 8.6).
+A mismatch residue e common to every coupling moves the two modes apart and leaves −(e/Q_X)² after the harmonic mean. The residue bench reads it with C_X removed, and its spread over seeds 1 to 10 at tt (residue_sigma) is 8.79 aC against 6 aC, after three attempts at its source (doc/design_notes.md 7). The same seeds gave 15.5 aC before the picofarad blocks were added, since every sample then drew other devices. The model's 2 fF error over the packet bench's five samples (model_mismatch_2f) lies within 0.5 % on these chips, at 0.389 % at most, and on the earlier chips it reached 0.511 % (doc/design_notes.md 6.14, 6.16). The picofarad rows are described in doc/datasheet.md section 8. CI's own time, 42.7 minutes and 247 CPU-minutes on eight cores, is over its budget and listed in signoff/pending (doc/design_notes.md 6.16, 8.6).
 
 ## 4. Use
 

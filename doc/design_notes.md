@@ -809,7 +809,7 @@ The whole .ci/run, in a clean clone of commit dde77ad with an empty HOME, took 4
 | compnoise, wake, flow, xbuf, kratio, wake_pf, logic, ota, loop_pf, loop, startup, coupling | 44 | 0 s to 162 s | 13.5 min |
 | faults, four | 8 | 2 s to 478 s | 8.3 min |
 
-The packet and conversion decks took 45 % and 60 % longer than in 6.16, part of it from the load and part from the new blocks: the packet's transistor run took 21 % longer on the all-unit string in a side-by-side run (8.4). The picofarad benches add about 42 CPU-minutes. The settle rows hold at every corner, settle_error at ss_cold at 0.0099 % against 0.01 %, and settle_tolerance at ss_cold rose from 0.016 µV to 0.19 µV against 0.3 µV. The loop's phase margin at ss_cold fell from 62.7° to 61.4°. Neither was traced. CI is over its budget, and ci_budget in signoff/pending holds it.
+The next run, of commit cc9a745 with that row removed and nothing else on the machine, took 42.7 minutes and 247 CPU-minutes and ended SIGNOFF OPEN for dacite, with only the rows of signoff/pending missed, and SIGNOFF PASS for dac_core. The packet and conversion decks took 45 % and 60 % longer than in 6.16, part of it from the load and part from the new blocks: the packet's transistor run took 21 % longer on the all-unit string in a side-by-side run (8.4). The picofarad benches add about 42 CPU-minutes. The settle rows hold at every corner, settle_error at ss_cold at 0.0099 % against 0.01 %, and settle_tolerance at ss_cold rose from 0.016 µV to 0.19 µV against 0.3 µV. The loop's phase margin at ss_cold fell from 62.7° to 61.4°. Neither was traced. CI is over its budget, and ci_budget in signoff/pending holds it.
 
 Each picofarad deck has a run-time target, set from its first runs at tt with some margin. The following table gives them against the times of the same run.
 
