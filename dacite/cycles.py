@@ -139,10 +139,9 @@ def mode_estimate(steps, reverse, only_counted=False):
     return -x_mean / o_mean
 
 
-def held_edges(record, after=HELD_AFTER):
+def held_edges(record, held_after=HELD_AFTER):
     """Every VP edge taken while S3 holds NF with one plate selected, the
-    charge read 'after' seconds past the edge."""
-    held_after = after
+    charge read held_after seconds past the edge."""
     times = record["time"]
     step = logic(record, "step_v")
     s1, s2 = logic(record, "s1_v"), logic(record, "s2_v")
