@@ -5,6 +5,7 @@
 # down. The charge on C_INT is held as C_INT*(VL - NF), which S3 and S4
 # together clear.
 
+from collections import deque
 from dataclasses import dataclass, field, replace
 
 import numpy as np
@@ -201,6 +202,13 @@ def typical():
 # Integrator and comparator
 # ----------------------------------------------------------------------
 
+def normal_draws(generator, rms, block=4096):
+    """Normal draws of one rms, taken from the generator in blocks that hold
+    exactly the values of one draw per call, in the same order."""
+    while True:
+        yield from (rms * generator.standard_normal(block)).tolist()
+
+
 class Integrator:
     """The macro at charge level, driven one coupling cycle at a time, in
     the femtofarad (ff) or picofarad (pf) mode."""
@@ -216,13 +224,22 @@ class Integrator:
         self.q_noise = self.p.charge_noise(c_x, mode)[0]
         self.slope = {rising: self.p.slope_at(c_x, rising) for rising in (True, False)}
         self.stretched = self.p.residue_at(c_x) if mode == "pf" else 0.0
+
+        # terms of every coupling and of finite gain, fixed for this C_X
+        p = self.p
+        self.c_nf_total = p.c_nf + c_x
+        self.gain_divisor = 1 + 1 / p.a0 + self.c_nf_total / (p.a0 * p.c_int)
+        self.couplings = {(kind, rising): self.coupling_terms(kind, rising)
+                          for kind in (*KINDS, "probe") for rising in (True, False)}
+        self.charge_draw = normal_draws(self.charge_random, self.q_noise).__next__
+        self.comparator_draw = normal_draws(self.random, p.noise).__next__
         self.reset()
 
     def reset(self):
         """S3 and S4 closed together: C_INT is shorted."""
         self.charge = 0.0
         self.vl = self.p.v_r
-        self.history = []
+        self.history = deque(maxlen=LATER)
 
     def packet(self, kind, rising):
         """C*V_P, signed by the edge; C_X*V_P2 in the picofarad mode, less
@@ -238,44 +255,58 @@ class Integrator:
             return sign * self.c_x * self.p.v_p
         return sign * self.c_x * self.p.v_p2 * (1 - self.p.vp_settle[rising])
 
+    def coupling_terms(self, kind, rising):
+        """Charge of one coupling at V_R without noise or memory, its
+        charge per volt of VL - V_R, and the charges that its packet leaves
+        in each later window and gap."""
+        p = self.p
+        q_packet = self.packet(kind, rising)
+        edge = p.edge(kind, rising) if kind != "probe" else Edge(offset=p.probe)
+        fixed = q_packet + edge.offset + self.stretched
+        memory = tuple(share * q_packet for share in edge.window)
+        lost = tuple(share * q_packet for share in edge.lost)
+        return fixed, self.slope[rising], memory, lost
+
     def couple(self, kind, rising):
         """One cycle: the window with S4 closed, then the gap with S3 closed.
 
         Returns VL at the end of the window, where STRB samples it.
         """
         p = self.p
-        if kind not in (*KINDS, "probe"):
-            raise ModelError(f"unknown coupling {kind!r}")
-        q_packet = self.packet(kind, rising)
-        edge = p.edge(kind, rising) if kind != "probe" else Edge(offset=p.probe)
+        try:
+            fixed, slope, memory, lost = self.couplings[kind, rising]
+        except KeyError:
+            raise ModelError(f"unknown coupling {kind!r}") from None
 
         # packet, its edge charge, injection against VL, charge noise,
         # earlier packets
-        vl_start = p.v_r + self.charge / p.c_int
-        q = q_packet + edge.offset + self.stretched + self.slope[rising] * (vl_start - p.v_r)
+        charge, v_r, c_int = self.charge, p.v_r, p.c_int
+        vl_start = v_r + charge / c_int
+        q = fixed + slope * (vl_start - v_r)
         if self.q_noise > 0:
-            q += self.charge_random.normal(0.0, self.q_noise)
-        for age, (earlier_packet, earlier_edge) in enumerate(reversed(self.history[-LATER:])):
-            q += earlier_edge.window[age] * earlier_packet
+            q += self.charge_draw()
+        history = self.history
+        for age, (earlier_memory, _) in enumerate(history):
+            q += earlier_memory[age]
 
         # finite gain: NF ends (VL - V_R)/A0 below V_R, and C_NF keeps
         # C_NF*(VL - V_R)/A0 of the charge from C_INT; the sensor stays on
         # NF whichever plate couples
-        c_nf = p.c_nf + self.c_x
-        u = (self.charge - q) / p.c_int / (1 + 1 / p.a0 + c_nf / (p.a0 * p.c_int))
-        self.charge -= q + c_nf * u / p.a0
-        self.vl = p.v_r + u
+        u = (charge - q) / c_int / self.gain_divisor
+        charge -= q + self.c_nf_total * u / p.a0
+        self.vl = v_r + u
 
         # gap: shares moved while S3 holds NF
-        self.history.append((q_packet, edge))
-        for age, (earlier_packet, earlier_edge) in enumerate(reversed(self.history[-LATER:])):
-            self.charge -= earlier_edge.lost[age] * earlier_packet
+        history.appendleft((memory, lost))
+        for age, (_, earlier_lost) in enumerate(history):
+            charge -= earlier_lost[age]
+        self.charge = charge
         return self.vl
 
     def decide(self, reverse):
         """CMP: VL above the trip point of the mode, with the comparator's noise."""
         trip = self.p.trip_rev if reverse else self.p.trip_fwd
-        noise = self.random.normal(0.0, self.p.noise) if self.p.noise > 0 else 0.0
+        noise = self.comparator_draw() if self.p.noise > 0 else 0.0
         return self.vl + noise > trip
 
 
@@ -296,11 +327,14 @@ def run_mode(plant, d_set, reverse, windows=None):
     if windows is not None:
         windows.append(None)
 
+    couple, decide = plant.couple, plant.decide
+    edges = {kind: rising_edge(kind, reverse) for kind in ("probe", *KINDS)}
+
     def cycle(kind):
-        vl = plant.couple(kind, rising_edge(kind, reverse))
+        vl = couple(kind, edges[kind])
         if windows is not None:
             windows.append((kind, reverse, vl))
-        return plant.decide(reverse) != reverse
+        return decide(reverse) != reverse
 
     # the search opens with a probe and ends at the first call for C_O
     # after a C_X coupling

@@ -176,6 +176,13 @@ def test_charge_noise_parts():
     assert window == pytest.approx(1.202e-12 * 100e-6, rel=1e-6)
 
 
+def test_block_draws_match_single_draws():
+    single = np.random.default_rng(11)
+    expected = [single.normal(0.0, 3e-16) for _ in range(5000)]
+    draw = model.normal_draws(np.random.default_rng(11), 3e-16, block=64).__next__
+    assert [draw() for _ in range(5000)] == expected
+
+
 def test_charge_noise_is_seeded():
     parameters = model.with_changes(model.ideal(), kt=4.14e-21, nf_noise=80e-6)
     first = charge_steps(parameters, couplings=50, seed=3)
