@@ -12,6 +12,13 @@ chargenoise: integrator noise across a window for the model
 * NF) sets the operating point. With C_INT it adds a pole near 80 Hz,
 * far below the 5 MHz that a 187.5 ns window resolves.
 *
+* An AC run then moves V_CM, which NF follows, and prints nf_ratio, the
+* magnitude of v(vl, nf)/v(nf). Times C_INT it is all the capacitance at
+* NF, the OTA's input gate included, through which the reset's noise
+* moves charge. V_CM is driven by a current source whose AC magnitude is
+* set only for that run, because a capacitor from a voltage source would
+* short V_CM's own noise in the noise run.
+*
 * The picofarad runs put the sensor on CXH, whose plate the bench holds
 * still, and leave CX at zero. Through S1 and the string's V_LO tap a
 * 20 pF plate sits behind about 10 kohm, which cuts the OTA's noise gain
@@ -50,6 +57,9 @@ CXH    nf   0  {cxh}
 CPAR   nf   0  1p
 RDC    outs nf 1g noisy=0
 
+* drive of V_CM for the AC run
+IVCMAC 0 x1.vcm DC 0 AC 0
+
 * input that the noise analysis asks for; nothing is referred to it
 VNREF  nref 0 DC 0 AC 1
 RNREF  nref 0 1k noisy=0
@@ -74,6 +84,11 @@ noise v(x1.vl, nf) vnref dec 20 1k 10g
 setplot previous
 let c_x = onoise_spectrum*0 + c_x_value
 wrdata chargenoise.dat onoise_spectrum c_x
+
+alter ivcmac acmag = 1
+ac lin 1 100k 100k
+let nf_ratio = mag(v(x1.vl, nf) / v(nf))
+print nf_ratio
 .endc
 
 .end

@@ -32,6 +32,9 @@ HISTORY_COLUMNS = ("vl", "nf", "vcm", "s1", "s2", "s3", "s4", "step", "rev", "c_
 STRETCH = 8
 PF_WINDOW = WINDOW * STRETCH
 
+# figures of the charge noise decks that the fit reads
+CHARGE_FIGURES = ("window_uv", "reset_uv", "nf_ratio", "cx_ff", "temp_c")
+
 # C_X of the .noise runs across the picofarad range, and of the slope run
 NOISE_POINTS = (0.2e-12, 2e-12, 20e-12)
 SLOPE_POINTS = (20e-12,)
@@ -179,14 +182,14 @@ def nf_stray(netlist, cell="dac_core"):
 # ----------------------------------------------------------------------
 
 def window_noise(record, window=WINDOW):
-    """rms change of the voltage across C_INT over one window, from the
-    .noise spectrum of the integrating macro.
+    """rms change of a voltage over one window, from a .noise spectrum:
+    across C_INT while the macro integrates, or at NF while S3 holds it.
 
     The reset at the window's start takes away what moves more slowly than
-    the window, so the spectrum is weighted by 1 - cos(2*pi*f*T); the
-    reset's own sample is S3's kT/C. The weight swings faster than a
-    logarithmic grid's steps at high frequency, so it is integrated exactly
-    over each step, with the step's mean density.
+    the window, so the spectrum is weighted by 1 - cos(2*pi*f*T). The
+    weight swings faster than a logarithmic grid's steps at high
+    frequency, so it is integrated exactly over each step, with the step's
+    mean density.
     """
     frequency, density = record["frequency"], record["onoise_spectrum"]
     if frequency[0] > 0.01 / window or frequency[-1] < 100 / window:
@@ -200,22 +203,48 @@ def window_noise(record, window=WINDOW):
     return float(np.sqrt(np.sum(power * weight)))
 
 
+def noise_record(path):
+    """A .noise run's spectrum with the C_X of its deck."""
+    return read_record(path, required=("onoise_spectrum", "c_x"), scale="frequency")
+
+
+def check_c_x(spectrum, c_x):
+    """Fail unless the noise run holds the C_X asked for."""
+    found = constant(spectrum, "c_x")
+    if abs(found - c_x) > 1e-6 * c_x:
+        raise RecordError(f"the noise run holds C_X = {found:g} F, not {c_x:g} F")
+
+
+def nf_capacitance(ratio, c_int):
+    """All capacitance at NF, C_X included, from the AC run's nf_ratio."""
+    ratio = float(ratio)
+    if not np.isfinite(ratio) or not 0 < ratio < 1e3:
+        raise RecordError(f"nf_ratio of {ratio!r} from the charge noise deck")
+    return ratio * c_int
+
+
 def charge_terms(charge, c_int, c_nf):
-    """kT and the window's noise as a voltage at NF, from the charge noise
-    figures: window_uv across C_INT, the deck's cx_ff and the corner's
-    temp_c."""
-    missing = [name for name in ("window_uv", "cx_ff", "temp_c") if name not in charge]
+    """kT, the window's and the reset's noise as voltages at NF, and the
+    capacitance at NF with C_X removed, from the charge noise figures:
+    window_uv across C_INT, reset_uv at NF, nf_ratio, the decks' cx_ff and
+    the corner's temp_c."""
+    missing = [name for name in CHARGE_FIGURES if name not in charge]
     if missing:
         raise RecordError(f"no charge noise figure {', '.join(missing)}")
-    window, c_x, temperature = (float(charge[name]) for name in ("window_uv", "cx_ff", "temp_c"))
+    window, reset, ratio, c_x, temperature = (float(charge[name]) for name in CHARGE_FIGURES)
     if not np.isfinite(window) or not 0 < window < 1e4:
         raise RecordError(f"window noise of {window!r} uV across C_INT")
+    if not np.isfinite(reset) or not 0 < reset < 1e4:
+        raise RecordError(f"reset noise of {reset!r} uV at NF")
     if not np.isfinite(c_x) or c_x < 0:
         raise RecordError(f"charge noise deck with C_X = {c_x!r} fF")
     if not np.isfinite(temperature) or not -60 <= temperature <= 200:
         raise RecordError(f"corner temperature of {temperature!r} C")
+    c_nf_eff = nf_capacitance(ratio, c_int) - c_x * 1e-15
+    if c_nf_eff <= 0:
+        raise RecordError(f"nf_ratio of {ratio!r} leaves no capacitance at NF beside C_X")
     kt = BOLTZMANN * (temperature + ZERO_CELSIUS)
-    return kt, c_int * window * 1e-6 / (c_nf + c_x * 1e-15)
+    return kt, c_int * window * 1e-6 / (c_nf + c_x * 1e-15), reset * 1e-6, c_nf_eff
 
 
 # ----------------------------------------------------------------------
@@ -226,13 +255,14 @@ def parameters(gain, history, trip, noise, charge, stray=(0.0, 0.0)):
     """Model parameters from the printed figures and the history record.
 
     gain: the ota run's gain_db, vout_dc and vcm_dc; trip: trip_fwd_mv and
-    trip_rev_mv; noise: vn_uv; charge: window_uv, cx_ff and temp_c.
+    trip_rev_mv; noise: vn_uv; charge: window_uv, reset_uv, nf_ratio, cx_ff
+    and temp_c.
     """
     ground, beside = stray
     modes, c_o, v_p, c_int = history_terms(history, beside)
     a0 = 10 ** (gain["gain_db"] / 20)
     c_nf = C_PAR + c_o + ground
-    kt, nf_noise = charge_terms(charge, c_int, c_nf)
+    kt, nf_noise, nf_reset, c_nf_eff = charge_terms(charge, c_int, c_nf)
 
     def finite_gain(vl):
         return c_nf * vl / a0
@@ -273,6 +303,8 @@ def parameters(gain, history, trip, noise, charge, stray=(0.0, 0.0)):
         noise=noise["vn_uv"] * 1e-6,
         kt=kt,
         nf_noise=nf_noise,
+        nf_reset=nf_reset,
+        c_nf_eff=c_nf_eff,
         slope=slope,
         edges=edges,
         probe=edges[("x", True)].offset,
@@ -299,19 +331,23 @@ def block_runs(env=None):
     folder, _ = blocks.run("history", "history.sp", env=env)
     noise_folder, trip = blocks.run("compnoise", "compnoise.sp", expect=("trip_fwd_mv", "trip_rev_mv"),
                                     env=env)
-    charge_folder, _ = blocks.run("chargenoise", "chargenoise.sp", env=env)
+    charge_folder, printed = blocks.run("chargenoise", "chargenoise.sp", expect=("nf_ratio",), env=env)
+    reset_folder, _ = blocks.run("resetnoise", "resetnoise.sp", env=env)
 
     noise = noise_figures((noise_folder / "run.log").read_text(errors="replace"))
-    spectrum = read_record(charge_folder / "chargenoise.dat", required=("onoise_spectrum", "c_x"),
-                           scale="frequency")
-    charge = {"window_uv": window_noise(spectrum) * 1e6, "cx_ff": constant(spectrum, "c_x") * 1e15,
-              "temp_c": corner_temperature()}
+    spectrum = noise_record(charge_folder / "chargenoise.dat")
+    c_x = constant(spectrum, "c_x")
+    reset = noise_record(reset_folder / "resetnoise.dat")
+    check_c_x(reset, c_x)
+    charge = {"window_uv": window_noise(spectrum) * 1e6, "reset_uv": window_noise(reset) * 1e6,
+              "nf_ratio": printed["nf_ratio"], "cx_ff": c_x * 1e15, "temp_c": corner_temperature()}
     record = read_record(folder / "history.dat", required=HISTORY_COLUMNS)
     stray = nf_stray(env["netlist"])
     fitted = parameters(gain, record, trip, noise, charge, stray)
     figures = {"gain_db": gain["gain_db"], "trip_fwd_mv": trip["trip_fwd_mv"],
                "trip_rev_mv": trip["trip_rev_mv"], "vn_uv": noise["vn_uv"],
                "tau_ps": noise["tau_ps"], "window_uv": charge["window_uv"],
+               "reset_uv": charge["reset_uv"], "nf_ratio": charge["nf_ratio"],
                "vl_reset_mv": reset_offset(record)}
     return fitted, figures
 
@@ -376,21 +412,20 @@ def slope_run(record, beside=0.0):
     return c_x, slope, cycle(NEAR) - slope * near_vl
 
 
-def pf_window_charge(spectrum, c_int, c_x):
-    """rms charge across C_INT over a stretched window, from a .noise run
-    that must hold the C_X asked for."""
-    found = constant(spectrum, "c_x")
-    if abs(found - c_x) > 1e-6 * c_x:
-        raise RecordError(f"the noise run holds C_X = {found:g} F, not {c_x:g} F")
-    return c_int * window_noise(spectrum, PF_WINDOW)
+def pf_window_charge(spectrum, capacitance, c_x):
+    """rms charge over a stretched window from a .noise run that must hold
+    the C_X asked for: C_INT for the voltage across it, all the
+    capacitance at NF for the reset's voltage at NF."""
+    check_c_x(spectrum, c_x)
+    return capacitance * window_noise(spectrum, PF_WINDOW)
 
 
-def picofarad(parameters, slopes, windows, settle=(0.0, 0.0)):
+def picofarad(parameters, slopes, windows, settle=(0.0, 0.0), resets=()):
     """The femtofarad fit with the picofarad terms: from each slope run
     (C_X, slope, residue), the slope's change beyond finite gain and the
     C_X-removed slope, and the residue beyond the C_X-removed sensor
     offsets; the window noise at each C_X; the buffer's missing shares
-    in %."""
+    in %; the reset noise at each C_X."""
     slope_mean = (parameters.slope[True] + parameters.slope[False]) / 2
     offset_mean = (parameters.edge("x", True).offset + parameters.edge("x", False).offset) / 2
     ordered = sorted(slopes)
@@ -398,7 +433,7 @@ def picofarad(parameters, slopes, windows, settle=(0.0, 0.0)):
     residues = tuple((c_x, residue - offset_mean) for c_x, _, residue in ordered)
     rise, fall = (float(share) / 100 for share in settle)
     return replace(parameters, slope_cx=changes, residue_pf=residues, window_pf=tuple(sorted(windows)),
-                   vp_settle={True: rise, False: fall}).check()
+                   reset_pf=tuple(sorted(resets)), vp_settle={True: rise, False: fall}).check()
 
 
 def label(c_x):
@@ -425,19 +460,25 @@ def picofarad_runs(parameters, env=None):
         figures[f"slope_run_{label(c_x)}_af"] = total * 1e18
         figures[f"residue_run_{label(c_x)}_ac"] = residue * 1e18
 
-    windows = []
+    windows, resets = [], []
     for c_x in NOISE_POINTS:
-        folder, _ = blocks.run(f"chargenoise_{label(c_x)}p", "chargenoise.sp", env=env,
-                               values={"cx": 0.0, "cxh": c_x})
-        spectrum = read_record(folder / "chargenoise.dat", required=("onoise_spectrum", "c_x"),
-                               scale="frequency")
-        charge = pf_window_charge(spectrum, parameters.c_int, c_x)
+        values = {"cx": 0.0, "cxh": c_x}
+        folder, printed = blocks.run(f"chargenoise_{label(c_x)}p", "chargenoise.sp", expect=("nf_ratio",),
+                                     env=env, values=values)
+        charge = pf_window_charge(noise_record(folder / "chargenoise.dat"), parameters.c_int, c_x)
         windows.append((c_x, charge))
         figures[f"window_{label(c_x)}_ac"] = charge * 1e18
+
+        capacitance = nf_capacitance(printed["nf_ratio"], parameters.c_int)
+        folder, _ = blocks.run(f"resetnoise_{label(c_x)}p", "resetnoise.sp", env=env, values=values)
+        charge = pf_window_charge(noise_record(folder / "resetnoise.dat"), capacitance, c_x)
+        resets.append((c_x, charge))
+        figures[f"reset_{label(c_x)}_ac"] = charge * 1e18
+        figures[f"c_nf_{label(c_x)}_pf"] = capacitance * 1e12
 
     # the buffer's settling, from its own deck on the same chip
     folder, _ = blocks.run("xbuf", BUFFER_DECK, env=env)
     printed = blocks.post(BUFFER_POST, folder, expect=BUFFER_FIGURES)
     settle = tuple(printed[name] for name in BUFFER_FIGURES)
     figures.update({f"buffer_{name}": printed[name] for name in BUFFER_FIGURES})
-    return picofarad(parameters, slopes, windows, settle), figures
+    return picofarad(parameters, slopes, windows, settle, resets), figures

@@ -71,6 +71,8 @@ class Parameters:
     noise: float = 0.0          # V rms at the comparator's input
     kt: float = 0.0             # J, Boltzmann's constant times the temperature
     nf_noise: float = 0.0       # V rms at NF across a window, from .noise
+    nf_reset: float = 0.0       # V rms at NF held when S3 opens, from .noise
+    c_nf_eff: float = 0.0       # F, all of NF with C_X removed, the OTA's input included
     slope: dict = field(default_factory=lambda: {True: 0.0, False: 0.0})
     edges: dict = field(default_factory=dict)
     probe: float = 0.0          # C, charge of a probe cycle at V_R
@@ -80,6 +82,7 @@ class Parameters:
     slope_cx: tuple = ()        # (C_X in F, C/V) change of slope with C_X held at NF
     residue_pf: tuple = ()      # (C_X in F, C) charge a stretched cycle adds to the offsets
     window_pf: tuple = ()       # (C_X in F, C rms) window noise of a stretched coupling
+    reset_pf: tuple = ()        # (C_X in F, C rms) reset noise of a stretched coupling
 
     # share of VP's step that the buffer leaves unsettled when S4 opens, by edge
     vp_settle: dict = field(default_factory=lambda: {True: 0.0, False: 0.0})
@@ -97,19 +100,20 @@ class Parameters:
             value = getattr(self, name)
             if not np.isfinite(value) or value <= 0:
                 raise ModelError(f"{name} must be positive, not {value!r}")
-        for name in ("noise", "kt", "nf_noise"):
+        for name in ("noise", "kt", "nf_noise", "nf_reset", "c_nf_eff"):
             value = getattr(self, name)
             if not np.isfinite(value) or value < 0:
                 raise ModelError(f"{name} must not be negative, not {value!r}")
-        for name in ("slope_cx", "window_pf", "residue_pf"):
+        for name in ("slope_cx", "window_pf", "reset_pf", "residue_pf"):
             points = getattr(self, name)
             if not all(len(point) == 2 and np.all(np.isfinite(point)) for point in points):
                 raise ModelError(f"{name} must hold (C_X, value) pairs, not {points!r}")
             capacitances = [c_x for c_x, _ in points]
             if any(c_x <= 0 for c_x in capacitances) or capacitances != sorted(set(capacitances)):
                 raise ModelError(f"{name} needs rising positive C_X, not {capacitances!r}")
-        if any(charge < 0 for _, charge in self.window_pf):
-            raise ModelError("window_pf holds a negative rms charge")
+        for name in ("window_pf", "reset_pf"):
+            if any(charge < 0 for _, charge in getattr(self, name)):
+                raise ModelError(f"{name} holds a negative rms charge")
         for rising in (True, False):
             share = self.vp_settle.get(rising)
             if share is None or not np.isfinite(share) or abs(share) >= 1:
@@ -149,36 +153,63 @@ class Parameters:
     def total_slope(self, c_x, rising):
         return self.slope_at(c_x, rising) + self.gain_slope(c_x)
 
+    def effective_capacitance(self, c_x):
+        """All capacitance at NF with C_X there, through which the reset's
+        noise moves charge and on which S4 samples."""
+        if self.c_nf_eff <= 0 and (self.kt > 0 or self.nf_reset > 0):
+            raise ModelError("the capacitance at NF with the OTA's input was never fitted")
+        return self.c_nf_eff + c_x
+
     def window_charge(self, c_x, mode="ff"):
         """rms charge of the integrator's noise across one window.
 
         The femtofarad fit holds it as a voltage at NF, from one .noise run
         at 2 fF. A stretched window with picofarads at NF is taken from
-        .noise runs at those C_X, with the power linear in C_X between them.
+        .noise runs at those C_X.
         """
         if check_mode(mode) == "ff":
             return (self.c_nf + c_x) * self.nf_noise
-        if not self.window_pf:
-            if self.nf_noise > 0:
-                raise ModelError("the window noise of the picofarad mode was never fitted")
-            return 0.0
-        capacitances, charges = zip(*self.window_pf)
-        return float(np.sqrt(np.interp(c_x, capacitances, np.square(charges))))
+        return stretched_charge(self.window_pf, c_x, self.nf_noise > 0, "window")
+
+    def reset_charge(self, c_x, mode="ff"):
+        """rms charge of the OTA's noise at NF, held when S3 opens and
+        moved onto C_INT in the window.
+
+        The femtofarad fit holds it as a voltage at NF, from one .noise run
+        at 2 fF. A stretched window is taken from .noise runs at the
+        picofarad C_X.
+        """
+        if check_mode(mode) == "ff":
+            return self.effective_capacitance(c_x) * self.nf_reset
+        return stretched_charge(self.reset_pf, c_x, self.nf_reset > 0, "reset")
 
     def charge_noise(self, c_x, mode="ff"):
-        """rms charge into NF a coupling, with its parts: kT/C of S3 on NF,
-        kT/C of S4 on VL and the integrator's noise across the window.
+        """rms charge into NF a coupling, with its parts: the reset's noise
+        at NF, kT/C of S4 on VL and the integrator's noise across the
+        window.
 
-        The S3 charge is sampled on the whole of NF, C_X included. S4 sees
-        C_INT in series with NF, without VL's own capacitance to ground,
-        which would lower its share. The window's part is an estimate from
-        .noise.
+        S4 sees C_INT in series with NF, without VL's own capacitance to
+        ground, which would lower its share. The reset's and the window's
+        parts are estimates from .noise, and the reset's run holds S3's
+        own noise.
         """
-        c_nf = self.c_nf + c_x
-        s3 = np.sqrt(self.kt * c_nf)
+        c_nf = self.effective_capacitance(c_x)
+        reset = self.reset_charge(c_x, mode)
         s4 = np.sqrt(self.kt * c_nf * self.c_int / (c_nf + self.c_int))
         window = self.window_charge(c_x, mode)
-        return float(np.sqrt(s3 ** 2 + s4 ** 2 + window ** 2)), float(s3), float(s4), float(window)
+        return float(np.sqrt(reset ** 2 + s4 ** 2 + window ** 2)), float(reset), float(s4), float(window)
+
+
+def stretched_charge(points, c_x, fitted, name):
+    """rms charge of a stretched coupling from (C_X, C rms) points, with the
+    power linear in C_X between them and held beyond them; zero where the
+    femtofarad fit holds no such noise either."""
+    if not points:
+        if fitted:
+            raise ModelError(f"the {name} noise of the picofarad mode was never fitted")
+        return 0.0
+    capacitances, charges = zip(*points)
+    return float(np.sqrt(np.interp(c_x, capacitances, np.square(charges))))
 
 
 def ideal(c_o=200e-15, v_p=0.2, c_int=2e-12, c_nf=1.2e-12, a0=1e12, **values):

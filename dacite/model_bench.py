@@ -35,11 +35,13 @@ def parameter_figures(parameters):
         "slope_rise_af": parameters.slope[True] * 1e18,
         "slope_fall_af": parameters.slope[False] * 1e18,
         "nf_noise_uv": parameters.nf_noise * 1e6,
+        "nf_reset_uv": parameters.nf_reset * 1e6,
+        "c_nf_eff_ff": parameters.c_nf_eff * 1e15,
     }
-    total, s3, s4, window = parameters.charge_noise(2e-15)
+    total, reset, s4, window = parameters.charge_noise(2e-15)
     figures.update({
         "q_noise_2f_ac": total * 1e18,
-        "q_noise_s3_2f_ac": s3 * 1e18,
+        "q_noise_reset_2f_ac": reset * 1e18,
         "q_noise_s4_2f_ac": s4 * 1e18,
         "q_noise_window_2f_ac": window * 1e18,
     })
@@ -96,10 +98,10 @@ def pf_parameter_figures(parameters, c_x=PF_TOP):
         "vp_settle_fall_pct": parameters.vp_settle[False] * 100,
     }
     for point in (PF_CAPACITANCES[0], c_x):
-        total, s3, s4, window = parameters.charge_noise(point, "pf")
+        total, reset, s4, window = parameters.charge_noise(point, "pf")
         figures.update({
             f"pf_q_noise_{label(point)}_ac": total * 1e18,
-            f"pf_q_noise_s3_{label(point)}_ac": s3 * 1e18,
+            f"pf_q_noise_reset_{label(point)}_ac": reset * 1e18,
             f"pf_q_noise_s4_{label(point)}_ac": s4 * 1e18,
             f"pf_q_noise_window_{label(point)}_ac": window * 1e18,
         })

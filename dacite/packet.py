@@ -54,7 +54,7 @@ def figures(deck="packet.sp", mode="ff"):
 
     # the transistors' transient is noiseless, so the model's charge
     # noise stays out of the comparison
-    quiet = with_changes(parameters, kt=0.0, nf_noise=0.0, window_pf=())
+    quiet = with_changes(parameters, kt=0.0, nf_noise=0.0, nf_reset=0.0, window_pf=(), reset_pf=())
     model = packet_ratio(quiet, c_x, d_set, seed=seed(), mode=mode)
     mean = harmonic_mean(found["ratio_fwd"], found["ratio_rev"])
     transistor = (mean / found["ratio_ideal"] - 1) * 100

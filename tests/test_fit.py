@@ -17,7 +17,7 @@ from synthetic import make_history_record, make_slope_record, write_record
 GAIN = {"gain_db": 80.0, "vout_dc": 0.6005, "vcm_dc": 0.6}
 TRIP = {"trip_fwd_mv": -10.0, "trip_rev_mv": 10.0}
 NOISE = {"vn_uv": 150.0}
-CHARGE = {"window_uv": 120.0, "cx_ff": 2.0, "temp_c": 27.0}
+CHARGE = {"window_uv": 120.0, "reset_uv": 180.0, "nf_ratio": 0.72, "cx_ff": 2.0, "temp_c": 27.0}
 
 
 def fitted(**known):
@@ -105,6 +105,17 @@ def test_charge_noise_figures_become_parameters():
     assert doubled.nf_noise == pytest.approx(2 * parameters.nf_noise, rel=1e-9)
 
 
+def test_reset_noise_and_capacitance_at_nf_become_parameters():
+    # 0.72 of C_INT at NF with 2 fF of it the sensor's
+    parameters = fitted()
+    assert parameters.nf_reset == pytest.approx(180e-6, rel=1e-9)
+    assert parameters.c_nf_eff == pytest.approx(0.72 * parameters.c_int - 2e-15, rel=1e-9)
+    reset = parameters.charge_noise(2e-15)[1]
+    assert reset == pytest.approx(0.72 * parameters.c_int * 180e-6, rel=1e-9)
+    doubled = fit.parameters(GAIN, make_history_record(), TRIP, NOISE, {**CHARGE, "reset_uv": 360.0})
+    assert doubled.charge_noise(2e-15)[1] == pytest.approx(2 * reset, rel=1e-9)
+
+
 def test_white_window_noise():
     # a flat density d gives d^2 times the band, since 1 - cos averages 1
     found = fit.window_noise(white_spectrum(20e-9))
@@ -148,7 +159,7 @@ def test_missing_figure_fails():
         fit.parameters({"gain_db": 80.0}, make_history_record(), TRIP, NOISE, CHARGE)
 
 
-@pytest.mark.parametrize("name", ["window_uv", "cx_ff", "temp_c"])
+@pytest.mark.parametrize("name", ["window_uv", "reset_uv", "nf_ratio", "cx_ff", "temp_c"])
 def test_missing_charge_noise_figure_fails(name):
     charge = {key: value for key, value in CHARGE.items() if key != name}
     with pytest.raises(RecordError):
@@ -157,7 +168,9 @@ def test_missing_charge_noise_figure_fails(name):
 
 @pytest.mark.parametrize("name, value", [("window_uv", 0.0), ("window_uv", float("nan")),
                                          ("window_uv", -120.0), ("window_uv", 1e6),
-                                         ("cx_ff", -2.0), ("temp_c", 1e4)])
+                                         ("reset_uv", 0.0), ("reset_uv", float("nan")),
+                                         ("nf_ratio", 0.0), ("nf_ratio", float("inf")),
+                                         ("nf_ratio", 1e-3), ("cx_ff", -2.0), ("temp_c", 1e4)])
 def test_garbled_charge_noise_figure_fails(name, value):
     with pytest.raises(RecordError):
         fit.parameters(GAIN, make_history_record(), TRIP, NOISE, {**CHARGE, name: value})
@@ -199,7 +212,7 @@ def noise_log(trip_fwd=-9.5, trip_rev=10.3, tau=600e-12):
     return "\n".join(lines) + "\n"
 
 
-def fake_ngspice(made, compnoise):
+def fake_ngspice(made, compnoise, ratio_line="nf_ratio = 0.72\n", reset=None):
     """Stands in for ngspice: each block run's log and records by its folder."""
     def run(command, cwd, stdout, **_):
         name = cwd.name
@@ -211,10 +224,11 @@ def fake_ngspice(made, compnoise):
         elif name == "compnoise":
             stdout.write(compnoise)
         elif name == "chargenoise":
-            spectrum = white_spectrum()
-            write_record({"frequency": spectrum["frequency"],
-                          "onoise_spectrum": spectrum["onoise_spectrum"],
-                          "c_x": spectrum["c_x"]}, cwd / "chargenoise.dat")
+            write_record(white_spectrum(), cwd / "chargenoise.dat")
+            stdout.write(ratio_line)
+        elif name == "resetnoise":
+            if reset is not None:
+                write_record(reset, cwd / "resetnoise.dat")
         else:
             stdout.write(f"Error: no such block run {name}\n")
         return SimpleNamespace(returncode=0)
@@ -231,9 +245,9 @@ def block_environment(tmp_path, monkeypatch):
 
 def test_trip_points_come_from_the_noise_run(tmp_path, monkeypatch):
     made = []
-    monkeypatch.setattr(blocks.subprocess, "run", fake_ngspice(made, noise_log()))
+    monkeypatch.setattr(blocks.subprocess, "run", fake_ngspice(made, noise_log(), reset=white_spectrum()))
     parameters, figures = fit.block_runs(block_environment(tmp_path, monkeypatch))
-    assert made == ["ota", "history", "compnoise", "chargenoise"]
+    assert made == ["ota", "history", "compnoise", "chargenoise", "resetnoise"]
     assert parameters.trip_fwd == pytest.approx(-9.5e-3)
     assert parameters.trip_rev == pytest.approx(10.3e-3)
     assert (figures["trip_fwd_mv"], figures["trip_rev_mv"]) == (-9.5, 10.3)
@@ -242,8 +256,43 @@ def test_trip_points_come_from_the_noise_run(tmp_path, monkeypatch):
 @pytest.mark.parametrize("missing", ["trip_fwd", "trip_rev"])
 def test_noise_run_without_a_trip_point_fails(tmp_path, monkeypatch, missing):
     log = noise_log(**{missing: None})
-    monkeypatch.setattr(blocks.subprocess, "run", fake_ngspice([], log))
+    monkeypatch.setattr(blocks.subprocess, "run", fake_ngspice([], log, reset=white_spectrum()))
     with pytest.raises(blocks.RunError):
+        fit.block_runs(block_environment(tmp_path, monkeypatch))
+
+
+def test_reset_run_through_the_window(tmp_path, monkeypatch):
+    # 2 nV/rtHz flat to 10 GHz: 200 uV at NF, since 1 - cos averages 1,
+    # moving 0.72*C_INT*200 uV a coupling at 2 fF
+    reset = white_spectrum(2e-9)
+    monkeypatch.setattr(blocks.subprocess, "run", fake_ngspice([], noise_log(), reset=reset))
+    parameters, figures = fit.block_runs(block_environment(tmp_path, monkeypatch))
+    assert figures["reset_uv"] == pytest.approx(200.0, rel=0.01)
+    assert figures["nf_ratio"] == pytest.approx(0.72)
+    assert parameters.nf_reset == pytest.approx(fit.window_noise(reset), rel=1e-6)
+    assert parameters.charge_noise(2e-15)[1] == pytest.approx(0.72 * parameters.c_int * 200e-6, rel=0.01)
+
+
+def garbled(spectrum):
+    spectrum = dict(spectrum)
+    spectrum["onoise_spectrum"] = spectrum["onoise_spectrum"].copy()
+    spectrum["onoise_spectrum"][40] = 0.0
+    return spectrum
+
+
+@pytest.mark.parametrize("reset", [None, dict(white_spectrum(), c_x=np.full(141, 20e-15)),
+                                   garbled(white_spectrum())])
+def test_missing_or_garbled_reset_run_fails(tmp_path, monkeypatch, reset):
+    monkeypatch.setattr(blocks.subprocess, "run", fake_ngspice([], noise_log(), reset=reset))
+    with pytest.raises(RecordError):
+        fit.block_runs(block_environment(tmp_path, monkeypatch))
+
+
+@pytest.mark.parametrize("line", ["", "nf_ratio = 0\n", "nf_ratio = 0.0005\n"])
+def test_charge_noise_run_without_its_ratio_fails(tmp_path, monkeypatch, line):
+    monkeypatch.setattr(blocks.subprocess, "run",
+                        fake_ngspice([], noise_log(), ratio_line=line, reset=white_spectrum()))
+    with pytest.raises((blocks.RunError, RecordError)):
         fit.block_runs(block_environment(tmp_path, monkeypatch))
 
 
@@ -298,7 +347,7 @@ def test_picofarad_terms_become_parameters():
     # of VP's step missing
     base = fitted(slope=1e-15, residue_window=2e-18, residue_gap=1e-18)
     parameters = fit.picofarad(base, [(20e-12, 5e-15, -40e-18)], [(20e-12, 900e-18), (0.2e-12, 300e-18)],
-                               settle=(1.0, 0.5))
+                               settle=(1.0, 0.5), resets=[(20e-12, 1100e-18), (0.2e-12, 400e-18)])
     offset = base.edge("x", True).offset
     assert offset == pytest.approx(-3e-18, abs=0.05e-18)
     assert parameters.residue_pf == ((20e-12, pytest.approx(-40e-18 - offset)),)
@@ -310,6 +359,8 @@ def test_picofarad_terms_become_parameters():
     assert parameters.slope_cx[0][1] == pytest.approx(5e-15 - (base.c_nf + 20e-12) / base.a0 - mean)
     assert parameters.window_pf == ((0.2e-12, 300e-18), (20e-12, 900e-18))
     assert parameters.vp_settle == {True: pytest.approx(0.01), False: pytest.approx(0.005)}
+    assert parameters.reset_pf == ((0.2e-12, 400e-18), (20e-12, 1100e-18))
+    assert parameters.charge_noise(20e-12, "pf")[1] == pytest.approx(1100e-18)
     assert parameters.charge_noise(20e-12, "pf")[3] == pytest.approx(900e-18)
 
 
@@ -338,6 +389,11 @@ def fake_picofarad_ngspice(made, decks, slope=5e-15, buffer_log="vp_settle_rise_
             spectrum = white_spectrum(20e-9 * value / 2e-12)
             spectrum["c_x"] = np.full(141, value)
             write_record(spectrum, cwd / "chargenoise.dat")
+            stdout.write(f"nf_ratio = {(value + 1.45e-12) / 2e-12:.9g}\n")
+        elif cwd.name.startswith("resetnoise"):
+            spectrum = white_spectrum(1e-9)
+            spectrum["c_x"] = np.full(141, value)
+            write_record(spectrum, cwd / "resetnoise.dat")
         return SimpleNamespace(returncode=0)
     return run
 
@@ -346,8 +402,8 @@ def test_picofarad_runs_set_c_x_at_nf(tmp_path, monkeypatch):
     made, decks = [], {}
     monkeypatch.setattr(blocks.subprocess, "run", fake_picofarad_ngspice(made, decks))
     parameters, figures = fit.picofarad_runs(fitted(), block_environment(tmp_path, monkeypatch))
-    assert made == ["slope_20", "chargenoise_0p2p", "chargenoise_2p", "chargenoise_20p",
-                    "xbuf", "dacite.xbuf"]
+    assert made == ["slope_20", "chargenoise_0p2p", "resetnoise_0p2p", "chargenoise_2p", "resetnoise_2p",
+                    "chargenoise_20p", "resetnoise_20p", "xbuf", "dacite.xbuf"]
     assert ".param cx = 2e-11\n" in decks["slope_20"]
     assert ".param cx  = 0\n" in decks["chargenoise_0p2p"]
     assert ".param cxh = 2e-13\n" in decks["chargenoise_0p2p"]
@@ -355,6 +411,35 @@ def test_picofarad_runs_set_c_x_at_nf(tmp_path, monkeypatch):
     assert figures["residue_run_20_ac"] == pytest.approx(2, rel=1e-3)
     assert figures["window_2_ac"] * 10 == pytest.approx(figures["window_20_ac"], rel=1e-9)
     assert [c_x for c_x, _ in parameters.window_pf] == list(fit.NOISE_POINTS)
+    assert ".param cxh = 2e-11\n" in decks["resetnoise_20p"]
+
+
+def test_picofarad_reset_noise_through_the_capacitance_at_nf(tmp_path, monkeypatch):
+    # 1 nV/rtHz flat at NF over the stretched window, times 1.45 pF + C_X
+    monkeypatch.setattr(blocks.subprocess, "run", fake_picofarad_ngspice([], {}))
+    parameters, figures = fit.picofarad_runs(fitted(), block_environment(tmp_path, monkeypatch))
+    voltage = fit.window_noise(white_spectrum(1e-9), fit.PF_WINDOW)
+    assert voltage == pytest.approx(100e-6, rel=0.01)
+    for c_x, charge in parameters.reset_pf:
+        capacitance = (c_x + 1.45e-12) * parameters.c_int / 2e-12
+        assert charge == pytest.approx(capacitance * voltage, rel=1e-6)
+        assert figures[f"reset_{fit.label(c_x)}_ac"] == pytest.approx(charge * 1e18)
+    assert parameters.charge_noise(20e-12, "pf")[1] == pytest.approx(parameters.reset_pf[-1][1])
+
+
+@pytest.mark.parametrize("broken", ["ratio", "record"])
+def test_picofarad_reset_run_missing_fails(tmp_path, monkeypatch, broken):
+    stand_in = fake_picofarad_ngspice([], {})
+
+    def run(command, cwd, stdout, **keywords):
+        if broken == "ratio" and cwd.name == "chargenoise_2p":
+            return SimpleNamespace(returncode=0)
+        if broken == "record" and cwd.name == "resetnoise_20p":
+            return SimpleNamespace(returncode=0)
+        return stand_in(command, cwd, stdout, **keywords)
+    monkeypatch.setattr(blocks.subprocess, "run", run)
+    with pytest.raises((blocks.RunError, RecordError)):
+        fit.picofarad_runs(fitted(), block_environment(tmp_path, monkeypatch))
 
 
 def test_buffer_deck_gives_the_missing_shares(tmp_path, monkeypatch):

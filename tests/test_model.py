@@ -148,7 +148,7 @@ def charge_steps(parameters, c_x=2e-15, couplings=4000, seed=5):
     """Charge each coupling adds with the parameters' charge noise, less
     the same coupling without it."""
     noisy = Integrator(parameters, c_x, seed)
-    quiet = Integrator(model.with_changes(parameters, kt=0.0, nf_noise=0.0), c_x, seed)
+    quiet = Integrator(model.with_changes(parameters, kt=0.0, nf_noise=0.0, nf_reset=0.0), c_x, seed)
     steps = []
     for index in range(couplings):
         rising = index % 2 == 0
@@ -159,21 +159,50 @@ def charge_steps(parameters, c_x=2e-15, couplings=4000, seed=5):
     return np.array(steps)
 
 
-@pytest.mark.parametrize("changes", [{"nf_noise": 80e-6}, {"kt": 4.14e-21}, {"kt": 4.14e-21, "nf_noise": 40e-6}])
+# 1.45 pF at NF with the OTA's input, beside the sensor
+C_NF_EFF = 1.45e-12
+
+
+@pytest.mark.parametrize("changes", [{"nf_noise": 80e-6}, {"kt": 4.14e-21}, {"nf_reset": 150e-6},
+                                     {"kt": 4.14e-21, "nf_noise": 40e-6, "nf_reset": 100e-6}])
 def test_charge_noise_has_the_rms_it_was_set_to(changes):
-    parameters = model.with_changes(model.ideal(), **changes)
-    total, s3, s4, window = parameters.charge_noise(2e-15)
-    assert total == pytest.approx(np.sqrt(s3 ** 2 + s4 ** 2 + window ** 2))
+    parameters = model.with_changes(model.ideal(), c_nf_eff=C_NF_EFF, **changes)
+    total, reset, s4, window = parameters.charge_noise(2e-15)
+    assert total == pytest.approx(np.sqrt(reset ** 2 + s4 ** 2 + window ** 2))
     assert np.std(charge_steps(parameters)) == pytest.approx(total, rel=0.05)
 
 
 def test_charge_noise_parts():
-    # 1.2 pF + 2 fF at NF, 2 pF of C_INT, 300 K
-    parameters = model.with_changes(model.ideal(), kt=4.14e-21, nf_noise=100e-6)
-    _, s3, s4, window = parameters.charge_noise(2e-15)
-    assert s3 == pytest.approx(np.sqrt(4.14e-21 * 1.202e-12), rel=1e-6)
-    assert s4 == pytest.approx(np.sqrt(4.14e-21 * 1.202e-12 * 2e-12 / 3.202e-12), rel=1e-6)
+    # 1.2 pF + 2 fF at NF for the window, 1.45 pF + 2 fF for the reset and
+    # S4, 2 pF of C_INT, 300 K
+    parameters = model.with_changes(model.ideal(), kt=4.14e-21, nf_noise=100e-6, nf_reset=200e-6,
+                                    c_nf_eff=C_NF_EFF)
+    _, reset, s4, window = parameters.charge_noise(2e-15)
+    assert reset == pytest.approx(1.452e-12 * 200e-6, rel=1e-6)
+    assert s4 == pytest.approx(np.sqrt(4.14e-21 * 1.452e-12 * 2e-12 / 3.452e-12), rel=1e-6)
     assert window == pytest.approx(1.202e-12 * 100e-6, rel=1e-6)
+    assert parameters.charge_noise(20e-15)[1] == pytest.approx(1.47e-12 * 200e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("changes", [{"kt": 4.14e-21}, {"nf_reset": 200e-6}])
+def test_charge_noise_without_the_capacitance_at_nf_fails(changes):
+    parameters = model.with_changes(model.ideal(), **changes)
+    with pytest.raises(ModelError):
+        parameters.charge_noise(2e-15)
+    with pytest.raises(ModelError):
+        Integrator(parameters, 2e-15)
+
+
+def test_typical_blocks_have_no_charge_noise():
+    assert model.typical().charge_noise(2e-15) == (0.0, 0.0, 0.0, 0.0)
+    assert model.ideal().charge_noise(2e-12, "pf") == (0.0, 0.0, 0.0, 0.0)
+
+
+def test_charge_noise_is_seeded():
+    parameters = model.with_changes(model.ideal(), kt=4.14e-21, nf_noise=80e-6, c_nf_eff=C_NF_EFF)
+    first = charge_steps(parameters, couplings=50, seed=3)
+    assert np.array_equal(first, charge_steps(parameters, couplings=50, seed=3))
+    assert not np.array_equal(first, charge_steps(parameters, couplings=50, seed=4))
 
 
 def test_block_draws_match_single_draws():
@@ -181,13 +210,6 @@ def test_block_draws_match_single_draws():
     expected = [single.normal(0.0, 3e-16) for _ in range(5000)]
     draw = model.normal_draws(np.random.default_rng(11), 3e-16, block=64).__next__
     assert [draw() for _ in range(5000)] == expected
-
-
-def test_charge_noise_is_seeded():
-    parameters = model.with_changes(model.ideal(), kt=4.14e-21, nf_noise=80e-6)
-    first = charge_steps(parameters, couplings=50, seed=3)
-    assert np.array_equal(first, charge_steps(parameters, couplings=50, seed=3))
-    assert not np.array_equal(first, charge_steps(parameters, couplings=50, seed=4))
 
 
 # ----------------------------------------------------------------------
@@ -220,7 +242,8 @@ def test_search_that_never_trips_ends_with_err():
 
 @pytest.mark.parametrize("name, value", [("a0", 0.0), ("c_o", -1e-15), ("c_int", float("nan")),
                                          ("noise", -1e-6), ("kt", -4e-21),
-                                         ("nf_noise", float("nan"))])
+                                         ("nf_noise", float("nan")), ("nf_reset", -1e-6),
+                                         ("c_nf_eff", float("inf"))])
 def test_bad_parameter_fails(name, value):
     with pytest.raises(ModelError):
         model.with_changes(model.ideal(), **{name: value}).check()
@@ -385,17 +408,21 @@ def test_stretched_residue_is_interpolated():
 
 def test_picofarad_window_noise_follows_c_x():
     # power linear in C_X between the fitted points, held beyond them
-    parameters = model.ideal(kt=4.14e-21, nf_noise=100e-6,
-                             window_pf=((0.2e-12, 300e-18), (20e-12, 1000e-18)))
-    total, s3, s4, window = parameters.charge_noise(20e-12, "pf")
+    parameters = model.ideal(kt=4.14e-21, nf_noise=100e-6, nf_reset=200e-6, c_nf_eff=C_NF_EFF,
+                             window_pf=((0.2e-12, 300e-18), (20e-12, 1000e-18)),
+                             reset_pf=((0.2e-12, 400e-18), (20e-12, 4000e-18)))
+    total, reset, s4, window = parameters.charge_noise(20e-12, "pf")
     assert window == pytest.approx(1000e-18)
-    assert s3 == pytest.approx(np.sqrt(4.14e-21 * 21.2e-12), rel=1e-6)
-    assert s4 == pytest.approx(np.sqrt(4.14e-21 * 21.2e-12 * 2e-12 / 23.2e-12), rel=1e-6)
-    middle = parameters.charge_noise(10.1e-12, "pf")[3]
-    assert middle == pytest.approx(np.sqrt((300e-18 ** 2 + 1000e-18 ** 2) / 2), rel=1e-6)
+    assert reset == pytest.approx(4000e-18)
+    assert s4 == pytest.approx(np.sqrt(4.14e-21 * 21.45e-12 * 2e-12 / 23.45e-12), rel=1e-6)
+    middle = parameters.charge_noise(10.1e-12, "pf")
+    assert middle[3] == pytest.approx(np.sqrt((300e-18 ** 2 + 1000e-18 ** 2) / 2), rel=1e-6)
+    assert middle[1] == pytest.approx(np.sqrt((400e-18 ** 2 + 4000e-18 ** 2) / 2), rel=1e-6)
     assert parameters.charge_noise(0.1e-12, "pf")[3] == pytest.approx(300e-18)
-    # the femtofarad mode keeps its voltage at NF
+    assert parameters.charge_noise(0.1e-12, "pf")[1] == pytest.approx(400e-18)
+    # the femtofarad mode keeps its voltages at NF
     assert parameters.charge_noise(2e-15)[3] == pytest.approx(1.202e-12 * 100e-6)
+    assert parameters.charge_noise(2e-15)[1] == pytest.approx(1.452e-12 * 200e-6)
 
 
 def test_picofarad_noise_has_the_rms_it_was_set_to():
@@ -404,8 +431,9 @@ def test_picofarad_noise_has_the_rms_it_was_set_to():
     assert plant.q_noise == pytest.approx(1000e-18)
 
 
-def test_picofarad_noise_never_fitted_fails():
-    parameters = model.with_changes(model.ideal(), nf_noise=100e-6)
+@pytest.mark.parametrize("changes", [{"nf_noise": 100e-6}, {"nf_reset": 100e-6, "c_nf_eff": C_NF_EFF}])
+def test_picofarad_noise_never_fitted_fails(changes):
+    parameters = model.with_changes(model.ideal(), **changes)
     with pytest.raises(ModelError):
         Integrator(parameters, 2e-12, mode="pf")
     assert Integrator(model.ideal(), 2e-12, mode="pf").q_noise == 0.0
@@ -456,6 +484,8 @@ def test_unknown_mode_fails(mode):
                                      {"vp_settle": {True: 0.0}},
                                      {"window_pf": ((20e-12, 1e-15), (2e-12, 1e-15))},
                                      {"window_pf": ((2e-12, -1e-15),)},
+                                     {"reset_pf": ((2e-12, -1e-15),)},
+                                     {"reset_pf": ((20e-12, 1e-15), (2e-12, 1e-15))},
                                      {"slope_cx": ((0.0, 1e-15),)},
                                      {"residue_pf": ((20e-12, 1e-18), (2e-12, 1e-18))},
                                      {"slope_cx": ((2e-12,),)}])
