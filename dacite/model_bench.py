@@ -7,7 +7,8 @@ import sys
 
 from .blocks import RunError, environment, report
 from .fit import block_runs, label, picofarad_runs
-from .model import sweep
+from .model import ModelError, sweep
+from .spread import SEEDS, three_sigma, worst
 
 CAPACITANCES = (2e-15, 3e-15, 5e-15, 7e-15, 10e-15, 14e-15, 20e-15)
 PF_CAPACITANCES = (0.2e-12, 0.5e-12, 1e-12, 2e-12, 5e-12, 10e-12, 20e-12)
@@ -69,13 +70,39 @@ def table(results, prefix, name):
     return figures
 
 
+def femto(c_x):
+    return f"{c_x * 1e15:g}f"
+
+
+def spread_figures(sweeps):
+    """Mean, sigma and |mean| + 3 sigma of each C_X's error over the
+    seeds' sweeps, the worst of the last and the first C_X's."""
+    capacitances = [c_x for c_x, *_ in sweeps[0]] if sweeps else []
+    if any([c_x for c_x, *_ in results] != capacitances for results in sweeps):
+        raise ModelError("the seeds' sweeps hold different C_X")
+    figures, found = {}, []
+    for index, c_x in enumerate(capacitances):
+        mean, sigma, figure = three_sigma([results[index][1] for results in sweeps])
+        part = femto(c_x)
+        figures[f"err_mean_{part}_pct"] = mean
+        figures[f"err_sigma_{part}_pct"] = sigma
+        figures[f"err_3sigma_{part}_pct"] = figure
+        found.append((c_x, figure))
+    figures["ratio_err_3sigma_pct"] = worst(found)[1]
+    figures["ratio_err_3sigma_2f_pct"] = found[0][1]
+    return figures
+
+
 def sweep_figures(parameters, number=None):
-    """Error at each C_X from 2 fF to 20 fF, the worst of them and the
-    2 fF error."""
-    results = sweep(parameters, CAPACITANCES, seed=number or seed())
-    figures = table(results, "", lambda c_x: f"{c_x * 1e15:g}f")
+    """Error at each C_X from 2 fF to 20 fF on the sample's seed, the worst
+    of them and the 2 fF error, and their spread over the following seeds."""
+    first = number or seed()
+    sweeps = [sweep(parameters, CAPACITANCES, seed=first + k) for k in range(SEEDS)]
+    results = sweeps[0]
+    figures = table(results, "", femto)
     figures["ratio_err_2f_pct"] = abs(results[0][1])
     figures["two_mode_err_2f_pct"] = abs(results[0][-1])
+    figures.update(spread_figures(sweeps))
     return figures
 
 
