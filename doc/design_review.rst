@@ -223,15 +223,14 @@ and the other blocks from their schematics.
        carry about 1 fC rms a coupling with 20 pF at NF.
      - Lets the model's 2 fF rows pass falsely; breaks the planned
        picofarad calibration
-     - The model adds a seeded random charge to every coupling: kT/C of S3
-       on NF with C_X, kT/C of S4, and the integrator's noise over the
-       window from a .noise run of the macro (chargenoise block run). The
+     - The model adds a seeded random charge to every coupling: the noise
+       at NF held when S3 opens (resetnoise block run), kT/C of S4, and the
+       integrator's noise over the window (chargenoise block run). The
        calibration conversion is dropped from the picofarad plan.
-     - model at every corner: 286 aC rms a coupling at 2 fF at tt,
-       three times the review's estimate and mostly the OTA's; over 30
-       seeds at tt the 2 fF error spreads 0.256 % rms (model on the
-       extracted core, doc/design_notes.md 6.11, signoff/pending). The K
-       deck (kratio) holds K's spread over ten mismatch samples at tt
+     - ratio_err_noise, 30 seeds: 400 aC a coupling at 2 fF and tt, mostly
+       the OTA's, leaves 1.098 % against 0.5 %; unmet after three circuit
+       attempts (doc/design_notes.md 6.22, signoff/pending). The K deck
+       (kratio) holds K's spread over ten mismatch samples at tt
        (pf_k_sigma) and K at every corner (pf_k_error).
    * - DR-22
      - The VL slope and the residue were taken with 1.3 pF at NF; with

@@ -5,6 +5,7 @@
 # from the run folders that `signoff run signoff/dacite.toml` leaves under
 # build/signoff/dacite/spec (`make plots`). It fails when a run is missing.
 
+import re
 import sys
 from pathlib import Path
 
@@ -27,20 +28,29 @@ DPI = 100
 
 
 def model_error(runs, out):
-    """The model's ratio error against C_X at each corner."""
+    """The model's mean ratio error against C_X at each corner, with the
+    band of three standard deviations over the noise seeds."""
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner in CORNERS:
         printed = figures((runs / "model" / corner / "command.log").read_text())
-        points = sorted((float(name[4:-5].rstrip("f")), value) for name, value in printed.items()
-                        if name.startswith("err_") and name.endswith("f_pct"))
+        points = []
+        for name, mean in printed.items():
+            match = re.fullmatch(r"err_mean_(\d+(?:\.\d+)?)f_pct", name)
+            if match:
+                sigma = printed.get(f"err_sigma_{match[1]}f_pct")
+                if sigma is None:
+                    raise SystemExit(f"model run at {corner} printed no sigma at {match[1]} fF")
+                points.append((float(match[1]), mean, sigma))
         if len(points) < 5:
-            raise SystemExit(f"model run at {corner} printed {len(points)} errors")
-        axes.plot(*zip(*points), marker="o", label=corner)
+            raise SystemExit(f"model run at {corner} printed {len(points)} spreads")
+        c_x, mean, sigma = (np.array(column) for column in zip(*sorted(points)))
+        line, = axes.plot(c_x, mean, marker="o", label=corner)
+        axes.fill_between(c_x, mean - 3 * sigma, mean + 3 * sigma, color=line.get_color(), alpha=0.15)
     axes.axhline(0.5, color="grey", linestyle="--", linewidth=0.8)
     axes.axhline(-0.5, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xlabel("C_X (fF)")
     axes.set_ylabel("C_X/C_O error (%)")
-    axes.set_ylim(-0.6, 0.6)
+    axes.set_ylim(-1.4, 1.4)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

@@ -71,8 +71,8 @@ The table gives the specification's rows as the whole `signoff run signoff/dacit
 | wake_time, PD_N release to ready | at most 5 µs | 3.0 µs | every corner | extracted core |
 | active_power at 1.8 V, 27 C | at most 1.5 mW | 0.55 mW | tt | extracted core |
 | pd_current at ff, 125 C (stretch) | at most 1 µA | 0.034 µA | ff_hot | extracted core |
-| ratio_err_model, model ratio error from 2 fF to 20 fF, full-scale counts | at most 0.5 % | 0.067 % | tt | model fitted on the extracted core |
-| ratio_err_2f_model, the same at 2 fF (stretch) | at most 0.2 % | 0.067 % | tt | model fitted on the extracted core |
+| ratio_err_model, model ratio error from 2 fF to 20 fF, full-scale counts, first noise seed | at most 0.5 % | 0.129 % | tt | model fitted on the extracted core |
+| ratio_err_2f_model, the same at 2 fF (stretch) | at most 0.2 % | 0.129 % | tt | model fitted on the extracted core |
 | model_agreement, model against transistors on the 10 fF packet | at most 0.3 % | 0.048 % | tt | model and extracted core, one run |
 | logic_bench, failed checks of the controller around the model | 0 | 0 | no corner | logic simulation |
 | logic_reset, controller outputs unknown after reset | 0 | 0 | no corner | logic simulation (Icarus) |
@@ -80,7 +80,7 @@ The table gives the specification's rows as the whole `signoff run signoff/dacit
 | flow_hold_slack, worst hold slack, 5 % derate | at least 0 ns | 0.184 ns | fast Liberty | routed controller |
 | flow_violations, routing violations and unrouted nets | 0 | 0 | final layout | routed controller |
 
-At 20 fF the counts are n_fwd = 21 and n_rev = 20 at tt, 23 and 22 at ss_cold, and 17 and 17 at ff_hot, where C_O is 200.3 fF, 229.3 fF and 173.5 fF as measured in the same run. The ideal counts are 20.03, 22.93 and 17.35, so each count is inside the ±1 that quantization leaves with D = 2. The model bench fits dacite/model.py at each corner from four short block runs of its own (the OTA's gain, the macro with C_X removed, the comparator's noise and trip points, and the integrator's noise while it integrates) and converts 2 fF to 20 fF with full 15-bit counts and a random charge on every coupling. Each block run instantiates the whole macro in the packet deck's order, so a mismatch sample of the model is the same chip as the transistor run of that sample. The packet bench makes the same block runs beside its transistor run and prints agree_pct. The flow rows time the routed controller with the slow (ss, −40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty one at a time. The run ends SIGNOFF OPEN, with only the three coupling rows, residue_sigma and two rows of the picofarad mode below missed, as listed in signoff/pending.
+At 20 fF the counts are n_fwd = 21 and n_rev = 20 at tt, 23 and 22 at ss_cold, and 17 and 17 at ff_hot, where C_O is 200.3 fF, 229.3 fF and 173.5 fF as measured in the same run. The ideal counts are 20.03, 22.93 and 17.35, so each count is inside the ±1 that quantization leaves with D = 2. The model bench fits dacite/model.py at each corner from five short block runs of its own (the OTA's gain, the macro with C_X removed, the comparator's noise and trip points, and the integrator's noise at NF in reset and while it integrates) and converts 2 fF to 20 fF with full 15-bit counts and a random charge on every coupling, once for each of 30 noise seeds. The locked model rows read the first seed. The project's row ratio_err_noise reads |mean| + 3σ over all 30 and is missed at every corner, at 2 fF (below). Each block run instantiates the whole macro in the packet deck's order, so a mismatch sample of the model is the same chip as the transistor run of that sample. The packet bench makes the same block runs beside its transistor run and prints agree_pct. The flow rows time the routed controller with the slow (ss, −40 C, 1.60 V) and fast (ff, 100 C, 1.95 V) Liberty one at a time. The run ends SIGNOFF OPEN, with only the three coupling rows, residue_sigma, ratio_err_noise, model_mismatch_2f and two rows of the picofarad mode below missed, as listed in signoff/pending.
 
 The project's own rows hold the design targets of the integrator on the same run. The following table gives them.
 
@@ -93,8 +93,9 @@ The project's own rows hold the design targets of the integrator on the same run
 | settle_residue, charge per coupling with C_X removed | at most 5 aC | 1.2 aC | ss_cold |
 | settle_tolerance, settle figures between reltol 1e-6 and 1e-7 | at most 0.3 µV | 0.19 µV | ss_cold |
 | residue_sigma, spread of the charge per coupling with C_X removed, 10 samples | at most 6 aC σ | 8.79 aC, missed | tt |
-| model_mismatch_2f, model ratio error at 2 fF, full-scale counts, each of 5 samples | at most 0.5 % | 0.389 % | tt sample 2 |
-| pf_ratio_err_model, picofarad model error from 0.2 pF to 20 pF, full-scale counts | at most 0.5 % | 0.762 %, missed | ff_hot |
+| ratio_err_noise, model ratio error from 2 fF to 20 fF, full-scale counts, \|mean\| + 3σ over 30 noise seeds | at most 0.5 % | 1.205 %, missed | ff_hot, 2 fF |
+| model_mismatch_2f, model ratio error at 2 fF, full-scale counts, one noise seed in each of 5 samples | at most 0.5 % | 0.515 %, missed | tt sample 2 |
+| pf_ratio_err_model, picofarad model error from 0.2 pF to 20 pF, full-scale counts | at most 0.5 % | 0.727 %, missed | ff_hot |
 | pf_packet_20p_err, picofarad packet at 20 pF, D = 2, M = 8 | at most 0.5 % | 1.021 %, missed | ss_cold |
 | pf_packet_2p_err, picofarad packet at 2 pF, D = 2, M = 8 | at most 0.5 % | 0.091 % | tt |
 | pf_counts_7p2, picofarad conversion at 7.2 pF, count error | at most 1 count | 0.56 count | tt |
@@ -112,7 +113,7 @@ The project's own rows hold the design targets of the integrator on the same run
 
 The ODRV figure is the fringe of the two C_O units onto their own bottom plates, in parallel with C_O and measured with it. Each gate figure is the transistor's own gate-to-contact fringe, equal within 0.01 aF between each switch and its dummy; the wiring's share extracts below 0.01 aF (doc/design_notes.md 4.8, 4.10, 4.11).
 
-A mismatch residue e common to every coupling moves the two modes apart and leaves −(e/Q_X)² after the harmonic mean. The residue bench reads it with C_X removed, and its spread over seeds 1 to 10 at tt (residue_sigma) is 8.79 aC against 6 aC, after three attempts at its source (doc/design_notes.md 7). The same seeds gave 15.5 aC before the picofarad blocks were added, since every sample then drew other devices. The model's 2 fF error over the packet bench's five samples (model_mismatch_2f) lies within 0.5 % on these chips, at 0.389 % at most, and on the earlier chips it reached 0.511 % (doc/design_notes.md 6.14, 6.16). The picofarad rows are described in doc/datasheet.md section 8. CI's own time, 42.7 minutes and 247 CPU-minutes on eight cores, is over its budget and listed in signoff/pending (doc/design_notes.md 6.16, 8.6).
+A mismatch residue e common to every coupling moves the two modes apart and leaves −(e/Q_X)² after the harmonic mean. The residue bench reads it with C_X removed, and its spread over seeds 1 to 10 at tt (residue_sigma) is 8.79 aC against 6 aC, after three attempts at its source (doc/design_notes.md 7). The same seeds gave 15.5 aC before the picofarad blocks were added, since every sample then drew other devices. The model's 2 fF error over the packet bench's five samples (model_mismatch_2f), one noise seed in each, reaches 0.515 % in sample 2, against 0.5 %. The charge noise a coupling, 400 aC rms at 2 fF and tt and mostly the OTA's at NF when S3 opens and over the window, spreads one conversion at 2 fF by 0.355 % rms, so ratio_err_noise misses 0.5 % from 2 fF to 3 fF at every corner and at 5 fF at ff_hot; three changes of the OTA and its references did not cut it enough without losing phase margin, gain or settling (doc/design_notes.md 6.11, 6.22). The picofarad rows are described in doc/datasheet.md section 8. CI's own time, 42.7 minutes and 247 CPU-minutes on eight cores, is over its budget and listed in signoff/pending (doc/design_notes.md 6.16, 8.6).
 
 ## 4. Use
 

@@ -80,9 +80,9 @@ The following table gives the specification's limits and the worst figure at eac
 | Count error at 20 fF, D = 2, reverse | at most 1 count | 0.03 | 0.93 | 0.35 | extracted core |
 | Packet ratio error at 10 fF after the harmonic mean | at most 1.0 % (0.5 % at tt) | 0.142 % | 0.114 % | 0.124 % | extracted core |
 | The same over 5 mismatch samples at tt | at most 0.5 % | 0.098 % to 0.142 % | | | extracted core |
-| Ratio error from 2 fF to 20 fF, full 15-bit counts | at most 0.5 % | 0.067 % | 0.055 % | 0.048 % | model |
-| Ratio error at 2 fF, full 15-bit counts (stretch) | at most 0.2 % | 0.067 % | 0.012 % | 0.048 % | model |
-| The same over 5 mismatch samples at tt (design target) | at most 0.5 % | 0.025 % to 0.389 % | | | model |
+| Ratio error from 2 fF to 20 fF, full 15-bit counts | at most 0.5 % | 1.098 %, missed | 0.991 %, missed | 1.205 %, missed | model |
+| Ratio error at 2 fF, full 15-bit counts (stretch) | at most 0.2 % | 1.098 %, missed | 0.991 %, missed | 1.205 %, missed | model |
+| Ratio error at 2 fF, one seed in each of 5 mismatch samples at tt (design target) | at most 0.5 % | 0.021 % to 0.515 %, missed | | | model |
 | Model against transistors, 10 fF packet | at most 0.3 % | 0.048 % | 0.016 % | 0.038 % | model and extracted core |
 | Residue spread with C_X removed, 10 mismatch samples at tt (design target) | at most 6 aC σ | 8.79 aC, missed | | | extracted core |
 | OTA DC gain in the integrator | at least 66 dB | 76.2 dB | 76.0 dB | 74.0 dB | extracted core |
@@ -93,6 +93,8 @@ The following table gives the specification's limits and the worst figure at eac
 | PD_N release to ready, bias within 1 % and integrator reset | at most 5 µs | 3.0 µs | 3.0 µs | 3.0 µs | extracted core |
 | Active power at 1.8 V, 27 C | at most 1.5 mW | 0.55 mW | | | extracted core |
 | Powered-down current at 125 C (stretch) | at most 1 µA | | | 0.034 µA | extracted core |
+
+Each model figure of the ratio error from 2 fF to 20 fF is |mean| + 3σ of the error over 30 conversions with full-scale counts, each with the charge noise of its own seed, at the worst C_X, which is 2 fF at every corner. One conversion at 2 fF scatters by 0.355 % rms at tt, so both 2 fF rows fail on that spread, and of the C_X simulated the ratio error meets 0.5 % in this sense from 5 fF up at tt and ss_cold and from 7 fF up at ff_hot. Section 7 gives the mean and spread at each C_X. The mismatch row holds one noise seed in each sample.
 
 The counts at 20 fF are 21 and 20 at tt, 23 and 22 at ss_cold, and 17 and 17 at ff_hot, against 20.03, 22.93 and 17.35, where C_O is 200.3 fF, 229.3 fF and 173.5 fF as the same runs measure it. With D = 2 quantization alone leaves up to one count. The model's error at each C_X is plotted in section 7. The residue's spread under mismatch is 8.79 aC against the 6 aC aimed at (section 7, doc/design_notes.md 7). The controller's bench around the model reports no failed check, the reset test in Icarus no unknown output, and the routed controller 32.34 ns of setup slack (slow Liberty) and 0.184 ns of hold slack (fast Liberty) with a 5 % derate and no routing violation.
 
@@ -118,7 +120,7 @@ In the picofarad mode each period lasts M clock periods, and the selection moves
 | S4 opens, then S3 closes | 2000 | 3500 |
 | Next selection | 2625 | 3625 |
 
-A conversion runs, for each mode, two cycles of integrator reset, a trip search of a probe cycle and the couplings up to the first call for C_O after a C_X coupling (at most 256 cycles), and then N + D counted cycles. Its length is therefore (N_fwd + N_rev + 2·D + 4)·500 ns plus the two searches, each of which walks VL from the reset level to the trip point (about 10 mV) in C_X packets, a handful of cycles at 20 fF and about 50 at 2 fF. With full-scale counts (N near 32000) a conversion takes 32 ms to 35 ms, and with D = 2 at 20 fF about 27 µs. The picofarad mode at M = 8 takes eight times as long.
+A conversion runs, for each mode, two cycles of integrator reset, a trip search of a probe cycle and the couplings up to the first call for C_O after a C_X coupling (at most 256 cycles), and then N + D counted cycles. Its length is therefore (N_fwd + N_rev + 2·D + 4)·500 ns plus the two searches, each of which walks VL from the reset level to the trip point (about 10 mV) in C_X packets, a handful of cycles at 20 fF and about 50 at 2 fF. With full-scale counts (N near 32000) a conversion takes 32 ms to 35 ms, and with D = 2 at 20 fF 31 µs at tt, 34 µs at ss_cold and 27 µs at ff_hot from start to done (convert bench, extracted core). The picofarad mode at M = 8 takes eight times as long.
 
 ## 6. Wake-up and power-down
 
@@ -141,7 +143,7 @@ The plot shows V_CM and ready at the first release of PD_N in the wake bench's r
 
 ## 7. Range of C_X and the choice of d_set
 
-N counts C_X couplings, so the count resolution is 1/N of C_X/C_O and D sets it. A mismatch residue can move one mode by several per cent at 2 fF, so d_set is best found from a short conversion at the smallest C_X of the sensor (C_min): with a trial D near 8000·C_min/C_O, a quarter of full scale, the larger count N_max gives d_set = floor(0.97·32767·D/(N_max + 1)). The 3 % covers the charge noise, which leaves such a trial about 0.7 % rms from the full conversion at 2 fF (model, doc/design_notes.md 6.11). Every C_X above C_min then stays below 32767. The model's sweep makes exactly this choice at each C_X. A d_set that lets N pass 32767 ends the conversion with err.
+N counts C_X couplings, so the count resolution is 1/N of C_X/C_O and D sets it. A mismatch residue can move one mode by several per cent at 2 fF, so d_set is best found from a short conversion at the smallest C_X of the sensor (C_min): with a trial D near 8000·C_min/C_O, a quarter of full scale, the larger count N_max gives d_set = floor(0.97·32767·D/(N_max + 1)). The 3 % covers the charge noise, which leaves the larger count of the full conversion at 2 fF 1.0 % rms from its mean of 96.6 % of 32767, and at most 99.1 % in 200 seeds (model fitted at tt, a scratch run). Every C_X above C_min then stays below 32767. The model's sweep makes exactly this choice at each C_X. A d_set that lets N pass 32767 ends the conversion with err.
 
 A constant residue e per coupling leaves −(e/Q_X)² after the harmonic mean, where Q_X = C_X·V_P, so the error grows as 1/C_X² below 2 fF. The counts also give the two-mode solution C_X/C_O = (2 + a + b)/(a + b + 2·a·b), with a = N_fwd/D and b = N_rev/D, which removes a residue common to every coupling. `python3 -m dacite.cx` prints it beside the harmonic mean, which stays the specification's figure. Above 20 fF the C_O packet is less than ten C_X packets, and the specification does not cover that range.
 
@@ -149,15 +151,29 @@ Under mismatch the residue spreads 8.79 aC σ at tt (residue bench, ten samples,
 
 | Sample | Harmonic mean | Two-mode solution |
 |---|---|---|
-| 1 | −0.025 % | −0.023 % |
-| 2 | −0.389 % | −0.384 % |
-| 3 | +0.228 % | +0.229 % |
-| 4 | −0.067 % | −0.035 % |
-| 5 | −0.385 % | −0.245 % |
+| 1 | −0.021 % | −0.019 % |
+| 2 | −0.515 % | −0.511 % |
+| 3 | +0.318 % | +0.318 % |
+| 4 | +0.050 % | +0.083 % |
+| 5 | −0.402 % | −0.270 % |
 
-What remains in each sample is mostly the charge noise of its seed. Before the picofarad blocks were added, the same seeds drew other chips, with residues up to 31 aC: the harmonic means then spread from −0.511 % to +0.202 % and the two-mode solutions from −0.361 % to +0.216 %, the two-mode solution taking away the residue's square where it dominated (doc/design_notes.md 6.14).
+These figures come from `signoff sim signoff/dacite.toml packet --corner tt` with five samples, one noise seed in each. What remains in each sample is mostly the charge noise of its seed. Before the picofarad blocks were added, the same seeds drew other chips, with residues up to 31 aC: the harmonic means then spread from −0.511 % to +0.202 % and the two-mode solutions from −0.361 % to +0.216 %, the two-mode solution taking away the residue's square where it dominated (doc/design_notes.md 6.14).
 
-The model's ratio error with full 15-bit counts is plotted below for each corner, from the model benches of CI's run. At 2 fF the transistor packet with D = 2 (`make packet-2f`, tt, extracted core) gave −0.944 % forward, −0.160 % reverse and −0.553 % after the harmonic mean, where the model fitted in the same run gave −0.500 %, −0.123 % and −0.312 %. Such a short conversion holds only two C_O couplings a mode, over which VL's dwell does not average out, and it is not how the macro is meant to be used at 2 fF. With D = 8 (`make packet-2f-d8`, about 800 C_X couplings a mode, tt, nominal, extracted core, 102 minutes on one thread and outside CI) the transistors give −0.685 % forward, +0.127 % reverse, −0.281 % after the harmonic mean and −0.279 % by the two-mode solution, and −0.174 % after the harmonic mean of the counted couplings alone. The model fitted at tt, without its charge noise, gives −0.214 % and −0.107 % on the same sequence. The harmonic means agree within 0.07 %, but each mode still differs by 0.3 % to 0.45 % of opposite sign, about 1.7 aC a C_X coupling that comes only with the sensor present and has not been traced (doc/design_notes.md 6.17).
+The charge noise a coupling is 400 aC rms at 2 fF and tt (325 aC at ss_cold and 493 aC at ff_hot), from .noise runs of the OTA's noise at NF when S3 opens and over the window, and S4's kT/C (doc/design_notes.md 6.11). A first-order charge balance does not shape it, so it adds over the N + D couplings of each mode and sets the spread of one conversion. The following table gives the model's error with full-scale counts over 30 noise seeds (`signoff sim signoff/dacite.toml model --corner CORNER`, model fitted on the extracted core).
+
+| C_X | tt, mean | tt, σ | tt, \|mean\| + 3σ | ss_cold, \|mean\| + 3σ | ff_hot, \|mean\| + 3σ |
+|---|---|---|---|---|---|
+| 2 fF | +0.032 % | 0.355 % | 1.098 % | 0.991 % | 1.205 % |
+| 3 fF | +0.024 % | 0.239 % | 0.740 % | 0.670 % | 0.826 % |
+| 5 fF | +0.009 % | 0.146 % | 0.446 % | 0.407 % | 0.505 % |
+| 7 fF | −0.003 % | 0.110 % | 0.332 % | 0.306 % | 0.381 % |
+| 10 fF | −0.007 % | 0.077 % | 0.238 % | 0.224 % | 0.256 % |
+| 14 fF | −0.012 % | 0.055 % | 0.178 % | 0.163 % | 0.192 % |
+| 20 fF | −0.021 % | 0.037 % | 0.131 % | 0.126 % | 0.150 % |
+
+The specification's 0.5 % from 2 fF to 20 fF is therefore failing below 5 fF at every corner and at 5 fF at ff_hot. Cutting the charge noise needs an OTA with several times its present load capacitance and current, which three trial changes did not reach without losing phase margin, gain or settling (doc/design_notes.md 6.22).
+
+The model's mean error with full 15-bit counts, with the band of three standard deviations over the 30 seeds, is plotted below for each corner, from the same model runs. At 2 fF the transistor packet with D = 2 (`make packet-2f`, tt, extracted core) gave −0.944 % forward, −0.160 % reverse and −0.553 % after the harmonic mean, where the model fitted in the same run gave −0.500 %, −0.123 % and −0.312 %. Such a short conversion holds only two C_O couplings a mode, over which VL's dwell does not average out, and it is not how the macro is meant to be used at 2 fF. With D = 8 (`make packet-2f-d8`, about 800 C_X couplings a mode, tt, nominal, extracted core, 102 minutes on one thread and outside CI) the transistors give −0.685 % forward, +0.127 % reverse, −0.281 % after the harmonic mean and −0.279 % by the two-mode solution, and −0.174 % after the harmonic mean of the counted couplings alone. The model fitted at tt, without its charge noise, gives −0.214 % and −0.107 % on the same sequence. The harmonic means agree within 0.07 %, but each mode still differs by 0.3 % to 0.45 % of opposite sign, about 1.7 aC a C_X coupling that comes only with the sensor present and has not been traced (doc/design_notes.md 6.17).
 
 ![Model ratio error at each corner](model_error.png)
 
@@ -185,9 +201,9 @@ The following table gives the picofarad mode's characteristics from the whole `s
 | Conversion at 7.2 pF, D = 2, count error (convert_pf) | at most 1 count | 0.56 | | | extracted core |
 | Active power at 1.8 V, 27 C, 7.2 pF, buffer on (convert_pf) | at most 1.5 mW | 0.757 mW | | | extracted core |
 | Powered-down current with PF high before power-down (wake_pf) | at most 1 µA | | | 0.034 µA | extracted core |
-| Model ratio error from 0.2 pF to 20 pF, full-scale counts (model) | at most 0.5 % | 0.208 % | 0.188 % | 0.762 %, missed | model |
+| Model ratio error from 0.2 pF to 20 pF, full-scale counts (model) | at most 0.5 % | 0.227 % | 0.193 % | 0.727 %, missed | model |
 
-The model's error at ff_hot is set at 0.2 pF by about 41 aC of leakage at NF over each 1.5 µs window, which leaves −(e/Q_X)² against a packet of 0.44 fC. A sensor of 0.2 pF does not need M = 8, and a shorter stretch would cut that charge in proportion, but the model's block runs are made at M = 8 alone (doc/design_notes.md 8.3). The charge noise per coupling is 303 aC rms at 0.2 pF and 1053 aC rms at 20 pF at tt (model, from .noise), most of it the OTA's over the window.
+The model's error at ff_hot is set at 0.2 pF by about 41 aC of leakage at NF over each 1.5 µs window, which leaves −(e/Q_X)² against a packet of 0.44 fC. A sensor of 0.2 pF does not need M = 8, and a shorter stretch would cut that charge in proportion, but the model's block runs are made at M = 8 alone (doc/design_notes.md 8.3). The charge noise per coupling is 423 aC rms at 0.2 pF and 1487 aC rms at 20 pF at tt (model, from .noise), most of it the OTA's noise at NF held when S3 opens and over the window.
 
 At 2 pF the transistor packet reads −0.012 % forward and −0.170 % reverse, and the model fitted beside it agrees within 0.005 %. At 20 pF both modes read high at tt and ss_cold (+0.49 % and +0.18 % at tt, +1.26 % and +0.78 % at ss_cold), where the model gives −0.21 % and −0.12 %. The unselected sensor plate hangs on the unbuffered V_LO tap through S1H, and the tap is kicked when the buffer's input changes taps at the integrated edge. With 20 pF behind the tap's 7 kΩ the plate has not settled when S4 opens, and in the first 20 pF record it moved by 16 µV across each forward C_O window, 0.8 % of a C_O packet (doc/design_notes.md 8.5). This is not fixed. C_O for the picofarad packets is taken from the history block run of the same chip, because a held C_O edge with 20 pF at NF is still settling when the selection moves. A conversion at 7.2 pF with D = 2 gives n_fwd = 5 and n_rev = 6 against K·D·C_O/C_X = 5.56.
 

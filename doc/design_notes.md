@@ -476,19 +476,19 @@ At tt the taps lie at −9.741 mV and +10.208 mV from V_CM. The new deck puts th
 
 ### 6.11 Charge noise per coupling
 
-Transient runs are noiseless, so the model adds a random charge to every coupling from a generator of its own, seeded from SIGNOFF_SEED like the comparator's. Its rms is the sum in power of three parts: kT/C of S3 on the whole of NF (C_NF with C_X), kT/C of S4 on C_INT in series with NF, and the integrator's noise over the window. The last is an estimate from .noise. benches/chargenoise.sp holds the macro integrating a 2 fF sensor coupling (S3 open, S4 closed, 1 pF and C_X at NF, a noiseless 1 GΩ from OUTS to NF for the operating point, sparse solver) and writes the spectrum of the voltage across C_INT. The fit weights it by 1 − cos(2πfT), with T = 187.5 ns from S3 opening to S4 opening, because the reset at the window's start takes away what moves more slowly, and refers it to NF as a voltage (nf_noise_uv). The S4 part leaves out VL's own capacitance to ground, which would lower it.
+Transient runs are noiseless, so the model adds a random charge to every coupling from a generator of its own, seeded from SIGNOFF_SEED like the comparator's. Its rms is the sum in power of three parts, each frozen when a switch opens. The first is the noise at NF when S3 opens, with the OTA in unity gain: benches/resetnoise.sp holds the macro in that configuration (S3 closed, S4 open, S1 on the sensor's plate with VP low, a noiseless 1 GΩ from OUTS to VL for the operating point) and writes the spectrum of v(nf), which holds S3's own noise as well. The second is the integrator's noise over the window: benches/chargenoise.sp holds the macro integrating a 2 fF sensor coupling (S3 open, S4 closed, a noiseless 1 GΩ from OUTS to NF) and writes the spectrum of the voltage across C_INT. The third is S4's kT/C. The fit weights both spectra by 1 − cos(2πfT), with T = 187.5 ns from S3 opening to S4 opening, because the reset at the window's start takes away what moves more slowly. A voltage held at NF moves charge through every capacitance there, the OTA's input gate included, so chargenoise.sp also drives V_CM from an AC current source, which NF follows, and prints nf_ratio = |v(vl, nf)/v(nf)|, whose product with C_INT is that capacitance (c_nf_eff, 1.452 pF at tt with C_X removed, against the 1.255 pF of C_PAR, C_O and the extracted stray). S4's part takes c_nf_eff in series with C_INT and leaves out VL's own capacitance to ground, which would lower it.
 
-The following table gives the rms charge a coupling at 2 fF (`signoff sim model CORNER`, model fitted on the extracted core).
+The following table gives the rms charge a coupling at 2 fF (`signoff sim signoff/dacite.toml model --corner CORNER`, model fitted on the extracted core).
 
-| Corner | S3 | S4 | Window | Total |
+| Corner | Held when S3 opens | Window | S4 | Total |
 |---|---|---|---|---|
-| tt | 72 aC | 57 aC | 271 aC | 286 aC |
-| ss_cold | 64 aC | 52 aC | 219 aC | 234 aC |
-| ff_hot | 82 aC | 63 aC | 337 aC | 353 aC |
+| tt | 287 aC | 272 aC | 59 aC | 400 aC |
+| ss_cold | 233 aC | 220 aC | 54 aC | 325 aC |
+| ff_hot | 353 aC | 337 aC | 65 aC | 493 aC |
 
-The window's part is three times the 0.1 fC that DR-21 expected. The OTA sets it: over the whole band of the tt spectrum the OTA's NMOS sinks give 53 % of the noise power, its other devices 31 %, the V_CM string 8 %, the bias 5 % and the comparator 2 %, while S3 and S4 give almost none. The noise is flat near 21 nV/√Hz across C_INT from 1 MHz to 10 MHz, which the loop then cuts. Model runs over 30 seeds at tt, from the nominal fit, give a 2 fF error with full-scale counts of −0.056 % mean and 0.256 % standard deviation, with 16 of the 30 above 0.2 % and the largest at 0.55 %. At 10 fF the spread is 0.054 %. The model bench itself, with the seed of its run, gives ratio_err_2f_pct = 0.011 % at tt, 0.048 % at ss_cold and 0.058 % at ff_hot, and ratio_err_pct = 0.063 %, 0.083 % and 0.058 % (`signoff sim signoff/dacite.toml model --corner CORNER`, extracted core). These meet the 0.2 % and 0.5 % rows by the draw of the seed, not by margin.
+The OTA sets both large parts. Of the reset spectrum at tt, weighted as the fit weights it, the OTA's NMOS sinks give 51 % of the noise power, its input pair 13 %, its NMOS cascodes 8 %, its output mirror and PMOS cascodes 9 %, the V_CM string 8 %, the bias 6 % and the comparator 2 % (extracted core, scratch copy of the deck with ngspice's noise summary); the window's spectrum splits alike. What this noise does to a conversion, and the row that judges it, are in 6.22.
 
-The noise moved two more things. A short trial conversion at a sixteenth of the ideal D now misses the full conversion's N per D by 1.2 % rms at 2 fF, so d_set once ran N past 32767. The trial now runs at a quarter of D (0.7 % rms) and leaves 3 % to spare. The packet bench compares the model with a noiseless transient, so it leaves the model's charge noise out of agree_pct.
+The noise moved two more things. A short trial conversion at a sixteenth of the ideal D misses the full conversion's N per D by more than 1 % rms at 2 fF, so d_set once ran N past 32767. The trial runs at a quarter of D and leaves 3 % to spare. The packet bench compares the model with a noiseless transient, so it leaves the model's charge noise out of agree_pct.
 
 ### 6.12 The noise run stopped in sample 42420003
 
@@ -617,6 +617,30 @@ The packet bench and the model therefore also print the ratio of the counted cou
 | Harmonic mean | −0.147 % | −0.081 % | −0.077 % | −0.006 % |
 
 Leaving out the search moves both harmonic means by about 0.07 %, and the distance between transistors and model stays near 0.07 %. The counted figures were not run at ss_cold, ff_hot or under mismatch.
+
+### 6.22 Charge noise held at both switch openings
+
+The model first took the sample that S3's opening holds on NF as S3's kT/C alone, 72 aC at tt, and so left out the OTA's own noise at NF in the reset configuration, 287 aC. With it the charge noise a coupling at 2 fF rose from 287 aC to 400 aC at tt (6.11). A first-order charge balance does not shape this noise. It adds as a random walk over the N + D couplings of a mode, so one conversion with full-scale counts (N near 31 600) scatters by about q/(Q_X·√(2N)) after the harmonic mean, which is 0.36 % rms at 2 fF and tt. The model bench judged the 2 fF to 20 fF rows on one noise seed, and each such figure passed or failed by the draw.
+
+The model bench now converts every C_X from 2 fF to 20 fF with 30 noise seeds, SIGNOFF_SEED to SIGNOFF_SEED + 29, and prints the mean, the standard deviation and |mean| + 3σ of the error at each C_X (dacite/spread.py). The row ratio_err_noise of signoff/dacite.toml holds the worst of them to the specification's 0.5 %. The locked rows ratio_err_model and ratio_err_2f_model still read the first seed alone. The following table gives the figures (`signoff sim signoff/dacite.toml model --corner CORNER`, model fitted on the extracted core, 30 seeds).
+
+| C_X | tt, mean and σ | tt, \|mean\| + 3σ | ss_cold, \|mean\| + 3σ | ff_hot, \|mean\| + 3σ |
+|---|---|---|---|---|
+| 2 fF | +0.032 %, 0.355 % | 1.098 % | 0.991 % | 1.205 % |
+| 3 fF | +0.024 %, 0.239 % | 0.740 % | 0.670 % | 0.826 % |
+| 5 fF | +0.009 %, 0.146 % | 0.446 % | 0.407 % | 0.505 % |
+| 10 fF | −0.007 %, 0.077 % | 0.238 % | 0.224 % | 0.256 % |
+| 20 fF | −0.021 %, 0.037 % | 0.131 % | 0.126 % | 0.150 % |
+
+The row is missed at every corner from 2 fF to 3 fF, and at ff_hot up to 5 fF. On their first seed ratio_err_model reads 0.129 %, 0.059 % and 0.121 %, so the locked rows still pass, and model_mismatch_2f, one seed in each of five mismatch samples, reads 0.515 % in sample 2 (`signoff sim signoff/dacite.toml packet --corner tt`, five samples). Both misses are in signoff/pending. The charge noise of the picofarad mode gained the same reset part, 304 aC at 0.2 pF and 1091 aC at 20 pF at tt, and pf_ratio_err_model moved from 0.208 %, 0.188 % and 0.762 % to 0.227 %, 0.193 % and 0.727 %.
+
+Three changes of the circuit were tried to cut the charge noise at its source. Each was run in scratch copies of the two noise decks, the AC run of c_nf_eff, the loop deck and the ota deck at tt, ss_cold and ff_hot, and compared with the design in the same decks, where the extracted core gives 390 aC, 324 aC and 491 aC and the schematic core 431 aC, 331 aC and 672 aC at 2 fF.
+
+1. Sinks at a higher overdrive. Each sink finger went from 16 µm to 4 µm wide at L = 6 µm, and the NMOS cascode's diode from L = 1.2 µm to 2 µm, which lifts FL from 0.26 V to 0.36 V at tt (schematic core). The sinks' transconductance halved, but the noise they leave at NF fell by only about 20 %, so their noise per unit of transconductance rose. The charge noise fell by 9 %, 12 % and 10 %. The OTA's gain at ff_hot fell to 52.1 dB, and to 42.9 dB at 1.62 V, against 66 dB, because the sinks and cascodes no longer fit below OUT with V_CM at a third of VDD.
+2. Quieter references. The V_CM filter went from 1 pF to 3 pF, and 2 pF of MIM was placed from the OTA's bias line to VDD (extracted core). The charge noise fell by 3 %, 5 % and 7 %. settle_error rose to 0.039 % at ss_cold and 0.040 % at ff_hot against 0.01 %, because the integrator's settling tail at ss_cold is V_CM's recovery from the input pair's kick, which the larger filter slows (scratch settle deck at reltol 1e-6 alone).
+3. More load and current at the OTA's output. Every OTA finger was repeated, the bias current to the OTA doubled, and 2 pF of MIM placed on OUTS, which put the loop's crossing at 15.8 MHz in integrate and 21.8 MHz in reset at tt, against 26.2 MHz and 25.1 MHz (schematic core). The charge noise fell by 32 %, 28 % and 42 %, to 293 aC, 239 aC and 393 aC, although the larger input pair raised c_nf_eff by 0.17 pF. The reset loop, which drives NF through S3, lost its margin: 58.9°, 51.1° and 54.0° against 60°, while the integrate loop kept 65° or more. The gain at ff_hot and 1.62 V fell to 62.1 dB with the PMOS cascode's bias resistor left as it was. The settle deck was not run. With 1 pF on OUTS the noise fell by 19 %, 14 % and 32 %, and the reset margin at ss_cold was 45.6°.
+
+None was kept, so ratio_err_noise stays in signoff/pending with the design's figures above. Scaled by its charge noise, the third change would leave about 0.75 % at 2 fF. The row at 2 fF needs about 176 aC a coupling at tt, 159 aC at ss_cold and 196 aC at ff_hot, less than half of today's. The input pair alone gives about 105 aC and 101 aC of the two held parts at tt, so an OTA whose other devices made no noise would reach about 157 aC with S4's kT/C at today's load and loop bandwidth, just inside, and the settling target leaves no room to narrow that bandwidth. Meeting the row needs several times the OTA's load capacitance, with its current and a new compensation that keeps the reset loop stable with S3's resistance inside it, and the sinks' headroom below V_CM. The specification allows the power (about 0.5 mW more for four times the OTA's current, against 0.55 mW used of 1.5 mW), but it is an amplifier of its own, with a new drawn core.
 
 ## 7. Residue under mismatch
 
